@@ -1,0 +1,37 @@
+IVERILOG ?= iverilog
+PYTHON ?= python3
+BUILD := build
+CONFIG := signoff/radsyncdemod.toml
+
+RTL := rtl/radsync_logic.sv
+
+.PHONY: all rtl deps test main signoff clean
+
+all: rtl
+
+rtl: $(BUILD)/rtl/radsync_logic.vvp
+
+$(BUILD)/rtl/radsync_logic.vvp: $(RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s radsync_logic -o $@ $(RTL)
+
+# Python packages that the extractor, post scripts and tests import
+deps:
+	@$(PYTHON) -c 'import numpy, pytest, matplotlib' 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+# the tissue model read at the typical corner, and a plot of the integrator outputs
+main: deps all
+	signoff sim $(CONFIG) main --corner tt
+	$(PYTHON) -m radsync.plot $(BUILD)/signoff/radsyncdemod.sim.main/spec/main/tt/main.txt \
+	  $(BUILD)/main_tt.png --start 205e-6 --stop 257e-6
+	@echo "plot: $(BUILD)/main_tt.png"
+
+signoff: deps all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)/rtl $(BUILD)/main_tt.png

@@ -1,0 +1,53 @@
+"""Conversion gain in both ranges after the gain trim, and their ratio.
+
+The trim procedure picks one gain code from a 1 MHz reading of the reference
+resistor at the middle code, and that code serves both ranges. Each reading is
+taken in both polarities of the excitation, so the untrimmed offset drops out
+of the difference.
+"""
+
+import sys
+
+from radsync import readout, system
+from radsync.system import Excitation, Setup
+from radsync.trim import GAIN_TARGET, pick_gain_code
+
+AMPLITUDE = 60e-6   # A peak through 250 ohm: 15 mV at the pins
+
+
+def polarity_setup(name, fc, lf, gain_code, periods):
+    window = (periods + 1) / fc
+    first = 1.5 / fc + window        # after one warm-up window
+    return Setup(name=name, fc=fc, lf=lf, gain_code=gain_code,
+                 stop=first + 4 * window + 0.5 / fc,
+                 excitations=[Excitation(AMPLITUDE, 0.0, first, first + 2 * window),
+                              Excitation(AMPLITUDE, 180.0, first + 2 * window, first + 4 * window)])
+
+
+def polarity_gain(result, fc, periods):
+    """Second window of each polarity: (V+ - V-) over (A+ - A-)."""
+    if len(result.windows) < 5:
+        raise readout.ReadoutError(f"{len(result.windows)} windows where 5 were expected")
+    plus, minus = result.windows[2], result.windows[4]
+    output = readout.hold_values(result.time, result.output, plus)[0] - readout.hold_values(result.time, result.output, minus)[0]
+    pins = (readout.pin_inphase(result.time, result.pins, plus, fc, periods, system.LEAD)
+            - readout.pin_inphase(result.time, result.pins, minus, fc, periods, system.LEAD))
+    return output / pins
+
+
+def main():
+    untrimmed = polarity_gain(system.run(polarity_setup("gain_mid", 1e6, 0, 4, 16)), 1e6, 16)
+    code = pick_gain_code(untrimmed, 4)
+    gain_1mhz = polarity_gain(system.run(polarity_setup("gain_1mhz", 1e6, 0, code, 16)), 1e6, 16)
+    gain_50khz = polarity_gain(system.run(polarity_setup("gain_50khz", 50e3, 1, code, 4)), 50e3, 4)
+    print(f"gain_untrimmed_1mhz = {untrimmed:.5g}")
+    print(f"gain_code = {code}")
+    print(f"gain_1mhz = {gain_1mhz:.5g}")
+    print(f"gain_50khz = {gain_50khz:.5g}")
+    print(f"range_ratio = {gain_50khz / gain_1mhz:.5f}")
+    print(f"gain_target = {GAIN_TARGET:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,51 @@
+"""Reading error of the tissue model, calibrated on the reference resistor."""
+
+import os
+import sys
+from pathlib import Path
+
+from radsync import readout
+
+FC = 1e6
+PERIODS = 16
+LEAD = 20e-9
+CALIBRATE_FROM = 189e-6
+READ_FROM = 223e-6
+
+
+def reading(table, time, pins, output, found, after):
+    """The second window after `after`: hold value and in-phase amplitude at the pins."""
+    first = readout.window_near(found, after)
+    window = found[found.index(first) + 1]
+    held = readout.hold_values(time, output, window)
+    return held, readout.pin_inphase(time, pins, window, FC, PERIODS, LEAD)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    table = readout.read_table(folder / "main.txt")
+    time = readout.column(table, "time")
+    pins = readout.column(table, "v(inp)") - readout.column(table, "v(inn)")
+    output = readout.column(table, "v(vop)") - readout.column(table, "v(von)")
+    found = readout.windows(time, readout.column(table, "v(xdut.pk)"), readout.column(table, "v(dump)"), vdd)
+    done = readout.crossings(time, readout.column(table, "v(done)"), vdd / 2, rising=True)
+    if done.size == 0 or done[0] > CALIBRATE_FROM:
+        raise readout.ReadoutError("the offset search had not ended before the calibration reading")
+
+    (reference_out, reference_end), reference_pins = reading(table, time, pins, output, found, CALIBRATE_FROM)
+    (tissue_out, tissue_end), tissue_pins = reading(table, time, pins, output, found, READ_FROM)
+    gain = reference_out / reference_pins
+    error = 100 * abs(tissue_out / gain - tissue_pins) / abs(tissue_pins)
+    print(f"search_done_us = {done[0] * 1e6:.4g}")
+    print(f"windows_found = {len(found)}")
+    print(f"calibration_gain = {gain:.5g}")
+    print(f"tissue_inphase_mv = {tissue_pins * 1e3:.5g}")
+    print(f"tissue_reading_mv = {tissue_out / gain * 1e3:.5g}")
+    print(f"hold_droop_mv = {(tissue_end - tissue_out) * 1e3:.4g}")
+    print(f"reading_error_pct = {error:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

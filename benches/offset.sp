@@ -1,0 +1,63 @@
+radsyncdemod offset: start-up search in both ranges, then both ranges read back
+
+.include $ROOT/design/radsync_analog.spice
+.include $ROOT/design/logic_if.spice
+.include $ROOT/benches/fixtures/tissue.spice
+.include $ROOT/benches/fixtures/step_guard.spice
+
+.param lead=20n
+* schedule: 1 MHz search; 50 kHz search; 1 MHz read-back and gain; 50 kHz read-back
+.param t50k=190.7u tcal50k=220.7u t1m=1450.7u t50kback=1510.7u
+.param tplus={1468u + lead} tminus={1485u + lead} texcoff={1502u + lead}
+
+* supplies
+Vdd vdd 0 {vdd}
+Vcm vcm 0 1.3
+
+* carrier clock, switched between ranges by bench relays while both clocks are low
+Xclock_1m clk_1m 0 carrier_clock freq=1e6 level={vdd}
+Xclock_50k clk_50k 0 carrier_clock freq=50e3 level={vdd}
+Vsel_1m sel_1m 0 pwl(0 1 {t50k} 1 {t50k + 1n} 0 {t1m} 0 {t1m + 1n} 1 {t50kback} 1 {t50kback + 1n} 0)
+Vsel_50k sel_50k 0 pwl(0 0 {t50k} 0 {t50k + 1n} 1 {t1m} 1 {t1m + 1n} 0 {t50kback} 0 {t50kback + 1n} 1)
+Ssel_1m clk_1m clk sel_1m 0 relay
+Ssel_50k clk_50k clk sel_50k 0 relay
+Rclk_hold clk 0 100k
+.model relay sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
+* controls: range follows the clock; search at reset and again on cal rising at 50 kHz
+Vrst rst_raw 0 pwl(0 0 2.25u 0 2.252u {vdd})
+Rrst rst_raw rst_n 1k
+Vcal cal_raw 0 pwl(0 {vdd} {t50k} {vdd} {t50k + 2n} 0 {tcal50k} 0 {tcal50k + 2n} {vdd})
+Rcal cal_raw cal 1k
+Vlf lf_raw 0 pwl(0 0 {t50k} 0 {t50k + 2n} {vdd} {t1m} {vdd} {t1m + 2n} 0 {t50kback} 0 {t50kback + 2n} {vdd})
+Rlf lf_raw lf 1k
+Vph3 ph3_raw 0 {vdd}
+Rph3 ph3_raw ph3 1k
+Vph2 ph2 0 0
+Vph1 ph1 0 0
+Vph0 ph0 0 0
+Vg2 g2_raw 0 {vdd}
+Rg2 g2_raw g2 1k
+Vg1 g1 0 0
+Vg0 g0 0 0
+
+* reference set-up, excited only for the 1 MHz gain reading, in both polarities
+Xref ref_a ref_b inp inn vcm tetrapolar_ref rref=250
+Xplus ref_a ref_b carrier_source amp=60u freq=1e6 lead={lead} phase=0 ton={tplus} toff={tminus}
+Xminus ref_a ref_b carrier_source amp=60u freq=1e6 lead={lead} phase=180 ton={tminus} toff={texcoff}
+
+Xguard clk step_guard
+Xdut vdd 0 inp inn clk ph3 ph2 ph1 ph0 g2 g1 g0 lf int_en dump strobe short
++ code5 code4 code3 code2 code1 code0 vop von cmp radsync_analog
+Xlogic vdd 0 clk rst_n lf cal cmp int_en park dump strobe short
++ code5 code4 code3 code2 code1 code0 eoc done logic_if
+
+.control
+save v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+set xtrtol=7
+tran 50n 1632u
+set wr_vecnames
+set wr_singlescale
+wrdata offset.txt v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.endc
+.end

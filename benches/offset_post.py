@@ -1,0 +1,64 @@
+"""Offset after the start-up search, both ranges, at the start and the end of the hold."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from radsync import readout
+
+LEAD = 20e-9
+T50K, T1M, T50K_BACK = 190.7e-6, 1450.7e-6, 1510.7e-6
+TPLUS, TMINUS = 1468e-6 + LEAD, 1485e-6 + LEAD
+CODES = [f"v(code{bit})" for bit in range(5, -1, -1)]
+
+
+
+
+def code_at(table, time, at, vdd):
+    bits = [readout.sample(time, readout.column(table, name), at) > vdd / 2 for name in CODES]
+    return int("".join("1" if bit else "0" for bit in bits), 2)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    table = readout.read_table(folder / "offset.txt")
+    time = readout.column(table, "time")
+    pins = readout.column(table, "v(inp)") - readout.column(table, "v(inn)")
+    vop, von = readout.column(table, "v(vop)"), readout.column(table, "v(von)")
+    output = vop - von
+    found = readout.windows(time, readout.column(table, "v(xdut.pk)"), readout.column(table, "v(dump)"), vdd)
+
+    # gain at 1 MHz from the reference set-up in both polarities
+    plus, minus = readout.window_near(found, TPLUS), readout.window_near(found, TMINUS)
+    gain = ((readout.hold_values(time, output, plus)[0] - readout.hold_values(time, output, minus)[0])
+            / (readout.pin_inphase(time, pins, plus, 1e6, 16, LEAD) - readout.pin_inphase(time, pins, minus, 1e6, 16, LEAD)))
+
+    # before the search: the last warm-up window at midscale
+    untrimmed = readout.hold_values(time, output, found[3])[0] / gain
+    trimmed_1m = [value / gain for value in readout.hold_values(time, output, readout.window_near(found, T1M))]
+    trimmed_50k = [value / gain for value in readout.hold_values(time, output, readout.window_near(found, T50K_BACK))]
+    worst = max(abs(value) for value in trimmed_1m + trimmed_50k)
+
+    # peak excursion of the 50 kHz windows from the output common mode
+    fifty = [window for window in found if T50K < window.start < T1M or window.start > T50K_BACK]
+    excursion = 0.0
+    for window in fifty:
+        inside = (time >= window.start) & (time <= window.end)
+        excursion = max(excursion, float(np.max(np.abs(output[inside]))) / 2)
+
+    print(f"offset_gain = {gain:.5g}")
+    print(f"code_1mhz = {code_at(table, time, T1M + 10e-6, vdd)}")
+    print(f"code_50khz = {code_at(table, time, T50K_BACK + 100e-6, vdd)}")
+    print(f"untrimmed_uv = {untrimmed * 1e6:.4g}")
+    print(f"trimmed_1mhz_uv = {max(abs(value) for value in trimmed_1m) * 1e6:.4g}")
+    print(f"trimmed_50khz_uv = {max(abs(value) for value in trimmed_50k) * 1e6:.4g}")
+    print(f"trimmed_uv = {worst * 1e6:.4g}")
+    print(f"peak_excursion_mv = {excursion * 1e3:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

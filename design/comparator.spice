@@ -1,0 +1,33 @@
+* StrongARM sign comparator with SR output latch
+
+.subckt comparator vdd vss vop von strobe cmp
+*.PININFO vdd:B vss:B vop:I von:I strobe:I cmp:O
+
+* tail
+mtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast pull once strobed
+
+* input pair
+* 2 x 8 um2 keeps the pair's share of the offset near 2 mV at A_VT of 5 mV um.
+minp xp vop tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+minn xn von tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* cross-coupled latch
+mlnp rp rn xp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for matching
+mlnn rn rp xn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+mlpp rp rn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for matching
+mlpn rn rp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* precharge
+mrrp rp strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only a reset
+mrrn rn strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+mrxp xp strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+mrxn xn strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* output latch
+* Inverters isolate rp and rn from the latch, whose input load depends on the previous decision.
+xbufp rp vss vss vdd vdd setp sky130_fd_sc_hd__inv_1
+xbufn rn vss vss vdd vdd setn sky130_fd_sc_hd__inv_1
+xsetq setn cmpb vss vss vdd vdd cmp sky130_fd_sc_hd__nor2_1
+xsetb setp cmp vss vss vdd vdd cmpb sky130_fd_sc_hd__nor2_1
+
+.ends comparator

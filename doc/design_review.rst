@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. The reviewers worked
+concrete cases through it (headroom, range, stability and start-up at the worst
+corner, the logic's sequences, the CPU time of the longest run), recomputed its
+budgets, and reported only faults they could show with a failing case. A second
+round read the fixed plan against the specification. This table keeps every
+finding with its fix and the bench, test or run that covers it. Figures quoted
+in the right-hand column come from the runs named in the README's results
+table.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Noise budgeted at 27 C. At ss_hot res_high_po is 1.166 times higher and T
+       1.143 times, so every thermal term grows by 1.15 and one reading came to
+       15.7 uV against 15.
+     - serious
+     - Budget at ss_hot. Pair at 20 uA a side in weak inversion, tails and loads
+       degenerated to at most 50 uS each.
+     - ``noise`` bench at every corner (row ``noise``)
+   * - DR2
+     - Referring the OTA's noise through the integrator at each odd harmonic
+       grows as k, so the harmonic sum diverges and the figure depends on where
+       it stops.
+     - serious
+     - Only the noise of gm, commutator and bias is summed over the harmonics.
+       The OTA and the dump switches are taken once, from a run in the dump
+       state, as sampled output noise divided by G.
+     - ``noise`` bench; ``tests/test_noise.py`` checks the post script against
+       spectra with known answers
+   * - DR3
+     - CI time of about 220 CPU-minutes with faults, 123 minutes on 2 cores
+       against a 120-minute limit.
+     - serious
+     - Budget of 180 CPU-minutes with faults. Signed bisection for the phase
+       code, transients from the operating point, one ngspice thread a run.
+     - ``.ci/run`` prints the time of each phase; the README records the whole
+       run
+   * - DR4
+     - A strong-inversion constant-gm current goes as 1/(mu R^2) while Gm goes
+       as 1/R, so a DAC sized for 5 mV at tt gives 3.8 mV at ss_cold.
+     - serious
+     - The bias is a weak-inversion beta multiplier (I = n UT ln K / R), so the
+       DAC current tracks Gm and the input-referred span goes with UT only. The
+       span is sized for 6.5 mV at tt.
+     - ``dac`` bench at every corner (row ``dac_span``)
+   * - DR5
+     - Each split tail's output resistance shunts the degeneration by R/(2 r_t),
+       five times more at 50 kHz, and moves the range ratio by 1.1%.
+     - serious
+     - Tails of L 4 um or more (r_t at least 7 MOhm at ss, 0 C), R2 sized with
+       r_t included, input common mode 1.30 V.
+     - ``gain`` bench (rows ``range_ratio``, ``range_ratio_typical``);
+       ``gm_block`` prints r_t
+   * - DR6
+     - A gain code picked in each range can differ by one between ranges and
+       put the ratio at 0.930.
+     - serious
+     - One gain code, from the 1 MHz reading, serves both ranges.
+     - ``gain`` bench applies one code to both ranges
+   * - DR7
+     - A DC imbalance between the halves of gm peaks at dI (10 us)/C_int inside
+       a 50 kHz window; 65 nA sigma clips a +20 mV input in 7% of parts.
+     - serious
+     - sigma(dI) at most 35 nA; the offset bench prints the peak excursion of
+       its 50 kHz windows for every sample.
+     - ``offset`` bench, 20 samples (``peak_excursion_mv``)
+   * - DR8
+     - The gm CMFB loop sees 14 pF while integrating but about 0.2 pF while
+       parked, where its phase margin falls to 10 to 30 degrees.
+     - serious
+     - The CMFB output is held on a capacitor while parked; the bench prints
+       the worse of both states.
+     - ``stability`` bench (row ``gm_cmfb_phase_margin``)
+   * - DR9
+     - Gain and phase were trimmed before the offset, so a 0.4 mV offset left
+       2% quadrature, and a DAC reset to code 0 pushed the null out of the
+       span.
+     - serious
+     - DAC at midscale on reset; offset first, then gain, then phase.
+     - logic reset test (row ``logic_reset``); ``quadrature`` bench reads each
+       calibration input in both polarities, so no offset enters the null
+   * - DR10
+     - The range-ratio rows allowed a corner 2.01% from the typical ratio.
+     - minor
+     - Upper bound of 1.0149.
+     - rows ``range_ratio`` and ``range_ratio_typical``
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - The DAC kept driving the virtual grounds through hold and dump, so a
+       5 mV trim in the 50 kHz range moved the output by 25 mV over the hold
+       and the reading depended on when it was sampled.
+     - serious
+     - The DAC takes the retimed park (pk, pkb) and steers its current away
+       from the virtual grounds outside integration.
+     - ``offset`` bench reads each range at the start and at the end of the
+       hold and prints the worse
+   * - R2-2
+     - One code register served both searches, so the 50 kHz code overwrote
+       the 1 MHz code and left 1.5 mV at 1 MHz.
+     - serious
+     - Two code registers selected by lf, both reset to 100000.
+     - ``offset`` bench runs both searches first, then measures both ranges
+       without searching again; the logic bench checks that each range keeps
+       its code
+   * - R2-3
+     - The lead of the carrier clock over the carrier was not stated, and the
+       delay line can only add lag.
+     - serious
+     - The carrier clock leads the carrier's zero crossings at the pins by
+       20 ns, the typical delay of the line at its middle code plus the
+       drivers. Every bench and the datasheet use that value.
+     - ``quadrature`` bench at every corner
+   * - R2-4
+     - The first decision of the start-up search could come before the
+       common-mode loops settled.
+     - serious
+     - The logic runs four dump-and-integrate windows before the first
+       decision.
+     - logic bench; ``main`` bench starts the search at reset
+   * - R2-5
+     - The noise bench weighed the DAC at the carrier, where its 1/f noise has
+       vanished, although DAC noise enters at baseband.
+     - serious
+     - The DAC's .noise contribution, reference included, is weighed by the
+       window's sinc-squared and integrated from 10 Hz, at an end code.
+     - ``noise`` bench (``noise_dac_uv``); ``tests/test_noise.py``

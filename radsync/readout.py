@@ -1,0 +1,111 @@
+"""Windows and readings of a transient run of the whole read-out."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from radsync.extract import ExtractError, extract
+
+# the outside converter samples this long after the hold starts and before it ends
+HOLD_GUARD = 20e-9
+
+
+class ReadoutError(ValueError):
+    """The run cannot give the reading asked for."""
+
+
+@dataclass(frozen=True)
+class Window:
+    start: float
+    end: float
+    hold_end: float
+
+
+def read_table(path) -> dict:
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no waveform file at {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise ReadoutError(f"{path} holds fewer than two time points")
+    names = lines[0].split()
+    if names[0] != "time":
+        raise ReadoutError(f"{path} does not start with a time header")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise ReadoutError(f"{path}:{number}: not a row of numbers") from None
+        if len(row) != len(names):
+            raise ReadoutError(f"{path}:{number}: {len(row)} values under {len(names)} names")
+        rows.append(row)
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ReadoutError(f"{path}: a value is not finite")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def column(table, name):
+    if name not in table:
+        raise ReadoutError(f"the run wrote no {name} (it has {', '.join(table)})")
+    return table[name]
+
+
+def crossings(time, signal, level, rising):
+    above = signal > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    left, right = signal[index], signal[index + 1]
+    return time[index] + (level - left) / (right - left) * (time[index + 1] - time[index])
+
+
+def windows(time, park, dump, vdd) -> list[Window]:
+    """Integration windows: park low; each hold ends when the next dump rises."""
+    starts = crossings(time, park, vdd / 2, rising=False)
+    ends = crossings(time, park, vdd / 2, rising=True)
+    dumps = crossings(time, dump, vdd / 2, rising=True)
+    found = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size == 0:
+            break
+        end = later[0]
+        following = dumps[dumps > end]
+        hold_end = following[0] if following.size else time[-1]
+        found.append(Window(start=float(start), end=float(end), hold_end=float(hold_end)))
+    return found
+
+
+def sample(time, signal, at):
+    if at < time[0] or at > time[-1]:
+        raise ReadoutError(f"no sample at {at:.6g} s in a run from {time[0]:.6g} to {time[-1]:.6g} s")
+    return float(np.interp(at, time, signal))
+
+
+def hold_values(time, output, window: Window):
+    """The output at the start and at the end of the hold."""
+    if window.hold_end - window.end < 2 * HOLD_GUARD:
+        raise ReadoutError(f"the hold after {window.end:.6g} s is too short to sample")
+    return (sample(time, output, window.end + HOLD_GUARD),
+            sample(time, output, window.hold_end - HOLD_GUARD))
+
+
+def pin_inphase(time, pins, window: Window, fc, periods, lead):
+    """In-phase amplitude at the pins over the window's whole periods."""
+    try:
+        return extract(time, pins, fc, periods, start=window.start, reference=lead).inphase
+    except ExtractError as error:
+        raise ReadoutError(str(error)) from None
+
+
+def window_near(found, at) -> Window:
+    """The first window that starts at or after `at`."""
+    for window in found:
+        if window.start >= at:
+            return window
+    raise ReadoutError(f"no window starts after {at:.6g} s ({len(found)} found)")

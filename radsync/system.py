@@ -1,0 +1,143 @@
+"""One transient of the whole read-out, for benches that run the trim procedure.
+
+The Icarus co-simulation of the logic starts once per ngspice process, so a
+trim search runs one ngspice per step. Each run is built from the sign-off
+header and netlist of the corner, the analog top, the logic wrapper, the
+tissue fixture and the stimulus below.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from radsync import readout
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN_FILES = ["design/radsync_analog.spice", "design/logic_if.spice", "benches/fixtures/tissue.spice",
+                "benches/fixtures/step_guard.spice"]
+
+# The carrier clock leads the carrier's zero crossings at the pins by this much
+# (an interface requirement): the delay line's middle code plus the drivers.
+LEAD = 20e-9
+
+# reference resistor of the calibration set-up, ohm
+RREF = 250.0
+
+
+class RunError(RuntimeError):
+    """ngspice failed or gave no usable waveform."""
+
+
+@dataclass
+class Excitation:
+    amplitude: float          # peak current of the bench source, A
+    phase_deg: float          # against the carrier: 0 in phase, 90 quadrature
+    start: float              # s, rounded to a carrier zero crossing
+    stop: float
+
+
+@dataclass
+class Setup:
+    name: str
+    fc: float = 1e6
+    lf: int = 0
+    phase_code: int = 8
+    gain_code: int = 4
+    cal: int = 0
+    stop: float = 100e-6
+    excitations: list = field(default_factory=list)
+    lead: float = LEAD
+
+
+def environment():
+    needed = {}
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if key not in os.environ:
+            raise RunError(f"{key} is not set: run this bench through signoff")
+        needed[key] = os.environ[key]
+    return needed
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+def deck(setup: Setup, vdd: float, header: str, netlist: str) -> str:
+    period = 1.0 / setup.fc
+    lines = [f"radsyncdemod {setup.name}", f".include {header}", f".include {netlist}"]
+    for name in DESIGN_FILES:
+        text = (ROOT / name).read_text()
+        lines.append(re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), text))
+    lines += [
+        f".param vdd={vdd}",
+        "Vdd vdd 0 {vdd}",
+        "Vcm vcm 0 1.3",
+        f"Xclock clk 0 carrier_clock freq={setup.fc} level={vdd}",
+        "Vrst rst_raw 0 pwl(0 0 2.25u 0 2.252u {vdd})",
+        "Rrst rst_raw rst_n 1k",
+        f"Vcal cal_raw 0 {vdd * setup.cal}",
+        "Rcal cal_raw cal 1k",
+        f"Vlf lf_raw 0 {vdd * setup.lf}",
+        "Rlf lf_raw lf 1k",
+    ]
+    for index, bit in enumerate(bits(setup.phase_code, 4)):
+        lines += [f"Vph{3 - index} ph{3 - index}_raw 0 {vdd * bit}", f"Rph{3 - index} ph{3 - index}_raw ph{3 - index} 1k"]
+    for index, bit in enumerate(bits(setup.gain_code, 3)):
+        lines += [f"Vg{2 - index} g{2 - index}_raw 0 {vdd * bit}", f"Rg{2 - index} g{2 - index}_raw g{2 - index} 1k"]
+    lines += [
+        "Xfixture drive_a drive_b inp inn vcm tetrapolar_ref rref=" + f"{RREF}",
+    ]
+    for index, excitation in enumerate(setup.excitations):
+        # gate the source at the carrier's own zero crossings
+        start = round(excitation.start / period) * period + setup.lead
+        stop = round(excitation.stop / period) * period + setup.lead
+        lines.append(f"Xsource{index} drive_a drive_b carrier_source amp={excitation.amplitude} freq={setup.fc} "
+                     f"lead={setup.lead} phase={excitation.phase_deg} ton={start} toff={stop}")
+    lines += [
+        "Xguard clk step_guard",
+        "Xdut vdd 0 inp inn clk ph3 ph2 ph1 ph0 g2 g1 g0 lf int_en dump strobe short",
+        "+ code5 code4 code3 code2 code1 code0 vop von cmp radsync_analog",
+        "Xlogic vdd 0 clk rst_n lf cal cmp int_en park dump strobe short",
+        "+ code5 code4 code3 code2 code1 code0 eoc done logic_if",
+        ".control",
+        "set num_threads=1",
+        "save v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump)",
+        "set xtrtol=7",
+        f"tran {min(50e-9, period / 20):.4g} {setup.stop:.6g}",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"wrdata {setup.name}.txt v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Result:
+    time: object
+    pins: object
+    output: object
+    windows: list
+
+
+def run(setup: Setup) -> Result:
+    told = environment()
+    folder = Path(told["SIGNOFF_DIR"])
+    vdd = float(told["SIGNOFF_VDD"])
+    path = folder / f"{setup.name}.sp"
+    path.write_text(deck(setup, vdd, told["SIGNOFF_HEADER"], told["SIGNOFF_NETLIST"]))
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{setup.name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal)", done.stdout + done.stderr, re.I):
+        raise RunError(f"ngspice failed on {path.name}; see {setup.name}.log")
+    table = readout.read_table(folder / f"{setup.name}.txt")
+    time = readout.column(table, "time")
+    pins = readout.column(table, "v(inp)") - readout.column(table, "v(inn)")
+    output = readout.column(table, "v(vop)") - readout.column(table, "v(von)")
+    found = readout.windows(time, readout.column(table, "v(xdut.pk)"), readout.column(table, "v(dump)"), vdd)
+    return Result(time, pins, output, found)

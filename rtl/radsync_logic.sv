@@ -1,0 +1,193 @@
+// A precision of 1 ns sets the tick of the Icarus shim in ngspice. A finer tick
+// makes the shim report a time reversal whenever ngspice rejects a timestep
+// just after an output edge.
+`timescale 1ns / 1ns
+
+// Window sequencer and start-up offset search of radsyncdemod.
+// Windows of n + 1 carrier periods run back to back from reset: half a period of
+// dump, n periods of integration and half a period of hold, with n = 16 in the
+// 1 MHz range and n = 4 in the 50 kHz range. A search (cal rising, or cal high at
+// reset) shorts the input, lets four windows settle the analog, then decides one
+// code bit per window from the MSB down and ends with one check window at the
+// final code. Each range keeps its own code register.
+module radsync_logic (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       lf,
+    input  logic       cal,
+    input  logic       cmp,
+    output logic       int_en,
+    output logic       park,
+    output logic       dump,
+    output logic       strobe,
+    output logic       short,
+    output logic [5:0] code,
+    output logic       eoc,
+    output logic       done
+);
+
+  localparam logic [4:0] PERIODS_1MHZ = 5'd16;
+  localparam logic [4:0] PERIODS_50KHZ = 5'd4;
+  localparam logic [5:0] MIDSCALE = 6'b100000;
+
+  localparam logic [3:0] WARMUP_WINDOWS = 4'd4;
+  localparam logic [3:0] CHECK_WINDOW = WARMUP_WINDOWS + 4'd6;
+
+  // Falling-edge state
+  logic [4:0] period;
+  logic       range_lf;
+  logic       running;
+  logic       aborted;
+  logic       dump_fall;
+  logic       strobe_fall;
+  logic       cal_last;
+  logic       cal_request;
+  logic       searching;
+  logic [3:0] search_window;
+  logic       search_lf;
+
+  // Rising-edge state
+  logic       dump_rise;
+  logic [5:0] code_1mhz;
+  logic [5:0] code_50khz;
+
+  logic [4:0] last_period;
+  logic       window_start;
+  logic       range_switch;
+  logic       cal_rose;
+
+  assign last_period  = range_lf ? PERIODS_50KHZ : PERIODS_1MHZ;
+  assign window_start = !running || period == last_period;
+  assign range_switch = lf != range_lf && !window_start;
+  assign cal_rose     = cal && !cal_last;
+
+  // Window timing
+  // A range switch cuts the present window short. We park at once and start a
+  // new window at the next falling edge without a strobe, because a window of
+  // mixed length carries no valid sign.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      period      <= '0;
+      range_lf    <= 1'b0;
+      running     <= 1'b0;
+      aborted     <= 1'b0;
+      int_en      <= 1'b0;
+      dump_fall   <= 1'b0;
+      strobe_fall <= 1'b0;
+    end else begin
+      running     <= 1'b1;
+      dump_fall   <= window_start;
+      strobe_fall <= window_start && running && !aborted;
+      if (window_start) begin
+        period   <= '0;
+        range_lf <= lf;
+        aborted  <= 1'b0;
+        int_en   <= 1'b1;
+      end else if (range_switch) begin
+        period   <= lf ? PERIODS_50KHZ : PERIODS_1MHZ;
+        range_lf <= lf;
+        aborted  <= 1'b1;
+        int_en   <= 1'b0;
+      end else begin
+        period <= period + 5'd1;
+        int_en <= period + 5'd1 != last_period;
+      end
+    end
+  end
+
+  // dump and strobe rise on a falling edge and fall on the next rising edge.
+  // Each is the AND of one flop of either edge, and only one of them moves at
+  // any edge, so neither can glitch.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      dump_rise <= 1'b0;
+      eoc       <= 1'b0;
+    end else begin
+      dump_rise <= dump_fall;
+      eoc       <= running && !aborted && period == last_period;
+    end
+  end
+
+  assign dump   = dump_fall && !dump_rise;
+  assign strobe = strobe_fall && !dump_rise;
+  assign park   = !int_en;
+
+  // Search sequence, one step a window
+  // A range switch during a search restarts it in the new range.
+  logic search_request;
+
+  assign search_request = cal_request || cal_rose || (searching && lf != search_lf);
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cal_last      <= 1'b0;
+      cal_request   <= 1'b0;
+      searching     <= 1'b0;
+      search_window <= '0;
+      search_lf     <= 1'b0;
+      short         <= 1'b0;
+      done          <= 1'b0;
+    end else begin
+      cal_last <= cal;
+      if (window_start) begin
+        cal_request <= 1'b0;
+        if (search_request) begin
+          searching     <= 1'b1;
+          search_window <= '0;
+          search_lf     <= lf;
+          short         <= 1'b1;
+          done          <= 1'b0;
+        end else if (searching) begin
+          if (search_window == CHECK_WINDOW) begin
+            searching <= 1'b0;
+            short     <= 1'b0;
+            done      <= 1'b1;
+          end else begin
+            search_window <= search_window + 4'd1;
+          end
+        end
+      end else if (search_request) begin
+        cal_request <= 1'b1;
+      end
+    end
+  end
+
+  // Bit decisions
+  // The decision on window w is taken at the rising edge that ends the next
+  // window's dump, so the new trial code is in place a delay-line delay before
+  // that window starts to integrate.
+  logic [5:0] trial;
+  logic [2:0] bit_index;
+
+  assign trial     = search_lf ? code_50khz : code_1mhz;
+  assign bit_index = 3'(CHECK_WINDOW - search_window);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code_1mhz  <= MIDSCALE;
+      code_50khz <= MIDSCALE;
+    end else if (dump_fall && searching) begin
+      if (search_window == '0) begin
+        if (search_lf) code_50khz <= MIDSCALE;
+        else code_1mhz <= MIDSCALE;
+      end else if (search_window > WARMUP_WINDOWS) begin
+        if (search_lf) code_50khz <= decide(trial, bit_index, cmp);
+        else code_1mhz <= decide(trial, bit_index, cmp);
+      end
+    end
+  end
+
+  // cmp = 1 means the output is still positive, so more code is needed and the
+  // trial bit stays
+  function automatic logic [5:0] decide(input logic [5:0] value, input logic [2:0] index,
+                                        input logic keep);
+    logic [5:0] next;
+    next        = value;
+    next[index] = keep;
+    if (index != 3'd0) next[index-3'd1] = 1'b1;
+    return next;
+  endfunction
+
+  assign code = lf ? code_50khz : code_1mhz;
+
+endmodule

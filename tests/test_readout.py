@@ -1,0 +1,88 @@
+import math
+
+import numpy as np
+import pytest
+
+from radsync import readout
+
+VDD = 1.8
+FC = 1e6
+N = 4
+
+
+def run(windows=3, lead=20e-9, amplitude=0.01):
+    """Park, dump and an output ramp as the logic and integrator make them."""
+    period = 1 / FC
+    time = np.arange(0, (windows * (N + 1) + 1) * period, 1e-9)
+    park = np.full_like(time, VDD)
+    dump = np.zeros_like(time)
+    output = np.zeros_like(time)
+    for index in range(windows):
+        base = index * (N + 1) * period
+        dump[(time >= base + 0.5 * period) & (time < base + period)] = VDD
+        integrating = (time >= base + period + lead) & (time < base + (N + 1) * period + lead)
+        park[integrating] = 0.0
+        ramp = (time - (base + period + lead)) * 1e4 * (index + 1)
+        output = np.where(integrating, ramp, output)
+        held = (time >= base + (N + 1) * period + lead) & (time < base + (N + 1.5) * period)
+        output = np.where(held, N * period * 1e4 * (index + 1), output)
+    last = windows * (N + 1) * period
+    dump[(time >= last + 0.5 * period) & (time < last + period)] = VDD
+    pins = amplitude * np.sin(2 * math.pi * FC * (time - lead))
+    return time, park, dump, output, pins
+
+
+def test_windows_are_found_in_order():
+    time, park, dump, _, _ = run()
+    found = readout.windows(time, park, dump, VDD)
+    assert len(found) == 3
+    for index, window in enumerate(found):
+        base = index * (N + 1) / FC
+        assert window.start == pytest.approx(base + 1e-6 + 20e-9, abs=2e-9)
+        assert window.end - window.start == pytest.approx(N / FC, abs=2e-9)
+        assert window.hold_end == pytest.approx(base + (N + 1.5) / FC, abs=2e-9)
+
+
+def test_hold_values_follow_each_window():
+    time, park, dump, output, _ = run()
+    found = readout.windows(time, park, dump, VDD)
+    first = readout.hold_values(time, output, found[0])
+    third = readout.hold_values(time, output, found[2])
+    assert first == pytest.approx((0.04, 0.04), rel=1e-3)
+    assert third == pytest.approx((0.12, 0.12), rel=1e-3)
+
+
+def test_pin_inphase_keeps_sign():
+    time, park, dump, _, pins = run(amplitude=0.01)
+    found = readout.windows(time, park, dump, VDD)
+    assert readout.pin_inphase(time, pins, found[1], FC, N, 20e-9) == pytest.approx(0.01, rel=1e-3)
+    assert readout.pin_inphase(time, -pins, found[1], FC, N, 20e-9) == pytest.approx(-0.01, rel=1e-3)
+
+
+def test_window_near():
+    time, park, dump, _, _ = run()
+    found = readout.windows(time, park, dump, VDD)
+    assert readout.window_near(found, 6e-6) is found[1]
+    with pytest.raises(readout.ReadoutError):
+        readout.window_near(found, 1.0)
+
+
+def test_table_errors(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        readout.read_table(tmp_path / "absent.txt")
+    path = tmp_path / "bad.txt"
+    path.write_text("time v(vop)\n0 1\n1e-9 oops\n")
+    with pytest.raises(readout.ReadoutError, match="not a row"):
+        readout.read_table(path)
+    path.write_text("time v(vop)\n0 1\n")
+    with pytest.raises(readout.ReadoutError, match="fewer than two"):
+        readout.read_table(path)
+    path.write_text("time v(vop)\n0 1\n1e-9 2\n2e-9 3\n")
+    table = readout.read_table(path)
+    with pytest.raises(readout.ReadoutError, match="no v\\(von\\)"):
+        readout.column(table, "v(von)")
+
+
+def test_sample_outside_run_fails():
+    with pytest.raises(readout.ReadoutError):
+        readout.sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 2.0)
