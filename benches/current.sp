@@ -5,7 +5,7 @@ radsyncdemod current: supply current at 1 MHz, averaged over one window
 .include $ROOT/benches/fixtures/tissue.spice
 .include $ROOT/benches/fixtures/step_guard.spice
 
-.param fc=1e6 lead=20n
+.param fc=1e6 lead=23n
 
 * supplies: the read-out apart from the logic's bridges and buffers
 Vdd vdd 0 {vdd}
@@ -14,7 +14,7 @@ Vcm vcm 0 1.3
 Xclock clk 0 carrier_clock freq={fc} level={vdd}
 
 * controls: no search, 1 MHz range, middle codes
-Vrst rst_raw 0 pwl(0 0 2.25u 0 2.252u {vdd})
+Vrst rst_raw 0 pwl(0 {vdd} 100n {vdd} 102n 0 2.25u 0 2.252u {vdd})
 Rrst rst_raw rst_n 1k
 Vcal cal 0 0
 Vlf lf 0 0

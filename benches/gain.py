@@ -9,19 +9,18 @@ of the difference.
 import sys
 
 from radsync import readout, system
-from radsync.system import Excitation, Setup
+from radsync.system import Setup
 from radsync.trim import GAIN_TARGET, pick_gain_code
 
 AMPLITUDE = 60e-6   # A peak through 250 ohm: 15 mV at the pins
 
 
 def polarity_setup(name, fc, lf, gain_code, periods):
-    window = (periods + 1) / fc
-    first = 1.5 / fc + window        # after one warm-up window
+    """Window 0 warms up; windows 1 and 2 in one polarity, 3 and 4 in the other."""
     return Setup(name=name, fc=fc, lf=lf, gain_code=gain_code,
-                 stop=first + 4 * window + 0.5 / fc,
-                 excitations=[Excitation(AMPLITUDE, 0.0, first, first + 2 * window),
-                              Excitation(AMPLITUDE, 180.0, first + 2 * window, first + 4 * window)])
+                 stop=system.dump_start(fc, periods, 5) + 0.1 / fc,
+                 excitations=[system.excitation_for(fc, periods, 1, 2, AMPLITUDE, 0.0),
+                              system.excitation_for(fc, periods, 3, 4, AMPLITUDE, 180.0)])
 
 
 def polarity_gain(result, fc, periods):

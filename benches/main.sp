@@ -5,7 +5,7 @@ radsyncdemod main: in-phase reading of the tissue model at 1 MHz, logic acting
 .include $ROOT/benches/fixtures/tissue.spice
 .include $ROOT/benches/fixtures/step_guard.spice
 
-.param fc=1e6 lead=20n
+.param fc=1e6 lead=23n
 .param tw=17u
 .param tcal={189u + lead} tread={223u + lead} tend={257u + lead}
 
@@ -14,8 +14,8 @@ Vdd vdd 0 {vdd}
 Vcm vcm 0 1.3
 Xclock clk 0 carrier_clock freq={fc} level={vdd}
 
-* controls: reset over two clock periods, start-up search, 1 MHz range, middle codes
-Vrst rst_raw 0 pwl(0 0 2.25u 0 2.252u {vdd})
+* controls: reset pulse, start-up search, 1 MHz range, middle codes
+Vrst rst_raw 0 pwl(0 {vdd} 100n {vdd} 102n 0 2.25u 0 2.252u {vdd})
 Rrst rst_raw rst_n 1k
 Vcal cal_raw 0 {vdd}
 Rcal cal_raw cal 1k

@@ -8,15 +8,15 @@ from radsync import readout
 
 FC = 1e6
 PERIODS = 16
-LEAD = 20e-9
+LEAD = 23e-9
 CALIBRATE_FROM = 189e-6
 READ_FROM = 223e-6
 
 
-def reading(table, time, pins, output, found, after):
-    """The second window after `after`: hold value and in-phase amplitude at the pins."""
+def reading(time, pins, output, found, after, skip):
+    """A window after `after`, `skip` windows on: hold values and in-phase amplitude at the pins."""
     first = readout.window_near(found, after)
-    window = found[found.index(first) + 1]
+    window = found[found.index(first) + skip]
     held = readout.hold_values(time, output, window)
     return held, readout.pin_inphase(time, pins, window, FC, PERIODS, LEAD)
 
@@ -30,11 +30,13 @@ def main():
     output = readout.column(table, "v(vop)") - readout.column(table, "v(von)")
     found = readout.windows(time, readout.column(table, "v(xdut.pk)"), readout.column(table, "v(dump)"), vdd)
     done = readout.crossings(time, readout.column(table, "v(done)"), vdd / 2, rising=True)
-    if done.size == 0 or done[0] > CALIBRATE_FROM:
+    calibration = readout.window_near(found, CALIBRATE_FROM)
+    if done.size == 0 or done[0] > calibration.start:
         raise readout.ReadoutError("the offset search had not ended before the calibration reading")
 
-    (reference_out, reference_end), reference_pins = reading(table, time, pins, output, found, CALIBRATE_FROM)
-    (tissue_out, tissue_end), tissue_pins = reading(table, time, pins, output, found, READ_FROM)
+    # the resistor needs no settling; the tissue's membrane needs one window
+    (reference_out, reference_end), reference_pins = reading(time, pins, output, found, CALIBRATE_FROM, 0)
+    (tissue_out, tissue_end), tissue_pins = reading(time, pins, output, found, READ_FROM, 1)
     gain = reference_out / reference_pins
     error = 100 * abs(tissue_out / gain - tissue_pins) / abs(tissue_pins)
     print(f"search_done_us = {done[0] * 1e6:.4g}")

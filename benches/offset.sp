@@ -5,7 +5,7 @@ radsyncdemod offset: start-up search in both ranges, then both ranges read back
 .include $ROOT/benches/fixtures/tissue.spice
 .include $ROOT/benches/fixtures/step_guard.spice
 
-.param lead=20n
+.param lead=23n
 * schedule: 1 MHz search; 50 kHz search; 1 MHz read-back and gain; 50 kHz read-back
 .param t50k=190.7u tcal50k=220.7u t1m=1450.7u t50kback=1510.7u
 .param tplus={1468u + lead} tminus={1485u + lead} texcoff={1502u + lead}
@@ -25,7 +25,7 @@ Rclk_hold clk 0 100k
 .model relay sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * controls: range follows the clock; search at reset and again on cal rising at 50 kHz
-Vrst rst_raw 0 pwl(0 0 2.25u 0 2.252u {vdd})
+Vrst rst_raw 0 pwl(0 {vdd} 100n {vdd} 102n 0 2.25u 0 2.252u {vdd})
 Rrst rst_raw rst_n 1k
 Vcal cal_raw 0 pwl(0 {vdd} {t50k} {vdd} {t50k + 2n} 0 {tcal50k} 0 {tcal50k + 2n} {vdd})
 Rcal cal_raw cal 1k
@@ -55,7 +55,7 @@ Xlogic vdd 0 clk rst_n lf cal cmp int_en park dump strobe short
 .control
 save v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 set xtrtol=7
-tran 50n 1632u
+tran 100n 1632u
 set wr_vecnames
 set wr_singlescale
 wrdata offset.txt v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -9,14 +9,12 @@ the two responses at the code found.
 import sys
 
 from radsync import readout, system
-from radsync.system import Excitation, Setup
+from radsync.system import Setup
 from radsync.trim import phase_bisection
 
 AMPLITUDE = 60e-6
 FC = 1e6
 PERIODS = 16
-WINDOW = (PERIODS + 1) / FC
-FIRST = 1.5 / FC + WINDOW
 
 
 def response(result, plus, minus):
@@ -26,17 +24,14 @@ def response(result, plus, minus):
 
 
 def trial(code, with_inphase=False):
-    pairs = [(90.0, 270.0)] + ([(0.0, 180.0)] if with_inphase else [])
-    excitations = []
-    start = FIRST
-    for pair in pairs:
-        for phase in pair:
-            excitations.append(Excitation(AMPLITUDE, phase, start, start + WINDOW))
-            start += WINDOW
+    phases = [90.0, 270.0] + ([0.0, 180.0] if with_inphase else [])
+    excitations = [system.excitation_for(FC, PERIODS, index + 1, index + 1, AMPLITUDE, phase)
+                   for index, phase in enumerate(phases)]
     setup = Setup(name=f"quadrature_code{code}" + ("_check" if with_inphase else ""), fc=FC,
-                  phase_code=code, stop=start + 0.5 / FC, excitations=excitations)
+                  phase_code=code, stop=system.dump_start(FC, PERIODS, len(phases) + 1) + 0.1 / FC,
+                  excitations=excitations)
     result = system.run(setup)
-    expected = 1 + 2 * len(pairs)
+    expected = 1 + len(phases)
     if len(result.windows) < expected:
         raise readout.ReadoutError(f"{len(result.windows)} windows where {expected} were expected")
     quadrature = response(result, 1, 2)

@@ -33,15 +33,14 @@ XMDN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 * vbnr, degenerated NMOS tails (1/20 of a gm tail)
 XMOR vbnr nb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDR vbnr vbnr nsr vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1/20 of a gm tail, L as the tail
-XRDR nsr vss vss sky130_fd_pr__res_high_po_0p35 l=365 $ 350 kOhm, 20x the tail resistor
+XRDR nsr vss vss sky130_fd_pr__res_high_po_0p35 l=438 $ 420 kOhm, 20x the tail resistor
 
 * vbpr, degenerated PMOS loads (1/18 of a fixed gm load)
-* Its sink copies the vbnr branch, so the gm tails and loads share one mirror
-* and their balance rests on the degenerated devices alone.
-XMSR vbpr vbnr nsp vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XMDR
-XRSR nsp vss vss sky130_fd_pr__res_high_po_0p35 l=365
+* The sink is a plain vbn unit, not a copy of the degenerated vbnr branch: a copy
+* would stack the tail and load drops and leave it no headroom at ss, 1.7 V.
+XMSR vbpr vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA unit
 XMPR vbpr vbpr psr vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1/18 of a fixed load
-XRPR vdd psr vss sky130_fd_pr__res_high_po_0p35 l=365 $ 350 kOhm, 18x the load resistor
+XRPR vdd psr vss sky130_fd_pr__res_high_po_0p35 l=474.5 $ 455 kOhm, 18x the load resistor
 
 * vbp, plain PMOS sources
 XMSP vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

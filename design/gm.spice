@@ -15,24 +15,24 @@ XM2 outn inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=4
 * R1 in two halves, R2 between them
 * The range switch shorts R2 in the 1 MHz range. It sits at the middle of the
 * degeneration so its own resistance is the only part that is not res_high_po.
-XR1A s1 ra vss sky130_fd_pr__res_high_po_1p41 l=59.73 $ 14.0 kOhm
-XR2A ra rm vss sky130_fd_pr__res_high_po_1p41 l=275.41 $ 63.7 kOhm, sets the 5.000 ratio
-XR2B rm rb vss sky130_fd_pr__res_high_po_1p41 l=275.41 $ 63.7 kOhm
-XR1B rb s2 vss sky130_fd_pr__res_high_po_1p41 l=59.73 $ 14.0 kOhm
+XR1A s1 ra vss sky130_fd_pr__res_high_po_1p41 l=50.76 $ 11.9 kOhm, Gm 31.6 uS with C_int 16.1 pF
+XR2A ra rm vss sky130_fd_pr__res_high_po_1p41 l=239.05 $ 55.3 kOhm, sets the 5.000 ratio
+XR2B rm rb vss sky130_fd_pr__res_high_po_1p41 l=239.05 $ 55.3 kOhm
+XR1B rb s2 vss sky130_fd_pr__res_high_po_1p41 l=50.76 $ 11.9 kOhm
 XWN ra lf_b rb vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 60 Ohm at tt, 110 at ss_cold
 XWP ra lf rb vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ little help near 0.75 V
 
-* split tails, long for r_t, 0.35 V on res_high_po
+* split tails, long for r_t, 0.42 V on res_high_po
 XMT1 s1 vbnr t1 vss sky130_fd_pr__nfet_01v8 w=100 l=8 nf=10 ad=29 as=29 pd=200.58 ps=200.58 $ L=8 for r_t, area for matching
 XMT2 s2 vbnr t2 vss sky130_fd_pr__nfet_01v8 w=100 l=8 nf=10 ad=29 as=29 pd=200.58 ps=200.58 $ as XMT1
-XRT1 t1 vss vss sky130_fd_pr__res_high_po_5p73 l=307.7 $ 17.5 kOhm, wide for 0.05% matching
-XRT2 t2 vss vss sky130_fd_pr__res_high_po_5p73 l=307.7 $ 17.5 kOhm
+XRT1 t1 vss vss sky130_fd_pr__res_high_po_5p73 l=369.2 $ 21.0 kOhm, wide for 0.05% matching
+XRT2 t2 vss vss sky130_fd_pr__res_high_po_5p73 l=369.2 $ 21.0 kOhm
 
 * fixed loads, 18 uA each
 XMLP outp vbpr l1 vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=4 nf=9 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ 18x the vbpr diode
 XMLN outn vbpr l2 vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=4 nf=9 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ 18x the vbpr diode
-XRL1 vdd l1 vss sky130_fd_pr__res_high_po_5p73 l=341.9 $ 19.4 kOhm, wide for matching
-XRL2 vdd l2 vss sky130_fd_pr__res_high_po_5p73 l=341.9 $ 19.4 kOhm
+XRL1 vdd l1 vss sky130_fd_pr__res_high_po_5p73 l=444.5 $ 25.2 kOhm, 0.45 V, wide for matching
+XRL2 vdd l2 vss sky130_fd_pr__res_high_po_5p73 l=444.5 $ 25.2 kOhm
 
 * CMFB-controlled loads, 2 uA each
 * Only this small part follows the CMFB, so the gate node stays light and fast.

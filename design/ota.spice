@@ -63,6 +63,12 @@ XKPY kz ky vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1
 XKNZ kz kz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XKND vcm kz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* output load
+* The dump samples the OTA noise over its whole bandwidth, so the load holds the
+* crossover near 12 MHz, still well above the 1 MHz commutation.
+XCL1 vop vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4 $ 2 pF
+XCL2 von vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
+
 * wiring
 RWCM vcm vcmg 100
 CWOP vop vss 15f

@@ -132,7 +132,7 @@ Second round
        delay line can only add lag.
      - serious
      - The carrier clock leads the carrier's zero crossings at the pins by
-       20 ns, the typical delay of the line at its middle code plus the
+       23 ns, the typical delay of the line at its middle code plus the
        drivers. Every bench and the datasheet use that value.
      - ``quadrature`` bench at every corner
    * - R2-4

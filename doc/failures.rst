@@ -15,3 +15,46 @@ Each failure met while designing, with its cause and its fix. The newest is last
      - The Icarus library behind ``d_cosim`` cannot be started twice in one process.
      - Every deck that runs the logic holds exactly one transient. Trim searches that need
        several runs (gain, phase) are command benches that start one ngspice per run.
+   * - The logic stayed silent in the whole-circuit transient: dump, int_en and strobe never
+       rose, and the integrator railed. Later the same happened in a 50 kHz run.
+     - rst_n was low from time zero and released before the first clock edge. Icarus saw no
+       falling edge on rst_n, so the asynchronous reset never ran and every register stayed
+       unknown. A clock edge during reset hid this at 1 MHz.
+     - Every bench drives a reset pulse: rst_n starts high, falls at 100 ns and rises at
+       2.25 us.
+   * - A whole-circuit transient ran at about 3.5 s per simulated microsecond, so a 258 us
+       reading took 15 minutes.
+     - ngspice lowers trtol from 7 to 1 for the whole circuit as soon as any XSPICE device is
+       present, which multiplies the time points in smooth stretches.
+     - ``set xtrtol=7`` before every transient that holds the logic.
+   * - The first gain reading came out at 29 V/V instead of about 40. Some periods integrated
+       only one half, because p1 or p2 was skipped and pk pulsed during integration.
+     - The retiming flip-flop of the drivers (a kit cell) flipped state in one time step while
+       its clock was steady. With steps of several ns during the delay line's edges, Newton
+       converged on the latch's other stable state. The cell alone is clean, and so is the
+       whole circuit with a 1 ns step.
+     - benches/fixtures/step_guard.spice puts a breakpoint every 2 ns for 50 ns after each
+       clock edge, which bounds the step where the latches switch and leaves it free
+       elsewhere.
+   * - The extractor read a pure carrier 0.8% low from a transient with a 50 ns step.
+     - It interpolated linearly onto a uniform grid, and 20 points a period lose that much.
+     - A weighted least-squares fit on the simulator's own points, exact for a pure carrier.
+   * - The noise post script found no DAC noise.
+     - ngspice names MOSFET contributions ``onoise.m.x...`` with dotted parts, and resistor
+       contributions ``onoise_r.x...`` with underscored parts. Only the second form was read.
+     - Both forms are read, and a test holds one of each.
+   * - The comparator showed a systematic offset of -2.6 mV without mismatch.
+     - The set-reset latch loaded the two StrongARM nodes differently, depending on the
+       previous decision.
+     - Inverters between the StrongARM nodes and the latch give both sides the same load.
+   * - The delay line's rising and falling edges differed by about 40 ns at some codes.
+     - The trim capacitors were switched at the bottom plate, so deselected plates floated,
+       and one select polarity was inverted.
+     - Top-plate transmission-gate switches with the right polarity; the duty cycle now
+       stays at 50 +- 0.1%.
+   * - The integrator's switched-capacitor CMFB had no defined DC output level in an
+       operating point, and the gm CMFB's held gate drifted while parked.
+     - A switched-capacitor loop alone sets no DC level, and the hold node has only
+       leakage to hold it.
+     - A slow 20 nA common-mode keeper in the OTA, and antiparallel diodes across the gm hold
+       switch that keep the held gate within about 2 mV.

@@ -22,10 +22,37 @@ DESIGN_FILES = ["design/radsync_analog.spice", "design/logic_if.spice", "benches
 
 # The carrier clock leads the carrier's zero crossings at the pins by this much
 # (an interface requirement): the delay line's middle code plus the drivers.
-LEAD = 20e-9
+LEAD = 23e-9
 
 # reference resistor of the calibration set-up, ohm
 RREF = 250.0
+
+
+# Reset falls at 100 ns, so the co-simulated logic sees an edge on rst_n (a reset
+# low from time zero never triggers it), and is released at 2.25 us. The logic
+# starts its first window on the first falling clock edge after the release.
+RESET_RELEASE = 2.25e-6
+
+
+def first_dump(fc: float) -> float:
+    """Start of the first window's dump: the first falling clock edge after reset.
+
+    The clock rises at whole periods from 1/fc on and is low before that.
+    """
+    edge = 1.5 / fc
+    while edge < RESET_RELEASE:
+        edge += 1.0 / fc
+    return edge
+
+
+def dump_start(fc: float, periods: int, window: int) -> float:
+    return first_dump(fc) + window * (periods + 1) / fc
+
+
+def excitation_for(fc: float, periods: int, first: int, last: int, amplitude: float, phase_deg: float):
+    """Excite windows first..last: from the rising edge before the first dump to the one before the next."""
+    return Excitation(amplitude, phase_deg, dump_start(fc, periods, first) - 0.5 / fc,
+                      dump_start(fc, periods, last + 1) - 0.5 / fc)
 
 
 class RunError(RuntimeError):
@@ -77,7 +104,7 @@ def deck(setup: Setup, vdd: float, header: str, netlist: str) -> str:
         "Vdd vdd 0 {vdd}",
         "Vcm vcm 0 1.3",
         f"Xclock clk 0 carrier_clock freq={setup.fc} level={vdd}",
-        "Vrst rst_raw 0 pwl(0 0 2.25u 0 2.252u {vdd})",
+        f"Vrst rst_raw 0 pwl(0 {{vdd}} 100n {{vdd}} 102n 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 2e-9:.6g} {{vdd}})",
         "Rrst rst_raw rst_n 1k",
         f"Vcal cal_raw 0 {vdd * setup.cal}",
         "Rcal cal_raw cal 1k",

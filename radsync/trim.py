@@ -5,8 +5,8 @@ from __future__ import annotations
 GAIN_TARGET = 40.0
 
 # C_int of each gain code in trim units, as drawn in design/intcap.spice: a main
-# array of four 28.83 um squares and one of 16.6 um, plus the code in units.
-MAIN_UNITS = 4.0 + (16.6 / 28.83) ** 2
+# array of four 30.92 um squares and one of 17.8 um, plus the code in units.
+MAIN_UNITS = 4.0 + (17.8 / 30.92) ** 2
 STEP_UNITS = 1.0
 
 

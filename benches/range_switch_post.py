@@ -1,0 +1,45 @@
+"""Windows after a range switch until the reading holds within 1% of its final value."""
+
+import os
+import sys
+from pathlib import Path
+
+from radsync import readout
+
+SWITCH = 50.7e-6
+LEAD = 23e-9
+SETTLED = 0.01
+
+
+def settle_count(readings, tolerance=SETTLED):
+    """1-based index of the first reading from which every later one lies within tolerance of the last."""
+    if not readings:
+        raise readout.ReadoutError("no window after the switch")
+    final = readings[-1]
+    count = len(readings)
+    for index in range(len(readings) - 1, -1, -1):
+        if abs(readings[index] - final) > tolerance * abs(final):
+            break
+        count = index + 1
+    return count
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    table = readout.read_table(folder / "range_switch.txt")
+    time = readout.column(table, "time")
+    pins = readout.column(table, "v(inp)") - readout.column(table, "v(inn)")
+    output = readout.column(table, "v(vop)") - readout.column(table, "v(von)")
+    found = readout.windows(time, readout.column(table, "v(xdut.pk)"), readout.column(table, "v(dump)"), vdd)
+    after = [window for window in found if window.start > SWITCH]
+    gains = [readout.hold_values(time, output, window)[0]
+             / readout.pin_inphase(time, pins, window, 50e3, 4, LEAD) for window in after]
+    for index, gain in enumerate(gains, start=1):
+        print(f"switch_gain_{index} = {gain:.5g}")
+    print(f"windows = {settle_count(gains)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,56 @@
+# radsyncdemod
+
+radsyncdemod is a synchronous-detection bioimpedance read-out IP in SKY130 (sky130A) at 1.8 V. It measures the in-phase amplitude of an electrode voltage at a carrier supplied by the system, for a wearable body-composition and respiration chip. A source-degenerated NMOS transconductor turns the pin voltage into a current, transmission-gate switches commutate that current with the carrier's own clock (delayed by a 4-bit trimmable delay line), and a fully differential integrate-and-dump sums it over 16 periods (1 MHz range) or 4 periods (50 kHz range). A 6-bit current DAC trims the offset, a StrongARM comparator gives its sign, and SystemVerilog logic sequences the windows and searches the offset at start-up. Every block is transistors on the kit.
+
+```
+ inp ──┬─[short]─┐                                                        ┌── vop
+ inn ──┘         ├─[gm: NMOS pair, split tails, R1 (+R2 at 50 kHz)]─[commutator]─[OTA + 2 x C_int + dump]─┤
+                 │        PMOS loads + CMFB             ▲  ▲          ▲   ▲    └── von
+ clk ─[delay line, ph3..ph0]─[non-overlap drivers]──────┘  │  [offset DAC] [StrongARM]── cmp
+                                   ▲ int_en               │       ▲ code   ▲ strobe
+                      [sequencer + offset search (rtl/)] ◄─────────────────┘
+ [constant-gm bias + start-up] ── every bias current
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+Two commands set up and run everything on a fresh machine of this project's kind (ngspice, Icarus Verilog and the sky130A kit installed). Each installs the Python packages it imports.
+
+    make main     # reads the tissue model at the typical corner and plots the integrator outputs (build/main_tt.png)
+    make test     # the project's own tests (pytest)
+
+`make signoff` runs the whole sign-off, which CI also runs through `.ci/run`.
+
+The project needs `signoff`, the sign-off tool of this workplace, which judges the benches against the locked limits in `signoff/radsyncdemod.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+
+## Interface
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V |
+| inp, inn | input | electrode voltage, common mode 1.25 to 1.35 V, full scale ±20 mV in-phase |
+| clk | input | carrier clock; its rising edges lead the carrier's rising zero crossings at the pins by 23 ns |
+| lf | input | range: 0 for 1 MHz (16 periods), 1 for 50 kHz (4 periods) |
+| ph3..ph0 | input | phase trim, about 2 ns a step |
+| g2..g0 | input | gain trim, C_int about 12% of its middle value a step |
+| rst_n, cal | input | logic reset; cal starts the offset search of the present range |
+| vop, von | output | integrator outputs; sample vop - von during the hold |
+| eoc, done | output | end of each window; end of the offset search |
+
+A reading is n + 1 carrier periods: half a period of dump, n periods of integration starting on a commutation edge, and half a period of hold, during which the comparator strobes and an outside converter samples the output. The trim procedure runs offset first (the logic's search, in each range), then one gain code from a 1 MHz reading of a reference resistor for both ranges, then the phase code by signed bisection on a quadrature input at 1 MHz.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| design/ | one hand-written SPICE subcircuit a block; `radsync_analog.spice` connects them; `logic_if.spice` runs the logic in ngspice |
+| rtl/ | the sequencer and offset search in SystemVerilog |
+| benches/ | ngspice decks, post scripts and the trim benches; `fixtures/` holds the tissue-and-electrode model |
+| radsync/ | the carrier extractor, the readout and noise post-processing, the trim decisions |
+| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
+| tests/ | pytest tests of the project's own measurement code, and the logic's Icarus bench |
+| doc/ | design review and design failures |
