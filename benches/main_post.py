@@ -21,10 +21,7 @@ def reading(time, pins, output, found, after, skip):
     return held, readout.pin_inphase(time, pins, window, FC, PERIODS, LEAD)
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    table = readout.read_table(folder / "main.txt")
+def evaluate(table, vdd):
     time = readout.column(table, "time")
     pins = readout.column(table, "v(inp)") - readout.column(table, "v(inn)")
     output = readout.column(table, "v(vop)") - readout.column(table, "v(von)")
@@ -38,14 +35,21 @@ def main():
     (reference_out, reference_end), reference_pins = reading(time, pins, output, found, CALIBRATE_FROM, 0)
     (tissue_out, tissue_end), tissue_pins = reading(time, pins, output, found, READ_FROM, 1)
     gain = reference_out / reference_pins
-    error = 100 * abs(tissue_out / gain - tissue_pins) / abs(tissue_pins)
-    print(f"search_done_us = {done[0] * 1e6:.4g}")
-    print(f"windows_found = {len(found)}")
-    print(f"calibration_gain = {gain:.5g}")
-    print(f"tissue_inphase_mv = {tissue_pins * 1e3:.5g}")
-    print(f"tissue_reading_mv = {tissue_out / gain * 1e3:.5g}")
-    print(f"hold_droop_mv = {(tissue_end - tissue_out) * 1e3:.4g}")
-    print(f"reading_error_pct = {error:.4g}")
+    return {
+        "search_done_us": done[0] * 1e6,
+        "windows_found": len(found),
+        "calibration_gain": gain,
+        "tissue_inphase_mv": tissue_pins * 1e3,
+        "tissue_reading_mv": tissue_out / gain * 1e3,
+        "hold_droop_mv": (tissue_end - tissue_out) * 1e3,
+        "reading_error_pct": 100 * abs(tissue_out / gain - tissue_pins) / abs(tissue_pins),
+    }
+
+
+def main():
+    table = readout.read_table(Path(os.environ["SIGNOFF_DIR"]) / "main.txt")
+    for name, value in evaluate(table, float(os.environ["SIGNOFF_VDD"])).items():
+        print(f"{name} = {value:.5g}")
     return 0
 
 

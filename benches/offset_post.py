@@ -21,10 +21,7 @@ def code_at(table, time, at, vdd):
     return int("".join("1" if bit else "0" for bit in bits), 2)
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    table = readout.read_table(folder / "offset.txt")
+def evaluate(table, vdd):
     time = readout.column(table, "time")
     pins = readout.column(table, "v(inp)") - readout.column(table, "v(inn)")
     vop, von = readout.column(table, "v(vop)"), readout.column(table, "v(von)")
@@ -49,14 +46,22 @@ def main():
         inside = (time >= window.start) & (time <= window.end)
         excursion = max(excursion, float(np.max(np.abs(output[inside]))) / 2)
 
-    print(f"offset_gain = {gain:.5g}")
-    print(f"code_1mhz = {code_at(table, time, T1M + 10e-6, vdd)}")
-    print(f"code_50khz = {code_at(table, time, T50K_BACK + 100e-6, vdd)}")
-    print(f"untrimmed_uv = {untrimmed * 1e6:.4g}")
-    print(f"trimmed_1mhz_uv = {max(abs(value) for value in trimmed_1m) * 1e6:.4g}")
-    print(f"trimmed_50khz_uv = {max(abs(value) for value in trimmed_50k) * 1e6:.4g}")
-    print(f"trimmed_uv = {worst * 1e6:.4g}")
-    print(f"peak_excursion_mv = {excursion * 1e3:.4g}")
+    return {
+        "offset_gain": gain,
+        "code_1mhz": code_at(table, time, T1M + 10e-6, vdd),
+        "code_50khz": code_at(table, time, T50K_BACK + 100e-6, vdd),
+        "untrimmed_uv": untrimmed * 1e6,
+        "trimmed_1mhz_uv": max(abs(value) for value in trimmed_1m) * 1e6,
+        "trimmed_50khz_uv": max(abs(value) for value in trimmed_50k) * 1e6,
+        "trimmed_uv": worst * 1e6,
+        "peak_excursion_mv": excursion * 1e3,
+    }
+
+
+def main():
+    table = readout.read_table(Path(os.environ["SIGNOFF_DIR"]) / "offset.txt")
+    for name, value in evaluate(table, float(os.environ["SIGNOFF_VDD"])).items():
+        print(f"{name} = {value:.5g}")
     return 0
 
 

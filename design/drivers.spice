@@ -1,14 +1,50 @@
 * Commutator phase drivers with park retiming and non-overlap
 
+* retiming flip-flop, rising edge
+* Static master-slave with transmission gates and clocked feedback. The kit's
+* flip-flop lost its state in the whole-circuit transient, and so did this one with
+* only its junction capacitance, so each storage node carries 30 fF. Clock to output
+* stays well inside the delay before the phase clock.
+.subckt retime_dff vdd vss clk d q
+*.PININFO vdd:B vss:B clk:I d:I q:O
+* local clocks
+XPCB clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCB clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XPCI clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCI clki clkb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+* master, transparent while clk is low
+XNM1 m clkb d vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XPM1 m clki d vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPM2 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNM2 mb m vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XPM3 mf mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNM3 mf mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNM4 m clki mf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPM4 m clkb mf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* slave, transparent while clk is high
+XNS1 s clki mb vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XPS1 s clkb mb vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPS2 q s vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS2 q s vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XPS3 sf q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNS3 sf q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNS4 s clkb sf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPS4 s clki sf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Cm m vss 30f
+Cmb mb vss 30f
+Cs s vss 30f
+Csf sf vss 30f
+.ends retime_dff
+
 .subckt drivers vdd vss clkd int_en p1 p1b p2 p2b pk pkb
 *.PININFO vdd:B vss:B clkd:I int_en:I p1:O p1b:O p2:O p2b:O pk:O pkb:O
 
 * window retiming
 * en1 gates p1 and changes on a clkd rising edge, en2 gates p2 and follows half a period later,
 * so neither request can glitch when the window opens or closes.
-xretime1 clkd int_en vss vss vdd vdd en1 sky130_fd_sc_hd__dfxtp_1
+xretime1 vdd vss clkd int_en en1 retime_dff
 xclockb clkd vss vss vdd vdd clkdb sky130_fd_sc_hd__clkinv_1
-xretime2 clkdb en1 vss vss vdd vdd en2 sky130_fd_sc_hd__dfxtp_1
+xretime2 vdd vss clkdb en1 en2 retime_dff
 
 * phase clock
 * The phases run on a copy of clkd delayed past the flops' clock-to-output time.

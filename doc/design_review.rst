@@ -141,7 +141,10 @@ Second round
      - serious
      - The logic runs four dump-and-integrate windows before the first
        decision.
-     - logic bench; ``main`` bench starts the search at reset
+     - logic bench checks the four warm-up windows; ``main`` and ``offset``
+       start the search right after reset, but from the operating point. A run
+       from discharged CMFB capacitors is not built yet and stands on the
+       pending list
    * - R2-5
      - The noise bench weighed the DAC at the carrier, where its 1/f noise has
        vanished, although DAC noise enters at baseband.

@@ -7,8 +7,8 @@ ngspice has no periodic noise analysis, so the figure is an estimate:
   to the input by the signal transfer H(f) of the held circuit, and the
   reading sees their sum over the carrier and its odd harmonics with weights
   8/(pi^2 k^2). One reading then has sigma = (pi/2) e / sqrt(2 T).
-* The DAC feeds the virtual grounds after the commutator, so its noise is not
-  chopped. Referred to the input by the same H(f), it is weighed by the
+* The DAC and its reference from the bias feed the virtual grounds after the
+  commutator, so their noise is not chopped. Referred to the input by the same H(f), it is weighed by the
   window's sinc^2(pi f T) and integrated from F_LOW upwards:
   sigma = (pi/2) sqrt(integral of e^2 sinc^2).
 * The OTA and the dump switches are taken from a second run in the dump
@@ -151,10 +151,12 @@ def sampled_sigma(spectra: Spectra, power, f_low=F_LOW):
     return math.sqrt(float(np.trapezoid(loglog(spectra.frequency, power, grid), grid)))
 
 
+# The bias feeds the gm tails, where its noise is chopped, and the DAC reference,
+# where it is not; its devices are counted in both groups, a small overestimate.
 GROUPS = {
     "chopped": ["xgm", "xbias", "xcomm"],
     "source": ["xfixture"],
-    "dac": ["xdac"],
+    "dac": ["xdac", "xbias"],
     "sampled": ["xota", "xcap"],
 }
 

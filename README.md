@@ -43,11 +43,21 @@ The project needs `signoff`, the sign-off tool of this workplace, which judges t
 
 A reading is n + 1 carrier periods: half a period of dump, n periods of integration starting on a commutation edge, and half a period of hold, during which the comparator strobes and an outside converter samples the output. The trim procedure runs offset first (the logic's search, in each range), then one gain code from a 1 MHz reading of a reference resistor for both ranges, then the phase code by signed bisection on a quadrature input at 1 MHz.
 
+## How the benches run
+
+The benches are plain ngspice decks, except the gain and phase trims, which need one transient per step and so run as Python command benches (`benches/gain.py`, `benches/quadrature.py`) that start ngspice once per run. The logic runs inside ngspice through d_cosim and Icarus, with kit buffers between every bridge and the analog. Three things in the transient benches are there for the simulator, not the circuit:
+
+- A reset pulse (rst_n high, low from 100 ns to 2.25 us): a reset held low from time zero never triggers the co-simulated logic's asynchronous reset.
+- `set xtrtol=7`, because ngspice otherwise lowers trtol to 1 for the whole circuit once any XSPICE device is present.
+- `benches/fixtures/step_guard.spice`, which puts a breakpoint every 2 ns for 50 ns after each clock edge. Without it the kit's standard-cell latches in the drivers can land in their other state when the step grows to several ns.
+
+Transients start from the operating point. Noise comes from two `.noise` runs (commutator held in phase 1, and the dump state) and is an estimate, since ngspice has no periodic noise analysis; `radsync/noise.py` gives the method.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| design/ | one hand-written SPICE subcircuit a block; `radsync_analog.spice` connects them; `logic_if.spice` runs the logic in ngspice |
+| design/ | one SPICE subcircuit a block; `radsync_analog.spice` connects them; `logic_if.spice` runs the logic in ngspice |
 | rtl/ | the sequencer and offset search in SystemVerilog |
 | benches/ | ngspice decks, post scripts and the trim benches; `fixtures/` holds the tissue-and-electrode model |
 | radsync/ | the carrier extractor, the readout and noise post-processing, the trim decisions |
