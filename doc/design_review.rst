@@ -1,14 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. The reviewers worked
-concrete cases through it (headroom, range, stability and start-up at the worst
-corner, the logic's sequences, the CPU time of the longest run), recomputed its
-budgets, and reported only faults they could show with a failing case. A second
+The plan was reviewed before any circuit was designed, by working concrete
+cases through it (headroom, range, stability and start-up at the worst corner,
+the logic's sequences, the CPU time of the longest run) and recomputing its
+budgets. Only faults that could be shown with a failing case were kept. A second
 round read the fixed plan against the specification. This table keeps every
-finding with its fix and the bench, test or run that covers it. Figures quoted
-in the right-hand column come from the runs named in the README's results
-table.
+finding with its fix and the bench, test or run that covers it.
 
 First round
 -----------

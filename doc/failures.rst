@@ -29,13 +29,14 @@ Each failure met while designing, with its cause and its fix. The newest is last
      - ``set xtrtol=7`` before every transient that holds the logic.
    * - The first gain reading came out at 29 V/V instead of about 40. Some periods integrated
        only one half, because p1 or p2 was skipped and pk pulsed during integration.
-     - The retiming flip-flop of the drivers (a kit cell) flipped state in one time step while
-       its clock was steady. With steps of several ns during the delay line's edges, Newton
-       converged on the latch's other stable state. The cell alone is clean, and so is the
-       whole circuit with a 1 ns step.
-     - benches/fixtures/step_guard.spice puts a breakpoint every 2 ns for 50 ns after each
-       clock edge, which bounds the step where the latches switch and leaves it free
-       elsewhere.
+     - The retiming flip-flops of the drivers (kit cells) changed state in one time step
+       while their clock was steady. The cell alone is clean, and so is the whole circuit
+       with a 1 or 2 ns step; with the default step control the latches flipped, and a
+       breakpoint every 2 ns after each clock edge (benches/fixtures/step_guard.spice) cured
+       most but not all of it. An own flip-flop with only junction capacitance flipped the
+       same way.
+     - The drivers use an own static flip-flop with 30 fF on each storage node, which holds
+       its state through the whole-circuit transient; the step guard stays in the benches.
    * - The extractor read a pure carrier 0.8% low from a transient with a 50 ns step.
      - It interpolated linearly onto a uniform grid, and 20 points a period lose that much.
      - A weighted least-squares fit on the simulator's own points, exact for a pure carrier.

@@ -11,6 +11,8 @@ from radsync.extract import ExtractError, extract
 
 # the outside converter samples this long after the hold starts and before it ends
 HOLD_GUARD = 20e-9
+# park pulses shorter than this are glitches, not integration windows
+MIN_WINDOW = 200e-9
 
 
 class ReadoutError(ValueError):
@@ -64,8 +66,12 @@ def crossings(time, signal, level, rising):
     return time[index] + (level - left) / (right - left) * (time[index + 1] - time[index])
 
 
-def windows(time, park, dump, vdd) -> list[Window]:
-    """Integration windows: park low; each hold ends when the next dump rises."""
+def windows(time, park, dump, vdd, shortest=MIN_WINDOW) -> list[Window]:
+    """Integration windows: park low; each hold ends when the next dump rises.
+
+    The drivers can drop park for about a nanosecond in the dump; such pulses
+    are left out.
+    """
     starts = crossings(time, park, vdd / 2, rising=False)
     ends = crossings(time, park, vdd / 2, rising=True)
     dumps = crossings(time, dump, vdd / 2, rising=True)
@@ -75,6 +81,8 @@ def windows(time, park, dump, vdd) -> list[Window]:
         if later.size == 0:
             break
         end = later[0]
+        if end - start < shortest:
+            continue
         following = dumps[dumps > end]
         hold_end = following[0] if following.size else time[-1]
         found.append(Window(start=float(start), end=float(end), hold_end=float(hold_end)))

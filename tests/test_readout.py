@@ -43,6 +43,18 @@ def test_windows_are_found_in_order():
         assert window.hold_end == pytest.approx(base + (N + 1.5) / FC, abs=2e-9)
 
 
+def test_park_glitches_are_not_windows():
+    time, park, dump, _, _ = run()
+    # a 1 ns drop of park in the dump of the second window
+    glitch = (time > 5.52e-6) & (time < 5.5215e-6)
+    assert np.count_nonzero(glitch) >= 1
+    park = np.where(glitch, 0.0, park)
+    assert len(readout.windows(time, park, dump, VDD, shortest=0.0)) == 4
+    found = readout.windows(time, park, dump, VDD)
+    assert len(found) == 3
+    assert found[1].start == pytest.approx(5e-6 + 1e-6 + 20e-9, abs=2e-9)
+
+
 def test_hold_values_follow_each_window():
     time, park, dump, output, _ = run()
     found = readout.windows(time, park, dump, VDD)
