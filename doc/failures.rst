@@ -59,3 +59,9 @@ Each failure met while designing, with its cause and its fix. The newest is last
        leakage to hold it.
      - A slow 20 nA common-mode keeper in the OTA, and antiparallel diodes across the gm hold
        switch that keep the held gate within about 2 mV.
+   * - With the clock leading the carrier by 23 ns, the phase trim found its null at code 14
+       at tt and would have needed code 17 or more at ff_cold, past the end of the 4-bit
+       range.
+     - The lead was set from the delay line and drivers alone. The signal path adds about
+       13 ns of its own phase at 1 MHz.
+     - The lead is 36 ns, which puts the null near the middle code at tt.

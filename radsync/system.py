@@ -21,8 +21,9 @@ DESIGN_FILES = ["design/radsync_analog.spice", "design/logic_if.spice", "benches
                 "benches/fixtures/step_guard.spice"]
 
 # The carrier clock leads the carrier's zero crossings at the pins by this much
-# (an interface requirement): the delay line's middle code plus the drivers.
-LEAD = 23e-9
+# (an interface requirement): the delay line's middle code and the drivers, about
+# 23 ns at tt, plus about 13 ns of phase in the signal path at 1 MHz.
+LEAD = 36e-9
 
 # reference resistor of the calibration set-up, ohm
 RREF = 250.0
