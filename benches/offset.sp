@@ -5,7 +5,7 @@ radsyncdemod offset: start-up search in both ranges, then both ranges read back
 .include $ROOT/benches/fixtures/tissue.spice
 .include $ROOT/benches/fixtures/step_guard.spice
 
-.param lead=36n
+.param lead=10n
 * schedule: 1 MHz search; 50 kHz search; 1 MHz read-back and gain; 50 kHz read-back
 .param t50k=190.7u tcal50k=220.7u t1m=1450.7u t50kback=1510.7u
 .param tplus={1468u + lead} tminus={1485u + lead} texcoff={1502u + lead}

@@ -8,7 +8,7 @@ import numpy as np
 
 from radsync import readout
 
-LEAD = 36e-9
+LEAD = 10e-9
 T50K, T1M, T50K_BACK = 190.7e-6, 1450.7e-6, 1510.7e-6
 TPLUS, TMINUS = 1468e-6 + LEAD, 1485e-6 + LEAD
 CODES = [f"v(code{bit})" for bit in range(5, -1, -1)]

@@ -7,7 +7,7 @@ from pathlib import Path
 from radsync import readout
 
 SWITCH = 50.7e-6
-LEAD = 36e-9
+LEAD = 10e-9
 SETTLED = 0.01
 
 

@@ -130,10 +130,11 @@ Second round
        delay line can only add lag.
      - serious
      - The carrier clock leads the carrier's zero crossings at the pins by
-       36 ns, and every bench and the README use that value. It is the delay
-       of the line at its middle code plus the drivers (about 23 ns at tt) and
-       about 13 ns for the phase of the signal path, which the first
-       quadrature runs showed as the null lying six codes above the middle.
+       10 ns, and every bench and the README use that value. It is the delay
+       of the line at its middle code plus the drivers (about 23 ns at tt),
+       less about 13 ns by which the signal path itself lags at 1 MHz; the
+       first quadrature runs showed that lag as a null six codes above the
+       middle.
      - ``quadrature`` bench at every corner
    * - R2-4
      - The first decision of the start-up search could come before the

@@ -61,7 +61,9 @@ Each failure met while designing, with its cause and its fix. The newest is last
        switch that keep the held gate within about 2 mV.
    * - With the clock leading the carrier by 23 ns, the phase trim found its null at code 14
        at tt and would have needed code 17 or more at ff_cold, past the end of the 4-bit
-       range.
-     - The lead was set from the delay line and drivers alone. The signal path adds about
-       13 ns of its own phase at 1 MHz.
-     - The lead is 36 ns, which puts the null near the middle code at tt.
+       range. A first correction to 36 ns moved the null the wrong way (code 8 read twice
+       the quadrature).
+     - The lead was set from the delay line and drivers alone, and the signal path lags by
+       about 13 ns at 1 MHz, so the commutation must come that much later. The first
+       correction took the lag for a lead.
+     - The lead is 10 ns, the middle-code delay less the lag of the signal path.

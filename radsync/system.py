@@ -22,8 +22,8 @@ DESIGN_FILES = ["design/radsync_analog.spice", "design/logic_if.spice", "benches
 
 # The carrier clock leads the carrier's zero crossings at the pins by this much
 # (an interface requirement): the delay line's middle code and the drivers, about
-# 23 ns at tt, plus about 13 ns of phase in the signal path at 1 MHz.
-LEAD = 36e-9
+# 23 ns at tt, less about 13 ns by which the signal path lags at 1 MHz.
+LEAD = 10e-9
 
 # reference resistor of the calibration set-up, ohm
 RREF = 250.0
