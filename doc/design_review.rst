@@ -74,7 +74,8 @@ First round
      - serious
      - sigma(dI) at most 35 nA; the offset bench prints the peak excursion of
        its 50 kHz windows for every sample.
-     - ``offset`` bench, 20 samples (``peak_excursion_mv``)
+     - ``offset`` bench, 20 samples (``peak_excursion_mv``); its first whole
+       run gave no figure, see the pending list
    * - DR8
      - The gm CMFB loop sees 14 pF while integrating but about 0.2 pF while
        parked, where its phase margin falls to 10 to 30 degrees.
@@ -116,7 +117,8 @@ Second round
      - The DAC takes the retimed park (pk, pkb) and steers its current away
        from the virtual grounds outside integration.
      - ``offset`` bench reads each range at the start and at the end of the
-       hold and prints the worse
+       hold and prints the worse; its first whole run gave no figure, see the
+       pending list
    * - R2-2
      - One code register served both searches, so the 50 kHz code overwrote
        the 1 MHz code and left 1.5 mV at 1 MHz.

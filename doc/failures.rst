@@ -67,3 +67,20 @@ Each failure met while designing, with its cause and its fix. The newest is last
        about 13 ns at 1 MHz, so the commutation must come that much later. The first
        correction took the lag for a lead.
      - The lead is 10 ns, the middle-code delay less the lag of the signal path.
+   * - The quadrature row read about 4% at every corner although the trim had nulled the
+       bench's quadrature reading.
+     - The reference set-up turns the source's phase by about 5 degrees before the pins, so
+       the quadrature input carries an in-phase part, and nulling its reading leaves a
+       quadrature response of 4 to 5% of the in-phase one, referred to the pins.
+     - Open: the bench must refer both calibration inputs to the pins (measure their
+       in-phase and quadrature parts and solve for both gains); it stands on the pending
+       list.
+   * - The offset bench gave no figure in the first whole run.
+     - Its deck stops at 1632 us; after the return to 50 kHz the logic starts its first
+       whole window only at 1550 us, so the read-back window ends at 1650 us.
+     - Open: the deck must run to about 1652 us; it stands on the pending list.
+   * - The offset read back in the first 1 MHz window after a 50 kHz search differed from the
+       search's own check window by up to 20 mV at the output (0.5 mV at the input).
+     - Not traced yet; the common-mode loops and the range switch settle over the first
+       window after a range change.
+     - Open, with the offset row.
