@@ -6,9 +6,11 @@ radsyncdemod offset: start-up search in both ranges, then both ranges read back
 .include $ROOT/benches/fixtures/step_guard.spice
 
 .param lead=10n
-* schedule: 1 MHz search; 50 kHz search; 1 MHz read-back and gain; 50 kHz read-back
-.param t50k=190.7u tcal50k=220.7u t1m=1450.7u t50kback=1510.7u
-.param tplus={1468u + lead} tminus={1485u + lead} texcoff={1502u + lead}
+* schedule: 1 MHz search; 50 kHz search; two unexcited 1 MHz windows, then the gain
+* reading in both polarities; two 50 kHz windows. Each range is read in its second
+* window after the switch, since the specification gives a range switch two windows.
+.param t50k=190.7u tcal50k=220.7u t1m=1450.7u t50kback=1530.7u
+.param tplus={1485u + lead} tminus={1502u + lead} texcoff={1519u + lead}
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -55,7 +57,7 @@ Xlogic vdd 0 clk rst_n lf cal cmp int_en park dump strobe short
 .control
 save v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 set xtrtol=7
-tran 100n 1632u
+tran 100n 1772u
 set wr_vecnames
 set wr_singlescale
 wrdata offset.txt v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -9,11 +9,18 @@ import numpy as np
 from radsync import readout
 
 LEAD = 10e-9
-T50K, T1M, T50K_BACK = 190.7e-6, 1450.7e-6, 1510.7e-6
-TPLUS, TMINUS = 1468e-6 + LEAD, 1485e-6 + LEAD
+T50K, T1M, T50K_BACK = 190.7e-6, 1450.7e-6, 1530.7e-6
+TPLUS, TMINUS = 1485e-6 + LEAD, 1502e-6 + LEAD
 CODES = [f"v(code{bit})" for bit in range(5, -1, -1)]
 
 
+def after_switch(found, switch):
+    """The first and the second window that start after a range switch."""
+    first = readout.window_near(found, switch)
+    index = found.index(first)
+    if index + 1 >= len(found):
+        raise readout.ReadoutError(f"no second window after the switch at {switch:.6g} s")
+    return first, found[index + 1]
 
 
 def code_at(table, time, at, vdd):
@@ -35,8 +42,16 @@ def evaluate(table, vdd):
 
     # before the search: the last warm-up window at midscale
     untrimmed = readout.hold_values(time, output, found[3])[0] / gain
-    trimmed_1m = [value / gain for value in readout.hold_values(time, output, readout.window_near(found, T1M))]
-    trimmed_50k = [value / gain for value in readout.hold_values(time, output, readout.window_near(found, T50K_BACK))]
+    # each range is read at the start and the end of the hold of its second window
+    # after the switch; the first window is printed, gating nothing
+    first_1m, second_1m = after_switch(found, T1M)
+    first_50k, second_50k = after_switch(found, T50K_BACK)
+    if second_1m.start > TPLUS - LEAD:
+        raise readout.ReadoutError("the second 1 MHz window after the switch overlaps the gain reading")
+    trimmed_1m = [value / gain for value in readout.hold_values(time, output, second_1m)]
+    trimmed_50k = [value / gain for value in readout.hold_values(time, output, second_50k)]
+    first_1m_values = [value / gain for value in readout.hold_values(time, output, first_1m)]
+    first_50k_values = [value / gain for value in readout.hold_values(time, output, first_50k)]
     worst = max(abs(value) for value in trimmed_1m + trimmed_50k)
 
     # peak excursion of the 50 kHz windows from the output common mode
@@ -54,6 +69,8 @@ def evaluate(table, vdd):
         "trimmed_1mhz_uv": max(abs(value) for value in trimmed_1m) * 1e6,
         "trimmed_50khz_uv": max(abs(value) for value in trimmed_50k) * 1e6,
         "trimmed_uv": worst * 1e6,
+        "first_window_1mhz_uv": max(abs(value) for value in first_1m_values) * 1e6,
+        "first_window_50khz_uv": max(abs(value) for value in first_50k_values) * 1e6,
         "peak_excursion_mv": excursion * 1e3,
     }
 

@@ -1,9 +1,12 @@
 """Quadrature response at 1 MHz with the phase code that the trim procedure picks.
 
-Each trial reads the quadrature calibration input (the reference set-up driven
-90 degrees ahead of the carrier) in both polarities, so the offset drops out.
-The check run reads the in-phase input as well, and the figure is the ratio of
-the two responses at the code found.
+Every run reads four windows: the reference set-up driven 90, 270, 0 and 180
+degrees from the carrier. The source's phase turns by a few degrees before the
+pins, so each window's input is measured at the pins (in-phase I and
+quadrature Q against the carrier) and the output's hold value is solved for
+out = G_I I + G_Q Q + offset. G_Q, the response to a quadrature input at the
+pins, is the signed reading of the phase bisection, and the figure is
+|G_Q / G_I| at the code that it picks.
 """
 
 import sys
@@ -15,37 +18,42 @@ from radsync.trim import phase_bisection
 AMPLITUDE = 60e-6
 FC = 1e6
 PERIODS = 16
+PHASES = (90.0, 270.0, 0.0, 180.0)
 
 
-def response(result, plus, minus):
-    """Half the output difference between two windows of opposite polarity."""
-    return 0.5 * (readout.hold_values(result.time, result.output, result.windows[plus])[0]
-                  - readout.hold_values(result.time, result.output, result.windows[minus])[0])
-
-
-def trial(code, with_inphase=False):
-    phases = [90.0, 270.0] + ([0.0, 180.0] if with_inphase else [])
+def trial(code):
     excitations = [system.excitation_for(FC, PERIODS, index + 1, index + 1, AMPLITUDE, phase)
-                   for index, phase in enumerate(phases)]
-    setup = Setup(name=f"quadrature_code{code}" + ("_check" if with_inphase else ""), fc=FC,
-                  phase_code=code, stop=system.dump_start(FC, PERIODS, len(phases) + 1) + 0.1 / FC,
+                   for index, phase in enumerate(PHASES)]
+    setup = Setup(name=f"quadrature_code{code}", fc=FC, phase_code=code,
+                  stop=system.dump_start(FC, PERIODS, len(PHASES) + 1) + 0.1 / FC,
                   excitations=excitations)
     result = system.run(setup)
-    expected = 1 + len(phases)
+    expected = 1 + len(PHASES)
     if len(result.windows) < expected:
         raise readout.ReadoutError(f"{len(result.windows)} windows where {expected} were expected")
-    quadrature = response(result, 1, 2)
-    inphase = response(result, 3, 4) if with_inphase else None
-    return quadrature, inphase
+    rows = []
+    for index in range(len(PHASES)):
+        window = result.windows[index + 1]
+        inphase, quadrature = readout.pin_carrier(result.time, result.pins, window, FC, PERIODS, system.LEAD)
+        rows.append((inphase, quadrature, readout.hold_values(result.time, result.output, window)[0]))
+    return readout.pin_gains(rows)
 
 
 def main():
-    best, readings = phase_bisection(lambda code: trial(code)[0])
-    quadrature, inphase = trial(best, with_inphase=True)
-    for code in sorted(readings):
-        print(f"quadrature_code{code}_mv = {readings[code] * 1e3:.4g}")
+    gains = {}
+
+    def quadrature_at(code):
+        gains[code] = trial(code)
+        return gains[code][1]
+
+    best, _ = phase_bisection(quadrature_at)
+    for code in sorted(gains):
+        gain_i, gain_q, _ = gains[code]
+        print(f"gain_q_code{code} = {gain_q:.4g}")
+        print(f"gain_i_code{code} = {gain_i:.4g}")
+    gain_i, gain_q, _ = gains[best]
     print(f"phase_code = {best}")
-    print(f"quad_ratio_pct = {100 * abs(quadrature / inphase):.4g}")
+    print(f"quad_ratio_pct = {100 * abs(gain_q / gain_i):.4g}")
     return 0
 
 

@@ -111,6 +111,34 @@ def pin_inphase(time, pins, window: Window, fc, periods, lead):
         raise ReadoutError(str(error)) from None
 
 
+def pin_carrier(time, pins, window: Window, fc, periods, lead):
+    """In-phase and quadrature amplitudes at the pins over the window's whole periods."""
+    try:
+        found = extract(time, pins, fc, periods, start=window.start, reference=lead)
+    except ExtractError as error:
+        raise ReadoutError(str(error)) from None
+    return found.inphase, found.quadrature
+
+
+def pin_gains(readings):
+    """Solve out = G_I * I + G_Q * Q + offset over windows of known pin I and Q.
+
+    readings holds (I, Q, out) for each window. The inputs must span both axes
+    (an in-phase and a quadrature input at least) and there must be more
+    windows than unknowns, so that the offset drops out. Returns (G_I, G_Q, offset).
+    """
+    rows = np.asarray(readings, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 3 or rows.shape[0] < 3:
+        raise ReadoutError("pin_gains needs (I, Q, out) for three windows or more")
+    if not np.all(np.isfinite(rows)):
+        raise ReadoutError("pin_gains was given a value that is not a finite number")
+    basis = np.column_stack([rows[:, 0], rows[:, 1], np.ones(len(rows))])
+    if np.linalg.matrix_rank(basis) < 3:
+        raise ReadoutError("the windows' pin inputs do not span the in-phase and quadrature axes")
+    solution = np.linalg.lstsq(basis, rows[:, 2], rcond=None)[0]
+    return float(solution[0]), float(solution[1]), float(solution[2])
+
+
 def window_near(found, at) -> Window:
     """The first window that starts at or after `at`."""
     for window in found:

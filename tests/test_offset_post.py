@@ -17,9 +17,13 @@ GAIN = 40.0
 LEAD = post.LEAD
 
 
-def run(untrimmed=2e-3, start_1m=100e-6, end_1m=100e-6, start_50k=50e-6, end_50k=50e-6, swing=0.05, codes=(45, 12)):
-    """The offset bench's schedule with chosen hold values (input-referred volts)."""
-    time = np.arange(0, 1632e-6, 20e-9)
+def run(untrimmed=2e-3, start_1m=100e-6, end_1m=100e-6, start_50k=50e-6, end_50k=50e-6, swing=0.05, codes=(45, 12),
+        first_1m=700e-6, first_50k=-600e-6):
+    """The offset bench's schedule with chosen hold values (input-referred volts).
+
+    first_1m and first_50k are the holds of the first window after each switch back.
+    """
+    time = np.arange(0, 1772e-6, 20e-9)
     park = np.full_like(time, VDD)
     dump = np.zeros_like(time)
     output = np.zeros_like(time)
@@ -39,13 +43,15 @@ def run(untrimmed=2e-3, start_1m=100e-6, end_1m=100e-6, start_50k=50e-6, end_50k
         window(2.5e-6 + 17e-6 * index, 1e6, 16, untrimmed if index <= 3 else 0.0, untrimmed if index <= 3 else 0.0)
     for index in range(11):
         window(230e-6 + 100e-6 * index, 50e3, 4, 0.0, 0.0, ramp=2 * swing)
-    window(1451.5e-6, 1e6, 16, start_1m, end_1m)
-    for dump_at, sign in ((1468.5e-6, 1), (1485.5e-6, -1)):
+    window(1451.5e-6, 1e6, 16, first_1m, first_1m)
+    window(1468.5e-6, 1e6, 16, start_1m, end_1m)
+    for dump_at, sign in ((1485.5e-6, 1), (1502.5e-6, -1)):
         on = (time > dump_at - 0.5e-6 + LEAD) & (time < dump_at + 16.5e-6 + LEAD)
         pins[on] = sign * 0.015 * np.sin(2 * math.pi * 1e6 * (time[on] - LEAD))
         window(dump_at, 1e6, 16, sign * 0.015, sign * 0.015)
-    window(1530e-6, 50e3, 4, start_50k, end_50k, ramp=2 * swing)
-    dump[time >= 1630e-6] = VDD
+    window(1570e-6, 50e3, 4, first_50k, first_50k, ramp=2 * swing)
+    window(1670e-6, 50e3, 4, start_50k, end_50k, ramp=2 * swing)
+    dump[time >= 1770e-6] = VDD
     table = {"time": time, "v(inp)": pins / 2, "v(inn)": -pins / 2, "v(vop)": 0.9 + output / 2,
              "v(von)": 0.9 - output / 2, "v(xdut.pk)": park, "v(dump)": dump}
     for bit in range(6):
@@ -63,6 +69,15 @@ def test_known_offsets_and_gain():
     assert figures["trimmed_uv"] == pytest.approx(100, rel=1e-2)
     assert figures["peak_excursion_mv"] == pytest.approx(50, rel=2e-2)
     assert (figures["code_1mhz"], figures["code_50khz"]) == (45, 12)
+    assert figures["first_window_1mhz_uv"] == pytest.approx(700, rel=1e-2)
+    assert figures["first_window_50khz_uv"] == pytest.approx(600, rel=1e-2)
+
+
+def test_a_deck_stopped_before_the_second_window_fails():
+    table = run()
+    keep = table["time"] < 1700e-6
+    with pytest.raises(readout.ReadoutError):
+        post.evaluate({name: values[keep] for name, values in table.items()}, VDD)
 
 
 @pytest.mark.parametrize("values, worst", [

@@ -98,3 +98,35 @@ def test_table_errors(tmp_path):
 def test_sample_outside_run_fails():
     with pytest.raises(readout.ReadoutError):
         readout.sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 2.0)
+
+
+def test_pin_gains_recovers_known_gains_and_offset():
+    # a quadrature input that reaches the pins with an in-phase part, as the fixture does
+    gain_i, gain_q, offset = 40.0, -1.6, 3e-3
+    inputs = [(0.08, 1.0), (-0.08, -1.0), (1.0, -0.08), (-1.0, 0.08)]
+    rows = [(i, q, gain_i * i + gain_q * q + offset) for i, q in inputs]
+    found = readout.pin_gains(rows)
+    assert found == pytest.approx((gain_i, gain_q, offset), rel=1e-9, abs=1e-12)
+    # the quadrature gain keeps its sign, and does not take the in-phase leak
+    flipped = [(i, q, gain_i * i - gain_q * q + offset) for i, q in inputs]
+    assert readout.pin_gains(flipped)[1] == pytest.approx(-gain_q, rel=1e-9)
+
+
+def test_pin_gains_needs_both_axes_and_finite_values():
+    with pytest.raises(readout.ReadoutError, match="span"):
+        readout.pin_gains([(1.0, 0.0, 40.0), (-1.0, 0.0, -40.0), (0.5, 0.0, 20.0)])
+    with pytest.raises(readout.ReadoutError, match="three windows"):
+        readout.pin_gains([(1.0, 0.0, 40.0), (0.0, 1.0, 1.0)])
+    with pytest.raises(readout.ReadoutError, match="finite"):
+        readout.pin_gains([(1.0, 0.0, 40.0), (0.0, 1.0, float("nan")), (-1.0, 0.0, -40.0)])
+
+
+def test_pin_carrier_reads_a_leading_input_as_positive_quadrature():
+    import math
+    fc, lead = 1e6, 10e-9
+    time = np.arange(0, 20e-6, 5e-9)
+    pins = 0.01 * np.sin(2 * math.pi * fc * (time - lead) + math.radians(85))
+    window = readout.Window(start=2e-6, end=18e-6, hold_end=18.5e-6)
+    inphase, quadrature = readout.pin_carrier(time, pins, window, fc, 16, lead)
+    assert quadrature == pytest.approx(0.01 * math.sin(math.radians(85)), rel=1e-3)
+    assert inphase == pytest.approx(0.01 * math.cos(math.radians(85)), rel=1e-3)
