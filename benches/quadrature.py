@@ -4,9 +4,11 @@ Every run reads four windows: the reference set-up driven 90, 270, 0 and 180
 degrees from the carrier. The source's phase turns by a few degrees before the
 pins, so each window's input is measured at the pins (in-phase I and
 quadrature Q against the carrier) and the output's hold value is solved for
-out = G_I I + G_Q Q + offset. G_Q, the response to a quadrature input at the
-pins, is the signed reading of the phase bisection, and the figure is
-|G_Q / G_I| at the code that it picks.
+out = G_I I + G_Q Q + offset. G_Q is the response to a quadrature input at the
+pins. A commutation that lags the carrier answers an input that leads it (a
+positive Q) with a negative output, so -G_Q / G_I, the lag of the commutation
+in radians, rises with the code and is the signed reading of the phase
+bisection. The figure is |G_Q / G_I| at the code that the bisection picks.
 """
 
 import sys
@@ -39,14 +41,26 @@ def trial(code):
     return readout.pin_gains(rows)
 
 
-def main():
+def lag(gains):
+    """The bisection's signed reading from (G_I, G_Q, offset): rises with the code."""
+    gain_i, gain_q, _ = gains
+    return -gain_q / gain_i
+
+
+def search(run_trial):
+    """Bisect the phase code on the pin-referred quadrature gain of each trial run."""
     gains = {}
 
     def quadrature_at(code):
-        gains[code] = trial(code)
-        return gains[code][1]
+        gains[code] = run_trial(code)
+        return lag(gains[code])
 
     best, _ = phase_bisection(quadrature_at)
+    return best, gains
+
+
+def main():
+    best, gains = search(trial)
     for code in sorted(gains):
         gain_i, gain_q, _ = gains[code]
         print(f"gain_q_code{code} = {gain_q:.4g}")

@@ -117,8 +117,8 @@ Second round
      - The DAC takes the retimed park (pk, pkb) and steers its current away
        from the virtual grounds outside integration.
      - ``offset`` bench reads each range at the start and at the end of the
-       hold and prints the worse; its first whole run gave no figure, see the
-       pending list
+       hold of its second window after a range switch and prints the worse
+       (row ``offset_trimmed``)
    * - R2-2
      - One code register served both searches, so the 50 kHz code overwrote
        the 1 MHz code and left 1.5 mV at 1 MHz.
@@ -144,10 +144,11 @@ Second round
      - serious
      - The logic runs four dump-and-integrate windows before the first
        decision.
-     - logic bench checks the four warm-up windows; ``main`` and ``offset``
-       start the search right after reset, but from the operating point. A run
-       from discharged CMFB capacitors is not built yet and stands on the
-       pending list
+     - logic bench checks the four warm-up windows; the ``search_powerup``
+       bench runs the 1 MHz search from a dead supply, so every capacitor
+       starts discharged, with reset released before the bias has settled, in
+       three mismatch samples at tt (project row
+       ``search_from_discharged_cmfb``, at most 0.5 mV)
    * - R2-5
      - The noise bench weighed the DAC at the carrier, where its 1/f noise has
        vanished, although DAC noise enters at baseband.

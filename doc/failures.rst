@@ -70,17 +70,23 @@ Each failure met while designing, with its cause and its fix. The newest is last
    * - The quadrature row read about 4% at every corner although the trim had nulled the
        bench's quadrature reading.
      - The reference set-up turns the source's phase by about 5 degrees before the pins, so
-       the quadrature input carries an in-phase part, and nulling its reading leaves a
+       the quadrature input carries an in-phase part, and nulling its reading left a
        quadrature response of 4 to 5% of the in-phase one, referred to the pins.
-     - Open: the bench must refer both calibration inputs to the pins (measure their
-       in-phase and quadrature parts and solve for both gains); it stands on the pending
-       list.
+     - The bench measures each calibration window's in-phase and quadrature input at the
+       pins and solves the hold values for both gains (``readout.pin_gains``); the trim
+       bisects on the pin-referred quadrature gain.
+   * - The first run of the pin-referred quadrature bench climbed to code 15 at every corner.
+     - The response to a quadrature input falls with the code (a later commutation answers
+       a leading input with a negative output), and the bench handed the bisection that
+       response with its sign, so every trial looked too early.
+     - The bisection reads -G_Q / G_I, the commutation's lag, which rises with the code;
+       ``tests/test_quadrature_bench.py`` runs the search on a model with a known null.
    * - The offset bench gave no figure in the first whole run.
-     - Its deck stops at 1632 us; after the return to 50 kHz the logic starts its first
-       whole window only at 1550 us, so the read-back window ends at 1650 us.
-     - Open: the deck must run to about 1652 us; it stands on the pending list.
+     - Its deck stopped at 1632 us, before its 50 kHz read-back window ended.
+     - The deck runs to 1772 us, through two 50 kHz windows after the switch back.
    * - The offset read back in the first 1 MHz window after a 50 kHz search differed from the
        search's own check window by up to 20 mV at the output (0.5 mV at the input).
-     - Not traced yet; the common-mode loops and the range switch settle over the first
-       window after a range change.
-     - Open, with the offset row.
+     - The range switch and the common-mode loops settle over the first window after a
+       range change; the specification gives a range switch two windows to settle.
+     - The bench reads each range at the start and the end of the hold of its second window
+       after the switch, and prints the first window's value as well, gating nothing.
