@@ -9,8 +9,10 @@ radsyncdemod offset: start-up search in both ranges, then both ranges read back
 * schedule: 1 MHz search; 50 kHz search; two unexcited 1 MHz windows, then the gain
 * reading in both polarities; two 50 kHz windows. Each range is read in its second
 * window after the switch, since the specification gives a range switch two windows.
+* After the switch back to 1 MHz the logic's windows dump at 1452.5 us + k 17 us;
+* each excitation runs from the rising clock edge half a period before its dump.
 .param t50k=190.7u tcal50k=220.7u t1m=1450.7u t50kback=1530.7u
-.param tplus={1485u + lead} tminus={1502u + lead} texcoff={1519u + lead}
+.param tplus={1486u + lead} tminus={1503u + lead} texcoff={1520u + lead}
 
 * supplies
 Vdd vdd 0 {vdd}

@@ -10,7 +10,10 @@ from radsync import readout
 
 LEAD = 10e-9
 T50K, T1M, T50K_BACK = 190.7e-6, 1450.7e-6, 1530.7e-6
-TPLUS, TMINUS = 1485e-6 + LEAD, 1502e-6 + LEAD
+TPLUS, TMINUS = 1486e-6 + LEAD, 1503e-6 + LEAD
+# the read-back windows carry no excitation, and the two polarities are equal:
+# a schedule that lets an excitation spill into the next window fails
+SPILL = 0.01
 CODES = [f"v(code{bit})" for bit in range(5, -1, -1)]
 
 
@@ -37,8 +40,12 @@ def evaluate(table, vdd):
 
     # gain at 1 MHz from the reference set-up in both polarities
     plus, minus = readout.window_near(found, TPLUS), readout.window_near(found, TMINUS)
+    pin_plus = readout.pin_inphase(time, pins, plus, 1e6, 16, LEAD)
+    pin_minus = readout.pin_inphase(time, pins, minus, 1e6, 16, LEAD)
+    if abs(pin_plus + pin_minus) > SPILL * abs(pin_plus - pin_minus):
+        raise readout.ReadoutError(f"the gain windows' inputs differ: {pin_plus:.4g} V and {pin_minus:.4g} V")
     gain = ((readout.hold_values(time, output, plus)[0] - readout.hold_values(time, output, minus)[0])
-            / (readout.pin_inphase(time, pins, plus, 1e6, 16, LEAD) - readout.pin_inphase(time, pins, minus, 1e6, 16, LEAD)))
+            / (pin_plus - pin_minus))
 
     # before the search: the last warm-up window at midscale
     untrimmed = readout.hold_values(time, output, found[3])[0] / gain
@@ -48,6 +55,9 @@ def evaluate(table, vdd):
     first_50k, second_50k = after_switch(found, T50K_BACK)
     if second_1m.start > TPLUS - LEAD:
         raise readout.ReadoutError("the second 1 MHz window after the switch overlaps the gain reading")
+    for window in (first_1m, second_1m):
+        if abs(readout.pin_inphase(time, pins, window, 1e6, 16, LEAD)) > SPILL * abs(pin_plus):
+            raise readout.ReadoutError(f"the read-back window at {window.start:.6g} s holds part of an excitation")
     trimmed_1m = [value / gain for value in readout.hold_values(time, output, second_1m)]
     trimmed_50k = [value / gain for value in readout.hold_values(time, output, second_50k)]
     first_1m_values = [value / gain for value in readout.hold_values(time, output, first_1m)]

@@ -132,11 +132,12 @@ Second round
        delay line can only add lag.
      - serious
      - The carrier clock leads the carrier's zero crossings at the pins by
-       10 ns, and every bench and the README use that value. It is the delay
-       of the line at its middle code plus the drivers (about 23 ns at tt),
-       less about 13 ns by which the signal path itself lags at 1 MHz; the
-       first quadrature runs showed that lag as a null six codes above the
-       middle.
+       10 ns, and every bench and the README use that value. It was set
+       from the delay of the line at its middle code plus the drivers (about
+       23 ns at tt), less the lag that the first, source-referred quadrature
+       runs showed. With both calibration inputs referred to the pins, the
+       trim picks codes 4 to 6 over the four corners, inside the 0 to 15
+       range (sign-off run of 2026-12-24, ``--only spec``).
      - ``quadrature`` bench at every corner
    * - R2-4
      - The first decision of the start-up search could come before the

@@ -66,7 +66,8 @@ Each failure met while designing, with its cause and its fix. The newest is last
      - The lead was set from the delay line and drivers alone, and the signal path lags by
        about 13 ns at 1 MHz, so the commutation must come that much later. The first
        correction took the lag for a lead.
-     - The lead is 10 ns, the middle-code delay less the lag of the signal path.
+     - The lead is 10 ns, the middle-code delay less the lag of the signal path. Read
+       against the pins, the trim now picks codes 4 to 6 over the corners.
    * - The quadrature row read about 4% at every corner although the trim had nulled the
        bench's quadrature reading.
      - The reference set-up turns the source's phase by about 5 degrees before the pins, so

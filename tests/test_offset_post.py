@@ -18,10 +18,11 @@ LEAD = post.LEAD
 
 
 def run(untrimmed=2e-3, start_1m=100e-6, end_1m=100e-6, start_50k=50e-6, end_50k=50e-6, swing=0.05, codes=(45, 12),
-        first_1m=700e-6, first_50k=-600e-6):
+        first_1m=700e-6, first_50k=-600e-6, spill=0.0):
     """The offset bench's schedule with chosen hold values (input-referred volts).
 
-    first_1m and first_50k are the holds of the first window after each switch back.
+    first_1m and first_50k are the holds of the first window after each switch back;
+    spill moves the excitation later, into the next window.
     """
     time = np.arange(0, 1772e-6, 20e-9)
     park = np.full_like(time, VDD)
@@ -43,10 +44,10 @@ def run(untrimmed=2e-3, start_1m=100e-6, end_1m=100e-6, start_50k=50e-6, end_50k
         window(2.5e-6 + 17e-6 * index, 1e6, 16, untrimmed if index <= 3 else 0.0, untrimmed if index <= 3 else 0.0)
     for index in range(11):
         window(230e-6 + 100e-6 * index, 50e3, 4, 0.0, 0.0, ramp=2 * swing)
-    window(1451.5e-6, 1e6, 16, first_1m, first_1m)
-    window(1468.5e-6, 1e6, 16, start_1m, end_1m)
-    for dump_at, sign in ((1485.5e-6, 1), (1502.5e-6, -1)):
-        on = (time > dump_at - 0.5e-6 + LEAD) & (time < dump_at + 16.5e-6 + LEAD)
+    window(1452.5e-6, 1e6, 16, first_1m, first_1m)
+    window(1469.5e-6, 1e6, 16, start_1m, end_1m)
+    for dump_at, sign in ((1486.5e-6, 1), (1503.5e-6, -1)):
+        on = (time > dump_at - 0.5e-6 + LEAD + spill) & (time < dump_at + 16.5e-6 + LEAD + spill)
         pins[on] = sign * 0.015 * np.sin(2 * math.pi * 1e6 * (time[on] - LEAD))
         window(dump_at, 1e6, 16, sign * 0.015, sign * 0.015)
     window(1570e-6, 50e3, 4, first_50k, first_50k, ramp=2 * swing)
@@ -100,3 +101,9 @@ def test_missing_code_column_fails():
     del table["v(code3)"]
     with pytest.raises(readout.ReadoutError, match="code3"):
         post.evaluate(table, VDD)
+
+
+@pytest.mark.parametrize("spill", [-1e-6, -17e-6, 17e-6])
+def test_an_excitation_that_spills_into_another_window_fails(spill):
+    with pytest.raises(readout.ReadoutError, match="excitation|differ"):
+        post.evaluate(run(spill=spill), VDD)
