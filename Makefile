@@ -25,8 +25,8 @@ test: deps
 
 # the tissue model read at the typical corner, and a plot of the integrator outputs
 main: deps all
-	signoff sim $(CONFIG) main --corner tt
-	$(PYTHON) -m radsync.plot $(BUILD)/signoff/radsyncdemod.sim.main/spec/main/tt/main.txt \
+	signoff sim $(CONFIG) main --corner tt --out $(BUILD)/main_sim
+	$(PYTHON) -m radsync.plot $(BUILD)/main_sim/spec/main/tt/main.txt \
 	  $(BUILD)/main_tt.png --start 205e-6 --stop 257e-6
 	@echo "plot: $(BUILD)/main_tt.png"
 
@@ -34,4 +34,4 @@ signoff: deps all
 	signoff run $(CONFIG)
 
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/main_tt.png
+	rm -rf $(BUILD)/rtl $(BUILD)/main_tt.png $(BUILD)/main_sim

@@ -85,9 +85,25 @@ Each failure met while designing, with its cause and its fix. The newest is last
    * - The offset bench gave no figure in the first whole run.
      - Its deck stopped at 1632 us, before its 50 kHz read-back window ended.
      - The deck runs to 1772 us, through two 50 kHz windows after the switch back.
-   * - The offset read back in the first 1 MHz window after a 50 kHz search differed from the
-       search's own check window by up to 20 mV at the output (0.5 mV at the input).
-     - The range switch and the common-mode loops settle over the first window after a
-       range change; the specification gives a range switch two windows to settle.
-     - The bench reads each range at the start and the end of the hold of its second window
-       after the switch, and prints the first window's value as well, gating nothing.
+   * - The offset read back at 1 MHz after the 50 kHz search came to 0.65 to 0.87 mV in the
+       first four samples, while the window before it read 0.06 to 0.26 mV.
+     - The bench's schedule put the gain reading's excitation 1 us early: after the switch
+       back the logic's windows dump at 1452.5 us + k 17 us, not at 1451.5 us, so each
+       excitation spilled into the last microsecond of the window before it, the read-back
+       window among them. The first whole run's "first window after the switch" reading of
+       0.78 mV was the same spill.
+     - Each excitation starts at the rising clock edge half a period before its window's
+       dump. The post script refuses a read-back window that carries any excitation and a
+       gain reading whose two polarities differ by more than 1%, and its tests plant a
+       spill both ways. Each range is read in its second window after the switch, as the
+       specification gives a range switch two windows; the first is printed too.
+   * - In offset sample 6 the 1 MHz search ended at code 23 where 29 to 31 was due, leaving
+       1.51 mV.
+     - At the window of code 24 the comparator decided correctly (output +48.5 mV), and its
+       output latch of two kit NOR2 cells then changed state within one 1 ns time step at
+       the clock edge that ends the dump, with strobe and inputs steady, just before the
+       logic read it. A latch cannot do that; it is a bistable taking its other state in a
+       large time step, as the drivers' kit flip-flops did. The strobe also rises with the
+       dump rather than inside the hold.
+     - Open, on the pending list: storage capacitance on the latch nodes as in the drivers'
+       flip-flop, and a strobe inside the hold.
