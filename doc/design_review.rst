@@ -118,7 +118,9 @@ Second round
        from the virtual grounds outside integration.
      - ``offset`` bench reads each range at the start and at the end of the
        hold of its second window after a range switch and prints the worse
-       (row ``offset_trimmed``)
+       (row ``offset_trimmed``); over its 20 samples of 2026-12-24 (``signoff
+       sim``, commit e4f1503) the hold moved the reading by at most 1.7 uV at
+       50 kHz and 3.5 uV at 1 MHz, input-referred
    * - R2-2
      - One code register served both searches, so the 50 kHz code overwrote
        the 1 MHz code and left 1.5 mV at 1 MHz.

@@ -14,7 +14,7 @@ radsyncdemod is a synchronous-detection bioimpedance read-out IP in SKY130 (sky1
 
 ## Results
 
-Figures from simulations of 2026-12-24 on the hand-written schematics (no layout yet), with the kit's corners and, where a row has samples, its fixed-seed mismatch at tt. Gain and quadrature come from `signoff run signoff/radsyncdemod.toml --only spec` at commit dd8c7e5; the project row from `signoff sim signoff/radsyncdemod.toml search_powerup --samples 3`; every other row from `signoff sim` of its bench at commit e4f1503, whose changes after dd8c7e5 touch only the offset bench. `signoff/pending` lists every unmet row with its reason.
+Figures from simulations of 2026-12-24 on the hand-written schematics (no layout yet), with the kit's corners and, where a row has samples, its fixed-seed mismatch at tt. Gain and quadrature come from `signoff run signoff/radsyncdemod.toml --only spec` at commit dd8c7e5; the project row from `signoff sim signoff/radsyncdemod.toml search_powerup --samples 3`; every other row from `signoff sim` of its bench at commit e4f1503, whose changes after dd8c7e5 touch only the offset bench. The clean-clone CI run of commit 45319a1 (`.ci/run`, 2026-12-24: pytest, then `signoff run signoff/radsyncdemod.toml`, 79 minutes on 8 cores, verdict SIGNOFF OPEN) printed the same figures for every row below. `signoff/pending` lists every unmet row with its reason.
 
 | Row | Limit | Measured (worst corner or sample) | Status |
 |---|---|---|---|
