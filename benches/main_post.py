@@ -22,10 +22,8 @@ def reading(time, pins, output, found, after, skip):
 
 
 def evaluate(table, vdd):
-    time = readout.column(table, "time")
-    pins = readout.column(table, "v(inp)") - readout.column(table, "v(inn)")
-    output = readout.column(table, "v(vop)") - readout.column(table, "v(von)")
-    found = readout.windows(time, readout.column(table, "v(xdut.pk)"), readout.column(table, "v(dump)"), vdd)
+    run = readout.trace(table, vdd)
+    time, pins, output, found = run.time, run.pins, run.output, run.windows
     done = readout.crossings(time, readout.column(table, "v(done)"), vdd / 2, rising=True)
     calibration = readout.window_near(found, CALIBRATE_FROM)
     if done.size == 0 or done[0] > calibration.start:

@@ -14,7 +14,6 @@ TPLUS, TMINUS = 1486e-6 + LEAD, 1503e-6 + LEAD
 # the read-back windows carry no excitation, and the two polarities are equal:
 # a schedule that lets an excitation spill into the next window fails
 SPILL = 0.01
-CODES = [f"v(code{bit})" for bit in range(5, -1, -1)]
 
 
 def after_switch(found, switch):
@@ -26,26 +25,15 @@ def after_switch(found, switch):
     return first, found[index + 1]
 
 
-def code_at(table, time, at, vdd):
-    bits = [readout.sample(time, readout.column(table, name), at) > vdd / 2 for name in CODES]
-    return int("".join("1" if bit else "0" for bit in bits), 2)
-
-
 def evaluate(table, vdd):
-    time = readout.column(table, "time")
-    pins = readout.column(table, "v(inp)") - readout.column(table, "v(inn)")
-    vop, von = readout.column(table, "v(vop)"), readout.column(table, "v(von)")
-    output = vop - von
-    found = readout.windows(time, readout.column(table, "v(xdut.pk)"), readout.column(table, "v(dump)"), vdd)
+    run = readout.trace(table, vdd)
+    time, pins, output, found = run.time, run.pins, run.output, run.windows
 
     # gain at 1 MHz from the reference set-up in both polarities
     plus, minus = readout.window_near(found, TPLUS), readout.window_near(found, TMINUS)
-    pin_plus = readout.pin_inphase(time, pins, plus, 1e6, 16, LEAD)
-    pin_minus = readout.pin_inphase(time, pins, minus, 1e6, 16, LEAD)
+    gain, pin_plus, pin_minus = readout.polarity_gain(run, plus, minus, 1e6, 16, LEAD)
     if abs(pin_plus + pin_minus) > SPILL * abs(pin_plus - pin_minus):
         raise readout.ReadoutError(f"the gain windows' inputs differ: {pin_plus:.4g} V and {pin_minus:.4g} V")
-    gain = ((readout.hold_values(time, output, plus)[0] - readout.hold_values(time, output, minus)[0])
-            / (pin_plus - pin_minus))
 
     # before the search: the last warm-up window at midscale
     untrimmed = readout.hold_values(time, output, found[3])[0] / gain
@@ -73,8 +61,8 @@ def evaluate(table, vdd):
 
     return {
         "offset_gain": gain,
-        "code_1mhz": code_at(table, time, T1M + 10e-6, vdd),
-        "code_50khz": code_at(table, time, T50K_BACK + 100e-6, vdd),
+        "code_1mhz": readout.code_at(table, time, T1M + 10e-6, vdd),
+        "code_50khz": readout.code_at(table, time, T50K_BACK + 100e-6, vdd),
         "untrimmed_uv": untrimmed * 1e6,
         "trimmed_1mhz_uv": max(abs(value) for value in trimmed_1m) * 1e6,
         "trimmed_50khz_uv": max(abs(value) for value in trimmed_50k) * 1e6,

@@ -28,10 +28,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     table = readout.read_table(folder / "range_switch.txt")
-    time = readout.column(table, "time")
-    pins = readout.column(table, "v(inp)") - readout.column(table, "v(inn)")
-    output = readout.column(table, "v(vop)") - readout.column(table, "v(von)")
-    found = readout.windows(time, readout.column(table, "v(xdut.pk)"), readout.column(table, "v(dump)"), vdd)
+    run = readout.trace(table, vdd)
+    time, pins, output, found = run.time, run.pins, run.output, run.windows
     after = [window for window in found if window.start > SWITCH]
     gains = [readout.hold_values(time, output, window)[0]
              / readout.pin_inphase(time, pins, window, 50e3, 4, LEAD) for window in after]

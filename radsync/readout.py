@@ -89,6 +89,34 @@ def windows(time, park, dump, vdd, shortest=MIN_WINDOW) -> list[Window]:
     return found
 
 
+@dataclass(frozen=True)
+class Trace:
+    """A run's time axis, pin and output differences, and its integration windows."""
+    time: np.ndarray
+    pins: np.ndarray
+    output: np.ndarray
+    windows: list
+
+
+def trace(table, vdd) -> Trace:
+    """The differential pin and output voltages and the windows of a whole-circuit run."""
+    time = column(table, "time")
+    pins = column(table, "v(inp)") - column(table, "v(inn)")
+    output = column(table, "v(vop)") - column(table, "v(von)")
+    found = windows(time, column(table, "v(xdut.pk)"), column(table, "v(dump)"), vdd)
+    return Trace(time, pins, output, found)
+
+
+# the offset code's bits, most significant first
+CODE_COLUMNS = [f"v(code{bit})" for bit in range(5, -1, -1)]
+
+
+def code_at(table, time, at, vdd) -> int:
+    """The 6-bit offset code that the logic drives at time `at`."""
+    bits = [sample(time, column(table, name), at) > vdd / 2 for name in CODE_COLUMNS]
+    return int("".join("1" if bit else "0" for bit in bits), 2)
+
+
 def sample(time, signal, at):
     if at < time[0] or at > time[-1]:
         raise ReadoutError(f"no sample at {at:.6g} s in a run from {time[0]:.6g} to {time[-1]:.6g} s")
@@ -137,6 +165,18 @@ def pin_gains(readings):
         raise ReadoutError("the windows' pin inputs do not span the in-phase and quadrature axes")
     solution = np.linalg.lstsq(basis, rows[:, 2], rcond=None)[0]
     return float(solution[0]), float(solution[1]), float(solution[2])
+
+
+def polarity_gain(run: Trace, plus: Window, minus: Window, fc, periods, lead):
+    """Gain from two windows driven in opposite polarities, the offset cancelled.
+
+    Returns the gain (output at the start of the hold over the in-phase input at
+    the pins) and the two windows' in-phase inputs.
+    """
+    pin_plus = pin_inphase(run.time, run.pins, plus, fc, periods, lead)
+    pin_minus = pin_inphase(run.time, run.pins, minus, fc, periods, lead)
+    held = hold_values(run.time, run.output, plus)[0] - hold_values(run.time, run.output, minus)[0]
+    return held / (pin_plus - pin_minus), pin_plus, pin_minus
 
 
 def window_near(found, at) -> Window:

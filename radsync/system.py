@@ -145,15 +145,7 @@ def deck(setup: Setup, vdd: float, header: str, netlist: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-@dataclass
-class Result:
-    time: object
-    pins: object
-    output: object
-    windows: list
-
-
-def run(setup: Setup) -> Result:
+def run(setup: Setup) -> readout.Trace:
     told = environment()
     folder = Path(told["SIGNOFF_DIR"])
     vdd = float(told["SIGNOFF_VDD"])
@@ -163,9 +155,4 @@ def run(setup: Setup) -> Result:
     (folder / f"{setup.name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal)", done.stdout + done.stderr, re.I):
         raise RunError(f"ngspice failed on {path.name}; see {setup.name}.log")
-    table = readout.read_table(folder / f"{setup.name}.txt")
-    time = readout.column(table, "time")
-    pins = readout.column(table, "v(inp)") - readout.column(table, "v(inn)")
-    output = readout.column(table, "v(vop)") - readout.column(table, "v(von)")
-    found = readout.windows(time, readout.column(table, "v(xdut.pk)"), readout.column(table, "v(dump)"), vdd)
-    return Result(time, pins, output, found)
+    return readout.trace(readout.read_table(folder / f"{setup.name}.txt"), vdd)
