@@ -107,3 +107,8 @@ Each failure met while designing, with its cause and its fix. The newest is last
        dump rather than inside the hold.
      - Open, on the pending list: storage capacitance on the latch nodes as in the drivers'
        flip-flop, and a strobe inside the hold.
+   * - The first offset and quadrature runs of the whole sign-off failed as time-outs.
+     - Every bench had the tool's default limit of 30 minutes, and an offset sample
+       (1772 us with the logic) or a trim bench of five runs takes longer when every core
+       is busy.
+     - The long transients state their own limit (60 or 120 minutes) in the configuration.
