@@ -33,9 +33,9 @@ Xtissue tis_a tis_b inp inn vcm tetrapolar
 Xsource tis_a tis_b carrier_source amp=60u freq={fc} lead={lead} phase=0 ton={lead} toff=1
 
 Xguard clk step_guard
-Xdut vdd 0 inp inn clk ph3 ph2 ph1 ph0 g2 g1 g0 lf int_en dump strobe short
-+ code5 code4 code3 code2 code1 code0 vop von cmp radsync_analog
-Xlogic vdd_logic 0 clk rst_n lf cal cmp int_en park dump strobe short
+Xdut vdd 0 inp inn clk ph3 ph2 ph1 ph0 g2 g1 g0 lf int_en int_en2 dump strobe
++ short code5 code4 code3 code2 code1 code0 vop von cmp clkd radsync_analog
+Xlogic vdd_logic 0 clkd rst_n lf cal cmp int_en int_en2 dump strobe short
 + code5 code4 code3 code2 code1 code0 eoc done logic_if
 
 .control

@@ -31,7 +31,8 @@ xdut vdly vss clk ph3 ph2 ph1 ph0 ibdly clkd delay
 
 * next stage: the drivers block
 vint int_en 0 0
-xload vdd vss clkd int_en p1 p1b p2 p2b pk pkb drivers
+vint2 int_en2 0 0
+xload vdd vss clkd int_en int_en2 p1 p1b p2 p2b pk pkb drivers
 
 * Truncation control is tightened so that edges are read without a tiny fixed step.
 .option trtol=1

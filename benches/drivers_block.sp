@@ -1,4 +1,4 @@
-phase drivers non-overlap, retiming and supply current
+phase drivers non-overlap, window edges and supply current
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -9,11 +9,16 @@ vdrv vdrv 0 {vdd}
 vclk clksrc 0 pulse(0 {vdd} 0.5u 1.5n 1.5n 498.5n 1u)
 rclk clksrc clkin 50
 xbclk clkin vss vss vdd vdd clkd sky130_fd_sc_hd__buf_2
-ven ensrc 0 pwl(0 0 0.98u 0 0.9815u {vdd} 3.98u {vdd} 3.9815u 0)
+* The enables change about a nanosecond after their clkd edges, as the logic drives them:
+* int_en after the rising edges at 1.5 and 4.5 us, int_en2 after the falling ones at 2 and 5 us.
+ven ensrc 0 pwl(0 0 1.5015u 0 1.503u {vdd} 4.5015u {vdd} 4.503u 0)
 ren ensrc enin 50
 xben enin vss vss vdd vdd int_en sky130_fd_sc_hd__buf_2
+ven2 en2src 0 pwl(0 0 2.0015u 0 2.003u {vdd} 5.0015u {vdd} 5.003u 0)
+ren2 en2src en2in 50
+xben2 en2in vss vss vdd vdd int_en2 sky130_fd_sc_hd__buf_2
 
-xdut vdrv vss clkd int_en p1 p1b p2 p2b pk pkb drivers
+xdut vdrv vss clkd int_en int_en2 p1 p1b p2 p2b pk pkb drivers
 
 * next stage: the commutator between the transconductor and the virtual grounds
 xcom vdd vss ip in vgp vgn p1 p1b p2 p2b pk pkb commutator
@@ -36,7 +41,7 @@ tran 0.05n 6u 0 1n
 let half = 0.5*mean(v(vdd))
 
 * gaps, both phases low, at every handover of the window
-* Edges are counted from 1.2 us, after the first clkd edges have flushed the flops' start-up state.
+* Edges are counted from 1.2 us, after the first clkd edges.
 meas tran startp1 when v(pk)=$&half fall=1 td=1.2u
 meas tran startp1r when v(p1)=$&half rise=1 td=1.2u
 let gap_start = startp1r - startp1
@@ -72,7 +77,7 @@ let gap_close_ns = 1e9*gaps[5]
 echo "gap_open_ns = $&gap_open_ns"
 echo "gap_close_ns = $&gap_close_ns"
 
-* retiming: the window must open and close on clkd rising edges
+* window edges: the window must open and close on clkd rising edges
 meas tran open_edge when v(clkd)=$&half rise=2
 meas tran close_edge when v(clkd)=$&half rise=5
 let first_p1_delay_ns = 1e9*(startp1r - open_edge)

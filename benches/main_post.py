@@ -11,6 +11,8 @@ PERIODS = 16
 LEAD = 10e-9
 CALIBRATE_FROM = 189e-6
 READ_FROM = 223e-6
+RESET_RELEASE = 2.25e-6
+STOP = 258e-6
 
 
 def reading(time, pins, output, found, after, skip):
@@ -22,7 +24,7 @@ def reading(time, pins, output, found, after, skip):
 
 
 def evaluate(table, vdd):
-    run = readout.trace(table, vdd)
+    run = readout.trace(table, vdd, [readout.Segment(RESET_RELEASE, STOP, FC, PERIODS)])
     time, pins, output, found = run.time, run.pins, run.output, run.windows
     done = readout.crossings(time, readout.column(table, "v(done)"), vdd / 2, rising=True)
     calibration = readout.window_near(found, CALIBRATE_FROM)

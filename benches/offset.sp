@@ -51,17 +51,17 @@ Xplus ref_a ref_b carrier_source amp=60u freq=1e6 lead={lead} phase=0 ton={tplus
 Xminus ref_a ref_b carrier_source amp=60u freq=1e6 lead={lead} phase=180 ton={tminus} toff={texcoff}
 
 Xguard clk step_guard
-Xdut vdd 0 inp inn clk ph3 ph2 ph1 ph0 g2 g1 g0 lf int_en dump strobe short
-+ code5 code4 code3 code2 code1 code0 vop von cmp radsync_analog
-Xlogic vdd 0 clk rst_n lf cal cmp int_en park dump strobe short
+Xdut vdd 0 inp inn clk ph3 ph2 ph1 ph0 g2 g1 g0 lf int_en int_en2 dump strobe
++ short code5 code4 code3 code2 code1 code0 vop von cmp clkd radsync_analog
+Xlogic vdd 0 clkd rst_n lf cal cmp int_en int_en2 dump strobe short
 + code5 code4 code3 code2 code1 code0 eoc done logic_if
 
 .control
-save v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(xdut.p1) v(xdut.p2) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 set xtrtol=7
 tran 100n 1772u
 set wr_vecnames
 set wr_singlescale
-wrdata offset.txt v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata offset.txt v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(xdut.p1) v(xdut.p2) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

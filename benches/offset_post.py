@@ -10,6 +10,9 @@ from radsync import readout
 
 LEAD = 10e-9
 T50K, T1M, T50K_BACK = 190.7e-6, 1450.7e-6, 1530.7e-6
+RESET_RELEASE, STOP = 2.25e-6, 1772e-6
+SEGMENTS = [readout.Segment(RESET_RELEASE, T50K, 1e6, 16), readout.Segment(T50K, T1M, 50e3, 4),
+            readout.Segment(T1M, T50K_BACK, 1e6, 16), readout.Segment(T50K_BACK, STOP, 50e3, 4)]
 TPLUS, TMINUS = 1486e-6 + LEAD, 1503e-6 + LEAD
 # the read-back windows carry no excitation, and the two polarities are equal:
 # a schedule that lets an excitation spill into the next window fails
@@ -26,7 +29,7 @@ def after_switch(found, switch):
 
 
 def evaluate(table, vdd):
-    run = readout.trace(table, vdd)
+    run = readout.trace(table, vdd, SEGMENTS)
     time, pins, output, found = run.time, run.pins, run.output, run.windows
 
     # gain at 1 MHz from the reference set-up in both polarities

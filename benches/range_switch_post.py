@@ -7,6 +7,9 @@ from pathlib import Path
 from radsync import readout
 
 SWITCH = 50.7e-6
+RESET_RELEASE = 2.25e-6
+STOP = 572e-6
+SEGMENTS = [readout.Segment(RESET_RELEASE, SWITCH, 1e6, 16), readout.Segment(SWITCH, STOP, 50e3, 4)]
 LEAD = 10e-9
 SETTLED = 0.01
 
@@ -28,7 +31,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     table = readout.read_table(folder / "range_switch.txt")
-    run = readout.trace(table, vdd)
+    run = readout.trace(table, vdd, SEGMENTS)
     time, pins, output, found = run.time, run.pins, run.output, run.windows
     after = [window for window in found if window.start > SWITCH]
     gains = [readout.hold_values(time, output, window)[0]

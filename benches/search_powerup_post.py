@@ -9,10 +9,12 @@ from radsync import readout
 LEAD = 10e-9
 TPLUS, TMINUS = 206e-6 + LEAD, 223e-6 + LEAD
 DONE_BY = 195e-6
+RESET_RELEASE = 2.25e-6
+STOP = 242e-6
 
 
 def evaluate(table, vdd):
-    run = readout.trace(table, vdd)
+    run = readout.trace(table, vdd, [readout.Segment(RESET_RELEASE, STOP, 1e6, 16)])
     time, output, found = run.time, run.output, run.windows
 
     done = readout.crossings(time, readout.column(table, "v(done)"), vdd / 2, rising=True)

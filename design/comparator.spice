@@ -1,4 +1,4 @@
-* StrongARM sign comparator with SR output latch
+* StrongARM sign comparator
 
 .subckt comparator vdd vss vop von strobe cmp
 *.PININFO vdd:B vss:B vop:I von:I strobe:I cmp:O
@@ -23,11 +23,11 @@ mrrn rn strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 mrxp xp strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 mrxn xn strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* output latch
-* Inverters isolate rp and rn from the latch, whose input load depends on the previous decision.
+* output
+* The latch holds its sign while strobe is high and the logic reads cmp before the strobe
+* falls, so no set-reset latch follows. The second inverter loads rn as the first loads rp.
 xbufp rp vss vss vdd vdd setp sky130_fd_sc_hd__inv_1
 xbufn rn vss vss vdd vdd setn sky130_fd_sc_hd__inv_1
-xsetq setn cmpb vss vss vdd vdd cmp sky130_fd_sc_hd__nor2_1
-xsetb setp cmp vss vss vdd vdd cmpb sky130_fd_sc_hd__nor2_1
+xout setp vss vss vdd vdd cmp sky130_fd_sc_hd__buf_1
 
 .ends comparator

@@ -1,61 +1,23 @@
-* Commutator phase drivers with park retiming and non-overlap
+* Commutator phase drivers with non-overlap
 
-* retiming flip-flop, rising edge
-* Static master-slave with transmission gates and clocked feedback. The kit's
-* flip-flop lost its state in the whole-circuit transient, and so did this one with
-* only its junction capacitance, so each storage node carries 30 fF. Clock to output
-* stays well inside the delay before the phase clock.
-.subckt retime_dff vdd vss clk d q
-*.PININFO vdd:B vss:B clk:I d:I q:O
-* local clocks
-XPCB clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNCB clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XPCI clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNCI clki clkb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-* master, transparent while clk is low
-XNM1 m clkb d vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XPM1 m clki d vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPM2 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNM2 mb m vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XPM3 mf mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNM3 mf mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNM4 m clki mf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPM4 m clkb mf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* slave, transparent while clk is high
-XNS1 s clki mb vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XPS1 s clkb mb vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPS2 q s vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNS2 q s vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XPS3 sf q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNS3 sf q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNS4 s clkb sf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPS4 s clki sf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Cm m vss 30f
-Cmb mb vss 30f
-Cs s vss 30f
-Csf sf vss 30f
-.ends retime_dff
-
-.subckt drivers vdd vss clkd int_en p1 p1b p2 p2b pk pkb
-*.PININFO vdd:B vss:B clkd:I int_en:I p1:O p1b:O p2:O p2b:O pk:O pkb:O
-
-* window retiming
-* en1 gates p1 and changes on a clkd rising edge, en2 gates p2 and follows half a period later,
-* so neither request can glitch when the window opens or closes.
-xretime1 vdd vss clkd int_en en1 retime_dff
-xclockb clkd vss vss vdd vdd clkdb sky130_fd_sc_hd__clkinv_1
-xretime2 vdd vss clkdb en1 en2 retime_dff
+.subckt drivers vdd vss clkd int_en int_en2 p1 p1b p2 p2b pk pkb
+*.PININFO vdd:B vss:B clkd:I int_en:I int_en2:I p1:O p1b:O p2:O p2b:O pk:O pkb:O
 
 * phase clock
-* The phases run on a copy of clkd delayed past the flops' clock-to-output time.
-xlate1 clkd vss vss vdd vdd clklate sky130_fd_sc_hd__dlygate4sd1_1
-xlate2 clklate vss vss vdd vdd clkphase sky130_fd_sc_hd__buf_1
+* The logic runs on clkd: int_en changes about 1 ns after a rising edge and int_en2 after a
+* falling one. The phases run on a copy of clkd delayed about 2.5 ns by an RC like the
+* hold-off timers', so each enable settles while its phase is off and neither request can
+* glitch.
+xrcl clkd clkslow vss sky130_fd_pr__res_high_po_0p35 l=103 $ about 95 kOhm
+mcnl vss clkslow vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with the PMOS, about 35 fF
+mcpl vdd clkslow vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlate clkslow vss vss vdd vdd clkphase sky130_fd_sc_hd__buf_1
 xphaseb clkphase vss vss vdd vdd clkphaseb sky130_fd_sc_hd__inv_1
 
 * phase requests, active low
-xreq1 clkphase en1 vss vss vdd vdd req1b sky130_fd_sc_hd__nand2_1
-xreq2 clkphaseb en2 vss vss vdd vdd req2b sky130_fd_sc_hd__nand2_1
-xen1b en1 vss vss vdd vdd en1b sky130_fd_sc_hd__inv_1
+xreq1 clkphase int_en vss vss vdd vdd req1b sky130_fd_sc_hd__nand2_1
+xreq2 clkphaseb int_en2 vss vss vdd vdd req2b sky130_fd_sc_hd__nand2_1
+xen1b int_en vss vss vdd vdd en1b sky130_fd_sc_hd__inv_1
 xreqk en1b req2b vss vss vdd vdd reqkb sky130_fd_sc_hd__nand2_1
 
 * non-overlap core

@@ -1,8 +1,8 @@
 * Sequencer and offset search (rtl/radsync_logic.sv) run by Icarus inside ngspice
 
-.subckt logic_if vdd vss clk rst_n lf cal cmp int_en park dump strobe short
+.subckt logic_if vdd vss clk rst_n lf cal cmp int_en int_en2 dump strobe short
 + code5 code4 code3 code2 code1 code0 eoc done
-*.PININFO vdd:B vss:B clk:I rst_n:I lf:I cal:I cmp:I int_en:O park:O dump:O strobe:O
+*.PININFO vdd:B vss:B clk:I rst_n:I lf:I cal:I cmp:I int_en:O int_en2:O dump:O strobe:O
 *.PININFO short:O code5:O code4:O code3:O code2:O code1:O code0:O eoc:O done:O
 
 * input buffers
@@ -21,12 +21,12 @@ aicmp [cmp_b] [cmp_d] logic_in
 
 * Ports map in declaration order, and the code vector MSB first.
 acosim [clk_d rst_n_d lf_d cal_d cmp_d]
-+ [int_en_d park_d dump_d strobe_d short_d code5_d code4_d code3_d code2_d code1_d code0_d eoc_d done_d]
++ [int_en_d int_en2_d dump_d strobe_d short_d code5_d code4_d code3_d code2_d code1_d code0_d eoc_d done_d]
 + null radsync_logic_vvp
 
 * back to the analog domain
 aoint [int_en_d] [int_en_a] logic_out
-aopark [park_d] [park_a] logic_out
+aoint2 [int_en2_d] [int_en2_a] logic_out
 aodump [dump_d] [dump_a] logic_out
 aostrobe [strobe_d] [strobe_a] logic_out
 aoshort [short_d] [short_a] logic_out
@@ -41,7 +41,7 @@ aodone [done_d] [done_a] logic_out
 
 * output buffers
 xoint int_en_a vss vss vdd vdd int_en sky130_fd_sc_hd__buf_2
-xopark park_a vss vss vdd vdd park sky130_fd_sc_hd__buf_2
+xoint2 int_en2_a vss vss vdd vdd int_en2 sky130_fd_sc_hd__buf_2
 xodump dump_a vss vss vdd vdd dump sky130_fd_sc_hd__buf_2
 xostrobe strobe_a vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
 xoshort short_a vss vss vdd vdd short sky130_fd_sc_hd__buf_2
@@ -56,7 +56,7 @@ xodone done_a vss vss vdd vdd done sky130_fd_sc_hd__buf_2
 
 * route to the analog blocks
 cwint int_en vss 10f
-cwpark park vss 10f
+cwint2 int_en2 vss 10f
 cwdump dump vss 10f
 cwstrobe strobe vss 10f
 cwshort short vss 10f

@@ -1,9 +1,10 @@
 * radsyncdemod analog top: every block of the read-out, connected
 
-.subckt radsync_analog vdd vss inp inn clk ph3 ph2 ph1 ph0 g2 g1 g0 lf int_en dump strobe short
-+ code5 code4 code3 code2 code1 code0 vop von cmp
+.subckt radsync_analog vdd vss inp inn clk ph3 ph2 ph1 ph0 g2 g1 g0 lf int_en int_en2 dump strobe
++ short code5 code4 code3 code2 code1 code0 vop von cmp clkd
 *.PININFO vdd:B vss:B inp:I inn:I clk:I ph3:I ph2:I ph1:I ph0:I g2:I g1:I g0:I lf:I int_en:I
-*.PININFO dump:I strobe:I short:I code5:I code4:I code3:I code2:I code1:I code0:I vop:O von:O cmp:O
+*.PININFO int_en2:I dump:I strobe:I short:I code5:I code4:I code3:I code2:I code1:I code0:I
+*.PININFO vop:O von:O cmp:O clkd:O
 
 * bias
 Xbias vdd vss vbn vbnr vbpr vbp vbcn vbcp vxref ibdac ibdly bias
@@ -14,7 +15,7 @@ Xdumpinv dump vss vss vdd vdd dump_b sky130_fd_sc_hd__inv_1
 
 * clock path
 Xdelay vdd vss clk ph3 ph2 ph1 ph0 ibdly clkd delay
-Xdrivers vdd vss clkd int_en p1 p1b p2 p2b pk pkb drivers
+Xdrivers vdd vss clkd int_en int_en2 p1 p1b p2 p2b pk pkb drivers
 
 * signal path
 Xgm vdd vss inp inn short outp outn pk lf lf_b vbnr vbpr vbn vxref gm
@@ -22,7 +23,9 @@ Xcomm vdd vss outp outn vgp vgn p1 p1b p2 p2b pk pkb commutator
 Xdac vdd vss ibdac lf pk pkb code5 code4 code3 code2 code1 code0 vgp vgn dac
 Xota vdd vss vgp vgn vop von vbn vbp vbcn vbcp vxref dump dump_b ota
 Xcap vdd vss vgp vgn vop von dump dump_b g2 g1 g0 intcap
-Xcmp vdd vss vop von strobe cmp comparator
+* The strobe waits for the commutator to park, so the comparator sees the whole window.
+Xstrobe strobe pk vss vss vdd vdd strobe_parked sky130_fd_sc_hd__and2_1
+Xcmp vdd vss vop von strobe_parked cmp comparator
 
 * wire loads: gm to commutator to integrator, about 150 um each
 Cw_outp outp vss 15f

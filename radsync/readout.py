@@ -11,8 +11,8 @@ from radsync.extract import ExtractError, extract
 
 # the outside converter samples this long after the hold starts and before it ends
 HOLD_GUARD = 20e-9
-# park pulses shorter than this are glitches, not integration windows
-MIN_WINDOW = 200e-9
+# window lengths and starts may differ this much from the sequencer's timing
+SCHEDULE_TOLERANCE = 20e-9
 
 
 class ReadoutError(ValueError):
@@ -66,12 +66,8 @@ def crossings(time, signal, level, rising):
     return time[index] + (level - left) / (right - left) * (time[index + 1] - time[index])
 
 
-def windows(time, park, dump, vdd, shortest=MIN_WINDOW) -> list[Window]:
-    """Integration windows: park low; each hold ends when the next dump rises.
-
-    The drivers can drop park for about a nanosecond in the dump; such pulses
-    are left out.
-    """
+def windows(time, park, dump, vdd) -> list[Window]:
+    """Integration windows: park low; each hold ends when the next dump rises."""
     starts = crossings(time, park, vdd / 2, rising=False)
     ends = crossings(time, park, vdd / 2, rising=True)
     dumps = crossings(time, dump, vdd / 2, rising=True)
@@ -81,12 +77,71 @@ def windows(time, park, dump, vdd, shortest=MIN_WINDOW) -> list[Window]:
         if later.size == 0:
             break
         end = later[0]
-        if end - start < shortest:
-            continue
         following = dumps[dumps > end]
         hold_end = following[0] if following.size else time[-1]
         found.append(Window(start=float(start), end=float(end), hold_end=float(hold_end)))
     return found
+
+
+@dataclass(frozen=True)
+class Segment:
+    """A stretch of a run with one carrier, from a reset release or a range switch."""
+    start: float
+    stop: float
+    fc: float
+    periods: int
+
+
+def check_schedule(found, p1_edges, p2_edges, segments):
+    """Refuse windows that do not follow the sequencer's schedule.
+
+    In each segment the windows must follow each other every n + 1 periods from
+    the first one, which starts within two windows of the segment's start, and
+    run on until one window before its stop. Each lasts n periods and holds n
+    rising edges of p1 and of p2, alternating from p1. The window that a range
+    switch cuts short may be shorter but holds no more edges. No phase edge may
+    fall outside a window.
+    """
+    tolerance = SCHEDULE_TOLERANCE
+    p1_edges, p2_edges = np.asarray(p1_edges), np.asarray(p2_edges)
+    for segment in segments:
+        period = 1.0 / segment.fc
+        spacing = (segment.periods + 1) * period
+        inside = [window for window in found if segment.start <= window.start < segment.stop]
+        if not inside:
+            raise ReadoutError(f"no window from {segment.start:.6g} s to {segment.stop:.6g} s")
+        if inside[0].start - segment.start > 2 * spacing + tolerance:
+            raise ReadoutError(f"the first window after {segment.start:.6g} s starts late, at {inside[0].start:.6g} s")
+        for index, window in enumerate(inside):
+            cut = window.hold_end >= segment.stop - tolerance
+            length = window.end - window.start
+            if cut and length > segment.periods * period + tolerance:
+                raise ReadoutError(f"the window at {window.start:.6g} s runs past the range switch")
+            if not cut and abs(length - segment.periods * period) > tolerance:
+                raise ReadoutError(f"the window at {window.start:.6g} s lasts {length * 1e6:.6g} us "
+                                   f"where {segment.periods} periods were due")
+            first = p1_edges[(p1_edges > window.start) & (p1_edges < window.end)]
+            second = p2_edges[(p2_edges > window.start) & (p2_edges < window.end)]
+            due = segment.periods
+            if not cut and (first.size != due or second.size != due):
+                raise ReadoutError(f"the window at {window.start:.6g} s holds {first.size} p1 and "
+                                   f"{second.size} p2 edges where {due} of each were due")
+            if first.size > due or second.size > due or first.size - second.size not in (0, 1):
+                raise ReadoutError(f"the window at {window.start:.6g} s holds {first.size} p1 and "
+                                   f"{second.size} p2 edges")
+            order = np.sort(np.concatenate([first, second]))
+            if not np.array_equal(order[0::2], first) or not np.array_equal(order[1::2], second):
+                raise ReadoutError(f"the phases do not alternate in the window at {window.start:.6g} s")
+            if index + 1 < len(inside) and not cut:
+                gap = inside[index + 1].start - window.start
+                if abs(gap - spacing) > tolerance:
+                    raise ReadoutError(f"the windows at {window.start:.6g} s and {inside[index + 1].start:.6g} s "
+                                       f"are {gap * 1e6:.6g} us apart where {spacing * 1e6:.6g} us was due")
+        if segment.stop - inside[-1].hold_end > spacing + tolerance:
+            raise ReadoutError(f"no window from {inside[-1].hold_end:.6g} s to {segment.stop:.6g} s")
+    for edge in np.concatenate([p1_edges, p2_edges]):
+        if not any(window.start < edge < window.end for window in found):
+            raise ReadoutError(f"a phase edge at {edge:.6g} s falls outside every window")
 
 
 @dataclass(frozen=True)
@@ -98,12 +153,17 @@ class Trace:
     windows: list
 
 
-def trace(table, vdd) -> Trace:
-    """The differential pin and output voltages and the windows of a whole-circuit run."""
+def trace(table, vdd, segments) -> Trace:
+    """The differential pin and output voltages and the windows of a whole-circuit run.
+
+    The windows must follow the sequencer's schedule in every segment.
+    """
     time = column(table, "time")
     pins = column(table, "v(inp)") - column(table, "v(inn)")
     output = column(table, "v(vop)") - column(table, "v(von)")
     found = windows(time, column(table, "v(xdut.pk)"), column(table, "v(dump)"), vdd)
+    check_schedule(found, crossings(time, column(table, "v(xdut.p1)"), vdd / 2, rising=True),
+                   crossings(time, column(table, "v(xdut.p2)"), vdd / 2, rising=True), segments)
     return Trace(time, pins, output, found)
 
 

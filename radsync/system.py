@@ -127,18 +127,18 @@ def deck(setup: Setup, vdd: float, header: str, netlist: str) -> str:
                      f"lead={setup.lead} phase={excitation.phase_deg} ton={start} toff={stop}")
     lines += [
         "Xguard clk step_guard",
-        "Xdut vdd 0 inp inn clk ph3 ph2 ph1 ph0 g2 g1 g0 lf int_en dump strobe short",
-        "+ code5 code4 code3 code2 code1 code0 vop von cmp radsync_analog",
-        "Xlogic vdd 0 clk rst_n lf cal cmp int_en park dump strobe short",
+        "Xdut vdd 0 inp inn clk ph3 ph2 ph1 ph0 g2 g1 g0 lf int_en int_en2 dump strobe",
+        "+ short code5 code4 code3 code2 code1 code0 vop von cmp clkd radsync_analog",
+        "Xlogic vdd 0 clkd rst_n lf cal cmp int_en int_en2 dump strobe short",
         "+ code5 code4 code3 code2 code1 code0 eoc done logic_if",
         ".control",
         "set num_threads=1",
-        "save v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump)",
+        "save v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(xdut.p1) v(xdut.p2)",
         "set xtrtol=7",
         f"tran {min(50e-9, period / 20):.4g} {setup.stop:.6g}",
         "set wr_vecnames",
         "set wr_singlescale",
-        f"wrdata {setup.name}.txt v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump)",
+        f"wrdata {setup.name}.txt v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(xdut.p1) v(xdut.p2)",
         ".endc",
         ".end",
     ]
@@ -155,4 +155,6 @@ def run(setup: Setup) -> readout.Trace:
     (folder / f"{setup.name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal)", done.stdout + done.stderr, re.I):
         raise RunError(f"ngspice failed on {path.name}; see {setup.name}.log")
-    return readout.trace(readout.read_table(folder / f"{setup.name}.txt"), vdd)
+    periods = 4 if setup.lf else 16
+    segments = [readout.Segment(RESET_RELEASE, setup.stop, setup.fc, periods)]
+    return readout.trace(readout.read_table(folder / f"{setup.name}.txt"), vdd, segments)

@@ -4,12 +4,13 @@
 `timescale 1ns / 1ns
 
 // Window sequencer and start-up offset search of radsyncdemod.
-// Windows of n + 1 carrier periods run back to back from reset: half a period of
-// dump, n periods of integration and half a period of hold, with n = 16 in the
-// 1 MHz range and n = 4 in the 50 kHz range. A search (cal rising, or cal high at
-// reset) shorts the input, lets four windows settle the analog, then decides one
-// code bit per window from the MSB down and ends with one check window at the
-// final code. Each range keeps its own code register.
+// The logic runs on the delayed carrier clock, so its window edges are the
+// commutation edges. Windows of n + 1 periods run back to back from reset: half a
+// period of dump, n periods of integration and half a period of hold, with n = 16
+// in the 1 MHz range and n = 4 in the 50 kHz range. A search (cal rising, or cal
+// high at reset) shorts the input, lets four windows settle the analog, then
+// decides one code bit per window from the MSB down and ends with one check window
+// at the final code. Each range keeps its own code register.
 module radsync_logic (
     input  logic       clk,
     input  logic       rst_n,
@@ -17,7 +18,7 @@ module radsync_logic (
     input  logic       cal,
     input  logic       cmp,
     output logic       int_en,
-    output logic       park,
+    output logic       int_en2,
     output logic       dump,
     output logic       strobe,
     output logic       short,
@@ -39,17 +40,19 @@ module radsync_logic (
   logic       running;
   logic       aborted;
   logic       dump_fall;
-  logic       strobe_fall;
+  logic       window_open;
+  logic       strobe_clear;
   logic       cal_last;
   logic       cal_request;
   logic       searching;
   logic [3:0] search_window;
   logic       search_lf;
+  logic [5:0] code_1mhz;
+  logic [5:0] code_50khz;
 
   // Rising-edge state
   logic       dump_rise;
-  logic [5:0] code_1mhz;
-  logic [5:0] code_50khz;
+  logic       strobe_set;
 
   logic [4:0] last_period;
   logic       window_start;
@@ -67,56 +70,72 @@ module radsync_logic (
   // mixed length carries no valid sign.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      period      <= '0;
-      range_lf    <= 1'b0;
-      running     <= 1'b0;
-      aborted     <= 1'b0;
-      int_en      <= 1'b0;
-      dump_fall   <= 1'b0;
-      strobe_fall <= 1'b0;
+      period       <= '0;
+      range_lf     <= 1'b0;
+      running      <= 1'b0;
+      aborted      <= 1'b0;
+      window_open  <= 1'b0;
+      dump_fall    <= 1'b0;
+      strobe_clear <= 1'b0;
+      int_en2      <= 1'b0;
     end else begin
-      running     <= 1'b1;
-      dump_fall   <= window_start;
-      strobe_fall <= window_start && running && !aborted;
+      running      <= 1'b1;
+      dump_fall    <= window_start;
+      strobe_clear <= strobe_set;
+      int_en2      <= int_en;
       if (window_start) begin
-        period   <= '0;
-        range_lf <= lf;
-        aborted  <= 1'b0;
-        int_en   <= 1'b1;
+        period      <= '0;
+        range_lf    <= lf;
+        aborted     <= 1'b0;
+        window_open <= 1'b1;
       end else if (range_switch) begin
-        period   <= lf ? PERIODS_50KHZ : PERIODS_1MHZ;
-        range_lf <= lf;
-        aborted  <= 1'b1;
-        int_en   <= 1'b0;
+        period      <= lf ? PERIODS_50KHZ : PERIODS_1MHZ;
+        range_lf    <= lf;
+        aborted     <= 1'b1;
+        window_open <= 1'b0;
       end else begin
-        period <= period + 5'd1;
-        int_en <= period + 5'd1 != last_period;
+        period      <= period + 5'd1;
+        window_open <= period + 5'd1 != last_period;
       end
     end
   end
 
-  // dump and strobe rise on a falling edge and fall on the next rising edge.
-  // Each is the AND of one flop of either edge, and only one of them moves at
-  // any edge, so neither can glitch.
+  // int_en opens and closes the window on rising edges, so phase 1 starts and
+  // phase 2 ends it; int_en2 follows half a period later and gates phase 2.
+  // dump rises on a falling edge and falls on the next rising edge. The strobe
+  // rises on the rising edge that ends a whole window and falls on the falling
+  // edge that ends its hold, where the search reads cmp. Each is the AND of one
+  // flop of either edge, and only one of them moves at any edge, so neither can
+  // glitch.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      dump_rise <= 1'b0;
-      eoc       <= 1'b0;
+      int_en     <= 1'b0;
+      dump_rise  <= 1'b0;
+      strobe_set <= 1'b0;
+      eoc        <= 1'b0;
     end else begin
-      dump_rise <= dump_fall;
-      eoc       <= running && !aborted && period == last_period;
+      int_en     <= window_open;
+      dump_rise  <= dump_fall;
+      strobe_set <= int_en && !window_open && !aborted;
+      eoc        <= running && !aborted && period == last_period;
     end
   end
 
   assign dump   = dump_fall && !dump_rise;
-  assign strobe = strobe_fall && !dump_rise;
-  assign park   = !int_en;
+  assign strobe = strobe_set && !strobe_clear;
 
   // Search sequence, one step a window
-  // A range switch during a search restarts it in the new range.
-  logic search_request;
+  // The decision on a window is taken at the falling edge that ends its hold,
+  // while the comparator still holds its sign, so the next trial code is in place
+  // half a period before the next window integrates. A range switch during a
+  // search restarts it in the new range.
+  logic       search_request;
+  logic [5:0] trial;
+  logic [2:0] bit_index;
 
   assign search_request = cal_request || cal_rose || (searching && lf != search_lf);
+  assign trial          = search_lf ? code_50khz : code_1mhz;
+  assign bit_index      = 3'(CHECK_WINDOW - 4'd1 - search_window);
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -127,6 +146,8 @@ module radsync_logic (
       search_lf     <= 1'b0;
       short         <= 1'b0;
       done          <= 1'b0;
+      code_1mhz     <= MIDSCALE;
+      code_50khz    <= MIDSCALE;
     end else begin
       cal_last <= cal;
       if (window_start) begin
@@ -137,7 +158,13 @@ module radsync_logic (
           search_lf     <= lf;
           short         <= 1'b1;
           done          <= 1'b0;
+          if (lf) code_50khz <= MIDSCALE;
+          else code_1mhz <= MIDSCALE;
         end else if (searching) begin
+          if (search_window >= WARMUP_WINDOWS && search_window < CHECK_WINDOW && strobe) begin
+            if (search_lf) code_50khz <= decide(trial, bit_index, cmp);
+            else code_1mhz <= decide(trial, bit_index, cmp);
+          end
           if (search_window == CHECK_WINDOW) begin
             searching <= 1'b0;
             short     <= 1'b0;
@@ -148,31 +175,6 @@ module radsync_logic (
         end
       end else if (search_request) begin
         cal_request <= 1'b1;
-      end
-    end
-  end
-
-  // Bit decisions
-  // The decision on window w is taken at the rising edge that ends the next
-  // window's dump, so the new trial code is in place a delay-line delay before
-  // that window starts to integrate.
-  logic [5:0] trial;
-  logic [2:0] bit_index;
-
-  assign trial     = search_lf ? code_50khz : code_1mhz;
-  assign bit_index = 3'(CHECK_WINDOW - search_window);
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      code_1mhz  <= MIDSCALE;
-      code_50khz <= MIDSCALE;
-    end else if (dump_fall && searching) begin
-      if (search_window == '0) begin
-        if (search_lf) code_50khz <= MIDSCALE;
-        else code_1mhz <= MIDSCALE;
-      end else if (search_window > WARMUP_WINDOWS) begin
-        if (search_lf) code_50khz <= decide(trial, bit_index, cmp);
-        else code_1mhz <= decide(trial, bit_index, cmp);
       end
     end
   end

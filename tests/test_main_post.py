@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from commutation import phases
 from radsync import readout
 
 spec = importlib.util.spec_from_file_location(
@@ -24,16 +25,20 @@ def run(tissue_scale=1.0, done_at=189.5e-6, reference=0.015, tissue=-0.015):
     output = np.zeros_like(time)
     amplitude = np.where(time > 223e-6 + post.LEAD, tissue, np.where(time > 189e-6 + post.LEAD, reference, 0.0))
     pins = amplitude * np.sin(2 * math.pi * post.FC * (time - post.LEAD))
+    spans = []
     for window in range(15):
         start = 2.5e-6 + 17e-6 * window
         dump[(time >= start) & (time < start + 0.5e-6)] = VDD
         begin, end = start + 0.5e-6 + post.LEAD, start + 16.5e-6 + post.LEAD
         park[(time >= begin) & (time < end)] = 0.0
+        spans.append((begin, end, post.FC))
         level = np.interp(begin + 8e-6, time, amplitude) * GAIN * (tissue_scale if begin > 223e-6 else 1.0)
         output[(time >= end) & (time < start + 17e-6)] = level
     done = np.where(time > done_at, VDD, 0.0)
+    p1, p2 = phases(time, spans, VDD)
     return {"time": time, "v(inp)": pins / 2, "v(inn)": -pins / 2, "v(vop)": output / 2 + 0.9,
-            "v(von)": 0.9 - output / 2, "v(xdut.pk)": park, "v(dump)": dump, "v(done)": done}
+            "v(von)": 0.9 - output / 2, "v(xdut.pk)": park, "v(dump)": dump, "v(done)": done,
+            "v(xdut.p1)": p1, "v(xdut.p2)": p2}
 
 
 def test_exact_reading_has_no_error():

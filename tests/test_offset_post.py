@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from commutation import phases
 from radsync import readout
 
 spec = importlib.util.spec_from_file_location(
@@ -29,12 +30,14 @@ def run(untrimmed=2e-3, start_1m=100e-6, end_1m=100e-6, start_50k=50e-6, end_50k
     dump = np.zeros_like(time)
     output = np.zeros_like(time)
     pins = np.zeros_like(time)
+    spans = []
 
     def window(dump_at, fc, periods, start_value, end_value, ramp=0.0):
         dump[(time >= dump_at) & (time < dump_at + 0.5 / fc)] = VDD
         begin, end = dump_at + 0.5 / fc + LEAD, dump_at + (periods + 0.5) / fc + LEAD
         inside = (time >= begin) & (time < end)
         park[inside] = 0.0
+        spans.append((begin, end, fc))
         output[inside] = ramp * np.sin(math.pi * (time[inside] - begin) / (end - begin))
         middle = dump_at + (periods + 0.75) / fc
         output[(time >= end) & (time < middle)] = start_value * GAIN
@@ -55,6 +58,7 @@ def run(untrimmed=2e-3, start_1m=100e-6, end_1m=100e-6, start_50k=50e-6, end_50k
     dump[time >= 1770e-6] = VDD
     table = {"time": time, "v(inp)": pins / 2, "v(inn)": -pins / 2, "v(vop)": 0.9 + output / 2,
              "v(von)": 0.9 - output / 2, "v(xdut.pk)": park, "v(dump)": dump}
+    table["v(xdut.p1)"], table["v(xdut.p2)"] = phases(time, spans, VDD)
     for bit in range(6):
         level = np.where(time < post.T50K_BACK, (codes[0] >> bit) & 1, (codes[1] >> bit) & 1) * VDD
         table[f"v(code{bit})"] = level

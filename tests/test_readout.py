@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from commutation import phases
 from radsync import readout
 
 VDD = 1.8
@@ -43,16 +44,70 @@ def test_windows_are_found_in_order():
         assert window.hold_end == pytest.approx(base + (N + 1.5) / FC, abs=2e-9)
 
 
-def test_park_glitches_are_not_windows():
-    time, park, dump, _, _ = run()
-    # a 1 ns drop of park in the dump of the second window
-    glitch = (time > 5.52e-6) & (time < 5.5215e-6)
-    assert np.count_nonzero(glitch) >= 1
-    park = np.where(glitch, 0.0, park)
-    assert len(readout.windows(time, park, dump, VDD, shortest=0.0)) == 4
+def schedule_run(windows=3):
+    """A run's windows and phase edges, as the sequencer and drivers make them."""
+    time, park, dump, _, _ = run(windows)
+    spans = [(index * (N + 1) / FC + 1e-6 + 20e-9, index * (N + 1) / FC + (N + 1) / FC + 20e-9, FC)
+             for index in range(windows)]
+    p1, p2 = phases(time, spans, VDD)
+    return time, park, dump, p1, p2
+
+
+def check(time, park, dump, p1, p2, stop=16e-6):
     found = readout.windows(time, park, dump, VDD)
-    assert len(found) == 3
-    assert found[1].start == pytest.approx(5e-6 + 1e-6 + 20e-9, abs=2e-9)
+    readout.check_schedule(found, readout.crossings(time, p1, VDD / 2, rising=True),
+                           readout.crossings(time, p2, VDD / 2, rising=True),
+                           [readout.Segment(0.0, stop, FC, N)])
+    return found
+
+
+def test_schedule_of_whole_windows_passes():
+    assert len(check(*schedule_run())) == 3
+
+
+def test_a_skipped_half_period_fails():
+    time, park, dump, p1, p2 = schedule_run()
+    # the second p2 pulse of the second window is lost
+    p2 = np.where((time > 7.52e-6) & (time < 8.0e-6), 0.0, p2)
+    with pytest.raises(readout.ReadoutError, match="p2 edges"):
+        check(time, park, dump, p1, p2)
+
+
+def test_an_extra_window_fails():
+    time, park, dump, p1, p2 = schedule_run()
+    # park drops for 1 ns in the second dump, as a glitching driver would
+    park = np.where((time > 5.52e-6) & (time < 5.5215e-6), 0.0, park)
+    with pytest.raises(readout.ReadoutError, match="apart"):
+        check(time, park, dump, p1, p2)
+
+
+def test_a_missing_window_fails():
+    time, park, dump, p1, p2 = schedule_run()
+    second = (time > 6e-6) & (time < 10.1e-6)
+    park = np.where(second, VDD, park)
+    p1, p2 = np.where(second, 0.0, p1), np.where(second, 0.0, p2)
+    with pytest.raises(readout.ReadoutError, match="apart"):
+        check(time, park, dump, p1, p2)
+
+
+def test_a_phase_outside_every_window_fails():
+    time, park, dump, p1, p2 = schedule_run()
+    p1 = np.where((time > 5.6e-6) & (time < 5.8e-6), VDD, p1)
+    with pytest.raises(readout.ReadoutError, match="outside"):
+        check(time, park, dump, p1, p2)
+
+
+def test_windows_that_stop_early_fail():
+    with pytest.raises(readout.ReadoutError, match="no window from"):
+        check(*schedule_run(), stop=30e-6)
+
+
+def test_trace_needs_the_phase_columns():
+    time, park, dump, output, pins = run()
+    table = {"time": time, "v(inp)": pins / 2, "v(inn)": -pins / 2, "v(vop)": output, "v(von)": 0 * output,
+             "v(xdut.pk)": park, "v(dump)": dump}
+    with pytest.raises(readout.ReadoutError, match="p1"):
+        readout.trace(table, VDD, [readout.Segment(0.0, 16e-6, FC, N)])
 
 
 def test_hold_values_follow_each_window():

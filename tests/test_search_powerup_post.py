@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from commutation import phases
 from radsync import readout
 
 spec = importlib.util.spec_from_file_location(
@@ -24,11 +25,13 @@ def run(start=120e-6, end=-80e-6, first=0.3, code=37, done_at=189.6e-6, stop=242
     dump = np.zeros_like(time)
     output = np.zeros_like(time)
     pins = np.zeros_like(time)
+    spans = []
 
     def window(dump_at, start_value, end_value):
         dump[(time >= dump_at) & (time < dump_at + 0.5e-6)] = VDD
         begin, finish = dump_at + 0.5e-6 + LEAD, dump_at + 16.5e-6 + LEAD
         park[(time >= begin) & (time < finish)] = 0.0
+        spans.append((begin, finish, 1e6))
         middle = dump_at + 16.75e-6
         output[(time >= finish) & (time < middle)] = start_value * GAIN
         output[(time >= middle) & (time < dump_at + 17e-6)] = end_value * GAIN
@@ -45,6 +48,7 @@ def run(start=120e-6, end=-80e-6, first=0.3, code=37, done_at=189.6e-6, stop=242
     table = {"time": time, "v(inp)": pins / 2, "v(inn)": -pins / 2, "v(vop)": 0.9 + output / 2,
              "v(von)": 0.9 - output / 2, "v(xdut.pk)": park, "v(dump)": dump,
              "v(done)": np.where(time >= done_at, VDD, 0.0)}
+    table["v(xdut.p1)"], table["v(xdut.p2)"] = phases(time, spans, VDD)
     for bit in range(6):
         table[f"v(code{bit})"] = np.full_like(time, ((code >> bit) & 1) * VDD)
     return table

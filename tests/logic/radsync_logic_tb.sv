@@ -7,9 +7,10 @@ module radsync_logic_tb;
   localparam real INPUT_MV = 8.0;
   localparam real WARMUP_ERROR_MV = 20.0;
   localparam int WARMUP_WINDOWS_AFTER_RESET = 4;
-  localparam real DELAY_LINE_NS = 20.0;
+  localparam real PHASE_NS = 2.0;
   localparam real COMPARATOR_NS = 3.0;
-  localparam real DUMP_GATE_NS = 0.2;
+  localparam real PRECHARGE_NS = 1.0;
+  localparam real SETTLE_NS = 0.1;
 
   // DUT
   logic clk = 1'b0;
@@ -17,12 +18,12 @@ module radsync_logic_tb;
   logic lf = 1'b0;
   logic cal = 1'b0;
   logic cmp = 1'bx;
-  logic int_en, park, dump, strobe, short, eoc, done;
+  logic int_en, int_en2, dump, strobe, short, eoc, done;
   logic [5:0] code;
 
   radsync_logic dut (.*);
 
-  // Carrier clock
+  // Carrier clock, already delayed
   realtime half_period = 500.0;
 
   always #(half_period) clk = !clk;
@@ -36,10 +37,10 @@ module radsync_logic_tb;
   endfunction
 
   // Analog model
-  // The drivers retime int_en on the delayed clock, the integrator sums the
-  // residual offset while integrating and is cleared by dump, and the
-  // comparator latches the sign when strobe rises.
-  logic clkd, dump_switch, integrating = 1'b0;
+  // Phase 1 runs while the clock is high and int_en is set, phase 2 while it is
+  // low and int_en2 is set. The integrator sums the residual offset in either
+  // phase and is cleared by dump.
+  logic clk_phase, integrating;
   real offset_mv = 0.0;
   real integrator = 0.0;
   real rate = 0.0;
@@ -47,14 +48,10 @@ module radsync_logic_tb;
   logic active = 1'b0;
   int windows_since_reset = 0;
 
-  assign #(DELAY_LINE_NS) clkd = clk;
-
-  // The dump switches see dump one gate after the comparator sees strobe.
-  assign #(DUMP_GATE_NS) dump_switch = dump;
-
-  always @(posedge clkd or negedge rst_n)
-    if (!rst_n) integrating <= 1'b0;
-    else integrating <= int_en;
+  // The drivers run the phases on a late copy of the clock, so int_en and int_en2
+  // settle while their own phase is off.
+  assign #(PHASE_NS) clk_phase = clk;
+  assign integrating = clk_phase ? int_en : int_en2;
 
   function automatic real residual_mv();
     real value;
@@ -68,65 +65,104 @@ module radsync_logic_tb;
   task automatic update_integrator();
     if (active) integrator += rate * ($realtime - last_update);
     last_update = $realtime;
-    active      = integrating && !dump_switch;
+    active      = integrating && !dump;
     rate        = residual_mv();
-    if (dump_switch) integrator = 0.0;
+    if (dump) integrator = 0.0;
   endtask
 
-  always @(integrating, dump_switch, code, short, offset_mv) update_integrator();
+  always @(integrating, dump, code, short, offset_mv) update_integrator();
 
   always @(posedge dump) windows_since_reset++;
 
   always @(negedge rst_n) windows_since_reset = 0;
 
+  // The comparator resolves the sign after the phases have stopped and holds it
+  // while strobe is high. Like a StrongARM it returns to 0 once strobe falls, so
+  // a search that read cmp after the hold would take wrong decisions.
   always @(posedge strobe) begin
-    update_integrator();
-    cmp <= #(COMPARATOR_NS) integrator > 0.0;
+    #(COMPARATOR_NS);
+    if (strobe === 1'b1) begin
+      update_integrator();
+      cmp = integrator > 0.0;
+    end
   end
 
+  always @(negedge strobe) cmp <= #(PRECHARGE_NS) 1'b0;
+
   // Window timing checks
-  // A range switch or a reset leaves up to two windows of mixed length, so only
-  // windows that start two dumps after either are checked.
+  // A range switch or a reset leaves up to two windows of mixed length, so the
+  // lengths are only checked from the second dump after either.
   int window_errors = 0;
   int search_errors = 0;
-  real integrate_start = 0.0, integrate_end = 0.0, dump_start = 0.0;
+  realtime dump_start = 0.0, dump_end = 0.0;
+  realtime integrate_start = 0.0, integrate_end = 0.0;
+  realtime phase_start = 0.0, strobe_start = 0.0;
   int windows_since_switch = 0;
+  logic dump_checked = 1'b0;
+  logic window_checked = 1'b0;
   logic whole_window = 1'b0;
   logic range_at_start = 1'b0;
-  logic steady;
 
-  assign steady = windows_since_switch >= 2;
-
-  always @(lf or negedge rst_n) windows_since_switch = 0;
+  always @(lf or negedge rst_n) begin
+    windows_since_switch = 0;
+    dump_checked = 1'b0;
+    window_checked = 1'b0;
+  end
 
   always @(posedge dump) begin
     windows_since_switch++;
     dump_start = $realtime;
-    if (integrating) window_errors++;
+    dump_checked = windows_since_switch >= 2;
   end
 
-  always @(negedge dump)
-    if (steady && $realtime - dump_start != period_of(lf) / 2.0) window_errors++;
+  always @(negedge dump) begin
+    dump_end = $realtime;
+    if (dump_checked && dump_end - dump_start != period_of(lf) / 2.0) window_errors++;
+  end
 
-  always @(posedge integrating) begin
+  always @(posedge int_en) begin
     integrate_start = $realtime;
     range_at_start = lf;
-    if (dump) window_errors++;
+    window_checked = windows_since_switch >= 2;
   end
 
-  always @(negedge integrating) begin
+  always @(negedge int_en) begin
     integrate_end = $realtime;
     whole_window = integrate_end - integrate_start
         == periods_of(range_at_start) * period_of(range_at_start);
-    if (steady && !whole_window) window_errors++;
+    if (window_checked && (!whole_window || integrate_start != dump_end)) window_errors++;
   end
 
-  // Every strobe must follow a whole window, also right after reset or a range switch.
-  always @(posedge strobe) begin
-    if (!whole_window || eoc !== 1'b1) window_errors++;
-    if (steady && $realtime - integrate_end != period_of(lf) / 2.0 - DELAY_LINE_NS)
+  always @(posedge int_en2)
+    if (window_checked && $realtime - integrate_start != period_of(lf) / 2.0) window_errors++;
+
+  always @(negedge int_en2)
+    if (window_checked && $realtime - integrate_end != period_of(lf) / 2.0) window_errors++;
+
+  always @(posedge integrating) phase_start = $realtime;
+
+  always @(negedge integrating)
+    if (window_checked && $realtime - phase_start != periods_of(lf) * period_of(lf))
       window_errors++;
+
+  // Every strobe must follow a whole window, also right after reset or a range
+  // switch. It is checked a moment after it rises because int_en falls on the
+  // same edge.
+  always @(posedge strobe) begin
+    strobe_start = $realtime;
+    #(SETTLE_NS);
+    if (!whole_window || eoc !== 1'b1 || strobe_start != integrate_end) window_errors++;
     whole_window = 1'b0;
+  end
+
+  always @(negedge strobe)
+    if (window_checked && $realtime - strobe_start != period_of(lf) / 2.0) window_errors++;
+
+  // Outputs move only on clock edges and at reset, so overlaps are looked for
+  // just after each edge, when both ends of a handover have settled.
+  always @(clk) begin
+    #(SETTLE_NS);
+    if (dump && (int_en || int_en2) || strobe && (dump || int_en)) window_errors++;
   end
 
   // Reset test
@@ -135,7 +171,7 @@ module radsync_logic_tb;
 
   task automatic check_known(input string where);
     logic [12:0] outputs;
-    outputs = {int_en, park, dump, strobe, short, code, eoc, done};
+    outputs = {int_en, int_en2, dump, strobe, short, code, eoc, done};
     for (int i = 0; i < $bits(outputs); i++)
       if ($isunknown(outputs[i])) begin
         reset_unknowns++;
@@ -159,7 +195,7 @@ module radsync_logic_tb;
     @(posedge clk) #100 rst_n = 1'b0;
     #1;
     check_known("in a reset during a window");
-    if ({int_en, park, dump, strobe, short, code, eoc, done} !== {4'b0100, 1'b0, 6'b100000, 2'b00})
+    if ({int_en, int_en2, dump, strobe, short, code, eoc, done} !== {4'b0000, 1'b0, 6'b100000, 2'b00})
       reset_value_errors++;
     lf = !lf;
     #1;
