@@ -20,7 +20,7 @@ vstb stbsrc 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
 rstb stbsrc stbin 50
 xstb stbin vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
 
-xdut vdd vss vop von strobe cmp comparator
+xdut vdd vss vop von strobe vdd cmp comparator
 
 * next stage
 xload cmp vss vss vdd vdd cmpload sky130_fd_sc_hd__buf_2

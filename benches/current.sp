@@ -5,7 +5,7 @@ radsyncdemod current: supply current at 1 MHz, averaged over one window
 .include $ROOT/benches/fixtures/tissue.spice
 .include $ROOT/benches/fixtures/step_guard.spice
 
-.param fc=1e6 lead=10n
+.param fc=1e6 lead=18n
 
 * supplies: the read-out apart from the logic's bridges and buffers
 Vdd vdd 0 {vdd}

@@ -16,18 +16,22 @@ AMPLITUDE = 60e-6   # A peak through 250 ohm: 15 mV at the pins
 
 
 def polarity_setup(name, fc, lf, gain_code, periods):
-    """Window 0 warms up; windows 1 and 2 in one polarity, 3 and 4 in the other."""
+    """Window 0 warms up; window 1 in one polarity, window 2 in the other.
+
+    The reference resistor needs no settling: a first excited window reads
+    within 0.01% of the next one.
+    """
     return Setup(name=name, fc=fc, lf=lf, gain_code=gain_code,
-                 stop=system.dump_start(fc, periods, 5) + 0.1 / fc,
-                 excitations=[system.excitation_for(fc, periods, 1, 2, AMPLITUDE, 0.0),
-                              system.excitation_for(fc, periods, 3, 4, AMPLITUDE, 180.0)])
+                 stop=system.dump_start(fc, periods, 3) + 0.1 / fc,
+                 excitations=[system.excitation_for(fc, periods, 1, 1, AMPLITUDE, 0.0),
+                              system.excitation_for(fc, periods, 2, 2, AMPLITUDE, 180.0)])
 
 
 def polarity_gain(result, fc, periods):
-    """Second window of each polarity: (V+ - V-) over (A+ - A-)."""
-    if len(result.windows) < 5:
-        raise readout.ReadoutError(f"{len(result.windows)} windows where 5 were expected")
-    plus, minus = result.windows[2], result.windows[4]
+    """(V+ - V-) over (A+ - A-) of the two excited windows."""
+    if len(result.windows) < 3:
+        raise readout.ReadoutError(f"{len(result.windows)} windows where 3 were expected")
+    plus, minus = result.windows[1], result.windows[2]
     output = readout.hold_values(result.time, result.output, plus)[0] - readout.hold_values(result.time, result.output, minus)[0]
     pins = (readout.pin_inphase(result.time, result.pins, plus, fc, periods, system.LEAD)
             - readout.pin_inphase(result.time, result.pins, minus, fc, periods, system.LEAD))

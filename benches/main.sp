@@ -5,7 +5,7 @@ radsyncdemod main: in-phase reading of the tissue model at 1 MHz, logic acting
 .include $ROOT/benches/fixtures/tissue.spice
 .include $ROOT/benches/fixtures/step_guard.spice
 
-.param fc=1e6 lead=10n
+.param fc=1e6 lead=18n
 .param tw=17u
 .param tcal={189u + lead} tread={223u + lead} tend={257u + lead}
 

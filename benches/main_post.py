@@ -8,7 +8,7 @@ from radsync import readout
 
 FC = 1e6
 PERIODS = 16
-LEAD = 10e-9
+LEAD = 18e-9
 CALIBRATE_FROM = 189e-6
 READ_FROM = 223e-6
 RESET_RELEASE = 2.25e-6

@@ -12,7 +12,7 @@ Xcomm vdd vss outp outn vgp vgn p1 p1b p2 p2b pk pkb commutator
 Xdac vdd vss ibdac vss pk pkb code code code code code code vgp vgn dac
 Xota vdd vss vgp vgn vop von vbn vbp vbcn vbcp vxref dump dump_b ota
 Xcap vdd vss vgp vgn vop von dump dump_b vdd vss vss intcap
-Xcmp vdd vss vop von vss cmp comparator
+Xcmp vdd vss vop von vss vss cmp comparator
 Rdc_p vgp vop 1meg noisy=0
 Rdc_n vgn von 1meg noisy=0
 .ends held

@@ -5,14 +5,14 @@ radsyncdemod offset: start-up search in both ranges, then both ranges read back
 .include $ROOT/benches/fixtures/tissue.spice
 .include $ROOT/benches/fixtures/step_guard.spice
 
-.param lead=10n
-* schedule: 1 MHz search; 50 kHz search; two unexcited 1 MHz windows, then the gain
-* reading in both polarities; two 50 kHz windows. Each range is read in its second
-* window after the switch, since the specification gives a range switch two windows.
-* After the switch back to 1 MHz the logic's windows dump at 1452.5 us + k 17 us;
-* each excitation runs from the rising clock edge half a period before its dump.
-.param t50k=190.7u tcal50k=220.7u t1m=1450.7u t50kback=1530.7u
-.param tplus={1486u + lead} tminus={1503u + lead} texcoff={1520u + lead}
+.param lead=18n
+* schedule: the start-up search at 1 MHz; a switch to 50 kHz and a search there, whose
+* next window is read; a switch back to 1 MHz, where the second window is read and the
+* third carries the gain excitation. The 50 kHz windows dump at 230 us + k 100 us and,
+* after the switch back, the 1 MHz windows at 1132.5 us + k 17 us (plus the clock's
+* delay); the excitation runs from the rising clock edge half a period before its dump.
+.param t50k=190.7u tcal50k=220.7u t1m=1130.7u
+.param tgain={1166u + lead} texcoff={1183u + lead}
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -21,8 +21,8 @@ Vcm vcm 0 1.3
 * carrier clock, switched between ranges by bench relays while both clocks are low
 Xclock_1m clk_1m 0 carrier_clock freq=1e6 level={vdd}
 Xclock_50k clk_50k 0 carrier_clock freq=50e3 level={vdd}
-Vsel_1m sel_1m 0 pwl(0 1 {t50k} 1 {t50k + 1n} 0 {t1m} 0 {t1m + 1n} 1 {t50kback} 1 {t50kback + 1n} 0)
-Vsel_50k sel_50k 0 pwl(0 0 {t50k} 0 {t50k + 1n} 1 {t1m} 1 {t1m + 1n} 0 {t50kback} 0 {t50kback + 1n} 1)
+Vsel_1m sel_1m 0 pwl(0 1 {t50k} 1 {t50k + 1n} 0 {t1m} 0 {t1m + 1n} 1)
+Vsel_50k sel_50k 0 pwl(0 0 {t50k} 0 {t50k + 1n} 1 {t1m} 1 {t1m + 1n} 0)
 Ssel_1m clk_1m clk sel_1m 0 relay
 Ssel_50k clk_50k clk sel_50k 0 relay
 Rclk_hold clk 0 100k
@@ -33,7 +33,7 @@ Vrst rst_raw 0 pwl(0 {vdd} 100n {vdd} 102n 0 2.25u 0 2.252u {vdd})
 Rrst rst_raw rst_n 1k
 Vcal cal_raw 0 pwl(0 {vdd} {t50k} {vdd} {t50k + 2n} 0 {tcal50k} 0 {tcal50k + 2n} {vdd})
 Rcal cal_raw cal 1k
-Vlf lf_raw 0 pwl(0 0 {t50k} 0 {t50k + 2n} {vdd} {t1m} {vdd} {t1m + 2n} 0 {t50kback} 0 {t50kback + 2n} {vdd})
+Vlf lf_raw 0 pwl(0 0 {t50k} 0 {t50k + 2n} {vdd} {t1m} {vdd} {t1m + 2n} 0)
 Rlf lf_raw lf 1k
 Vph3 ph3_raw 0 {vdd}
 Rph3 ph3_raw ph3 1k
@@ -45,10 +45,9 @@ Rg2 g2_raw g2 1k
 Vg1 g1 0 0
 Vg0 g0 0 0
 
-* reference set-up, excited only for the 1 MHz gain reading, in both polarities
+* reference set-up, excited only for the 1 MHz gain reading
 Xref ref_a ref_b inp inn vcm tetrapolar_ref rref=250
-Xplus ref_a ref_b carrier_source amp=60u freq=1e6 lead={lead} phase=0 ton={tplus} toff={tminus}
-Xminus ref_a ref_b carrier_source amp=60u freq=1e6 lead={lead} phase=180 ton={tminus} toff={texcoff}
+Xsource ref_a ref_b carrier_source amp=60u freq=1e6 lead={lead} phase=0 ton={tgain} toff={texcoff}
 
 Xguard clk step_guard
 Xdut vdd 0 inp inn clk ph3 ph2 ph1 ph0 g2 g1 g0 lf int_en int_en2 dump strobe
@@ -59,7 +58,7 @@ Xlogic vdd 0 clkd rst_n lf cal cmp int_en int_en2 dump strobe short
 .control
 save v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(xdut.p1) v(xdut.p2) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 set xtrtol=7
-tran 100n 1772u
+tran 100n 1184.5u 0 1u
 set wr_vecnames
 set wr_singlescale
 wrdata offset.txt v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(xdut.p1) v(xdut.p2) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -1,6 +1,6 @@
 """Quadrature response at 1 MHz with the phase code that the trim procedure picks.
 
-Every run reads four windows: the reference set-up driven 90, 270, 0 and 180
+Every run reads three windows: the reference set-up driven 90, 270 and 0
 degrees from the carrier. The source's phase turns by a few degrees before the
 pins, so each window's input is measured at the pins (in-phase I and
 quadrature Q against the carrier) and the output's hold value is solved for
@@ -20,7 +20,7 @@ from radsync.trim import phase_bisection
 AMPLITUDE = 60e-6
 FC = 1e6
 PERIODS = 16
-PHASES = (90.0, 270.0, 0.0, 180.0)
+PHASES = (90.0, 270.0, 0.0)
 
 
 def trial(code):

@@ -5,7 +5,7 @@ radsyncdemod range_switch: windows after a switch from 1 MHz to 50 kHz until the
 .include $ROOT/benches/fixtures/tissue.spice
 .include $ROOT/benches/fixtures/step_guard.spice
 
-.param lead=10n tswitch=50.7u
+.param lead=18n tswitch=50.7u
 
 * supplies
 Vdd vdd 0 {vdd}

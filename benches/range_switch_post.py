@@ -10,7 +10,7 @@ SWITCH = 50.7e-6
 RESET_RELEASE = 2.25e-6
 STOP = 572e-6
 SEGMENTS = [readout.Segment(RESET_RELEASE, SWITCH, 1e6, 16), readout.Segment(SWITCH, STOP, 50e3, 4)]
-LEAD = 10e-9
+LEAD = 18e-9
 SETTLED = 0.01
 
 

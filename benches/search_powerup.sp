@@ -12,7 +12,7 @@ radsyncdemod search_powerup: the start-up offset search at 1 MHz from a dead sup
 .include $ROOT/benches/fixtures/tissue.spice
 .include $ROOT/benches/fixtures/step_guard.spice
 
-.param lead=10n
+.param lead=18n
 .param tplus={206u + lead} tminus={223u + lead} texcoff={240u + lead}
 
 * supplies: vdd from 0 V in 1 us; the input common mode is the system's, already up

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from radsync import readout
 
-LEAD = 10e-9
+LEAD = 18e-9
 TPLUS, TMINUS = 206e-6 + LEAD, 223e-6 + LEAD
 DONE_BY = 195e-6
 RESET_RELEASE = 2.25e-6

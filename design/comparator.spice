@@ -1,10 +1,15 @@
 * StrongARM sign comparator
 
-.subckt comparator vdd vss vop von strobe cmp
-*.PININFO vdd:B vss:B vop:I von:I strobe:I cmp:O
+.subckt comparator vdd vss vop von strobe pk cmp
+*.PININFO vdd:B vss:B vop:I von:I strobe:I pk:I cmp:O
+
+* strobe gate
+* The logic raises the strobe on the clock edge that ends the window, a few ns before the
+* last phase ends, so the latch fires only once the commutator has parked.
+xgate strobe pk vss vss vdd vdd fire sky130_fd_sc_hd__and2_1
 
 * tail
-mtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast pull once strobed
+mtail tail fire vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast pull once strobed
 
 * input pair
 * 2 x 8 um2 keeps the pair's share of the offset near 2 mV at A_VT of 5 mV um.
@@ -18,13 +23,13 @@ mlpp rp rn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 mlpn rn rp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * precharge
-mrrp rp strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only a reset
-mrrn rn strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-mrxp xp strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-mrxn xn strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+mrrp rp fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only a reset
+mrrn rn fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+mrxp xp fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+mrxn xn fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output
-* The latch holds its sign while strobe is high and the logic reads cmp before the strobe
+* The latch holds its sign while fire is high and the logic reads cmp before the strobe
 * falls, so no set-reset latch follows. The second inverter loads rn as the first loads rp.
 xbufp rp vss vss vdd vdd setp sky130_fd_sc_hd__inv_1
 xbufn rn vss vss vdd vdd setn sky130_fd_sc_hd__inv_1

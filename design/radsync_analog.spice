@@ -23,9 +23,7 @@ Xcomm vdd vss outp outn vgp vgn p1 p1b p2 p2b pk pkb commutator
 Xdac vdd vss ibdac lf pk pkb code5 code4 code3 code2 code1 code0 vgp vgn dac
 Xota vdd vss vgp vgn vop von vbn vbp vbcn vbcp vxref dump dump_b ota
 Xcap vdd vss vgp vgn vop von dump dump_b g2 g1 g0 intcap
-* The strobe waits for the commutator to park, so the comparator sees the whole window.
-Xstrobe strobe pk vss vss vdd vdd strobe_parked sky130_fd_sc_hd__and2_1
-Xcmp vdd vss vop von strobe_parked cmp comparator
+Xcmp vdd vss vop von strobe pk cmp comparator
 
 * wire loads: gm to commutator to integrator, about 150 um each
 Cw_outp outp vss 15f

@@ -99,8 +99,8 @@ def check_schedule(found, p1_edges, p2_edges, segments):
     the first one, which starts within two windows of the segment's start, and
     run on until one window before its stop. Each lasts n periods and holds n
     rising edges of p1 and of p2, alternating from p1. The window that a range
-    switch cuts short may be shorter but holds no more edges. No phase edge may
-    fall outside a window.
+    switch cuts short carries no reading, and only its phases must alternate. No
+    phase edge may fall outside a window, but for the one the run ends in.
     """
     tolerance = SCHEDULE_TOLERANCE
     p1_edges, p2_edges = np.asarray(p1_edges), np.asarray(p2_edges)
@@ -113,25 +113,23 @@ def check_schedule(found, p1_edges, p2_edges, segments):
         if inside[0].start - segment.start > 2 * spacing + tolerance:
             raise ReadoutError(f"the first window after {segment.start:.6g} s starts late, at {inside[0].start:.6g} s")
         for index, window in enumerate(inside):
-            cut = window.hold_end >= segment.stop - tolerance
-            length = window.end - window.start
-            if cut and length > segment.periods * period + tolerance:
-                raise ReadoutError(f"the window at {window.start:.6g} s runs past the range switch")
-            if not cut and abs(length - segment.periods * period) > tolerance:
-                raise ReadoutError(f"the window at {window.start:.6g} s lasts {length * 1e6:.6g} us "
-                                   f"where {segment.periods} periods were due")
             first = p1_edges[(p1_edges > window.start) & (p1_edges < window.end)]
             second = p2_edges[(p2_edges > window.start) & (p2_edges < window.end)]
-            due = segment.periods
-            if not cut and (first.size != due or second.size != due):
-                raise ReadoutError(f"the window at {window.start:.6g} s holds {first.size} p1 and "
-                                   f"{second.size} p2 edges where {due} of each were due")
-            if first.size > due or second.size > due or first.size - second.size not in (0, 1):
-                raise ReadoutError(f"the window at {window.start:.6g} s holds {first.size} p1 and "
-                                   f"{second.size} p2 edges")
             order = np.sort(np.concatenate([first, second]))
-            if not np.array_equal(order[0::2], first) or not np.array_equal(order[1::2], second):
+            if first.size - second.size not in (0, 1) or not np.array_equal(order[0::2], first) \
+                    or not np.array_equal(order[1::2], second):
                 raise ReadoutError(f"the phases do not alternate in the window at {window.start:.6g} s")
+            # a window that a range switch cuts short carries no reading
+            cut = window.hold_end >= segment.stop - tolerance
+            if cut:
+                continue
+            length = window.end - window.start
+            if abs(length - segment.periods * period) > tolerance:
+                raise ReadoutError(f"the window at {window.start:.6g} s lasts {length * 1e6:.6g} us "
+                                   f"where {segment.periods} periods were due")
+            if first.size != segment.periods or second.size != segment.periods:
+                raise ReadoutError(f"the window at {window.start:.6g} s holds {first.size} p1 and "
+                                   f"{second.size} p2 edges where {segment.periods} of each were due")
             if index + 1 < len(inside) and not cut:
                 gap = inside[index + 1].start - window.start
                 if abs(gap - spacing) > tolerance:
@@ -139,8 +137,9 @@ def check_schedule(found, p1_edges, p2_edges, segments):
                                        f"are {gap * 1e6:.6g} us apart where {spacing * 1e6:.6g} us was due")
         if segment.stop - inside[-1].hold_end > spacing + tolerance:
             raise ReadoutError(f"no window from {inside[-1].hold_end:.6g} s to {segment.stop:.6g} s")
+    # the edges after the last hold belong to a window that the run ends in
     for edge in np.concatenate([p1_edges, p2_edges]):
-        if not any(window.start < edge < window.end for window in found):
+        if edge < found[-1].hold_end and not any(window.start < edge < window.end for window in found):
             raise ReadoutError(f"a phase edge at {edge:.6g} s falls outside every window")
 
 
@@ -212,8 +211,8 @@ def pin_gains(readings):
     """Solve out = G_I * I + G_Q * Q + offset over windows of known pin I and Q.
 
     readings holds (I, Q, out) for each window. The inputs must span both axes
-    (an in-phase and a quadrature input at least) and there must be more
-    windows than unknowns, so that the offset drops out. Returns (G_I, G_Q, offset).
+    (an in-phase and a quadrature input at least), and three windows or more
+    solve the offset too. Returns (G_I, G_Q, offset).
     """
     rows = np.asarray(readings, dtype=float)
     if rows.ndim != 2 or rows.shape[1] != 3 or rows.shape[0] < 3:

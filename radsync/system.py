@@ -21,9 +21,9 @@ DESIGN_FILES = ["design/radsync_analog.spice", "design/logic_if.spice", "benches
                 "benches/fixtures/step_guard.spice"]
 
 # The carrier clock leads the carrier's zero crossings at the pins by this much
-# (an interface requirement): the delay line's middle code and the drivers, about
-# 23 ns at tt, less about 13 ns by which the signal path lags at 1 MHz.
-LEAD = 10e-9
+# (an interface requirement). It puts the phase trim's null near the middle of its
+# 16 codes at tt: the delay line and the drivers, less the signal path's lag at 1 MHz.
+LEAD = 18e-9
 
 # reference resistor of the calibration set-up, ohm
 RREF = 250.0

@@ -8,9 +8,9 @@
 // commutation edges. Windows of n + 1 periods run back to back from reset: half a
 // period of dump, n periods of integration and half a period of hold, with n = 16
 // in the 1 MHz range and n = 4 in the 50 kHz range. A search (cal rising, or cal
-// high at reset) shorts the input, lets four windows settle the analog, then
-// decides one code bit per window from the MSB down and ends with one check window
-// at the final code. Each range keeps its own code register.
+// high at reset) shorts the input, lets the analog settle, then decides one code bit
+// per window from the MSB down and ends with one check window at the final code.
+// Each range keeps its own code register.
 module radsync_logic (
     input  logic       clk,
     input  logic       rst_n,
@@ -34,6 +34,12 @@ module radsync_logic (
   localparam logic [3:0] WARMUP_WINDOWS = 4'd4;
   localparam logic [3:0] CHECK_WINDOW = WARMUP_WINDOWS + 4'd6;
 
+  // A search within four windows of reset lets four windows settle the analog from
+  // power-up. A later search (cal, or a range switch) starts at the last warm-up
+  // window, because the loops have settled by then and a range switch settles
+  // within one window.
+  localparam logic [3:0] LATE_START = WARMUP_WINDOWS - 4'd1;
+
   // Falling-edge state
   logic [4:0] period;
   logic       range_lf;
@@ -47,6 +53,7 @@ module radsync_logic (
   logic       searching;
   logic [3:0] search_window;
   logic       search_lf;
+  logic [2:0] windows_run;
   logic [5:0] code_1mhz;
   logic [5:0] code_50khz;
 
@@ -144,6 +151,7 @@ module radsync_logic (
       searching     <= 1'b0;
       search_window <= '0;
       search_lf     <= 1'b0;
+      windows_run   <= '0;
       short         <= 1'b0;
       done          <= 1'b0;
       code_1mhz     <= MIDSCALE;
@@ -152,9 +160,10 @@ module radsync_logic (
       cal_last <= cal;
       if (window_start) begin
         cal_request <= 1'b0;
+        if (windows_run != 3'(WARMUP_WINDOWS)) windows_run <= windows_run + 3'd1;
         if (search_request) begin
           searching     <= 1'b1;
-          search_window <= '0;
+          search_window <= windows_run == 3'(WARMUP_WINDOWS) ? LATE_START : '0;
           search_lf     <= lf;
           short         <= 1'b1;
           done          <= 1'b0;

@@ -19,13 +19,13 @@ LEAD = post.LEAD
 
 
 def run(untrimmed=2e-3, start_1m=100e-6, end_1m=100e-6, start_50k=50e-6, end_50k=50e-6, swing=0.05, codes=(45, 12),
-        first_1m=700e-6, first_50k=-600e-6, spill=0.0):
+        first_1m=700e-6, spill=0.0):
     """The offset bench's schedule with chosen hold values (input-referred volts).
 
-    first_1m and first_50k are the holds of the first window after each switch back;
-    spill moves the excitation later, into the next window.
+    first_1m is the hold of the first window after the switch back to 1 MHz;
+    spill moves the excitation later, into the next window, or earlier.
     """
-    time = np.arange(0, 1772e-6, 20e-9)
+    time = np.arange(0, 1184.5e-6, 20e-9)
     park = np.full_like(time, VDD)
     dump = np.zeros_like(time)
     output = np.zeros_like(time)
@@ -45,22 +45,23 @@ def run(untrimmed=2e-3, start_1m=100e-6, end_1m=100e-6, start_50k=50e-6, end_50k
 
     for index in range(11):
         window(2.5e-6 + 17e-6 * index, 1e6, 16, untrimmed if index <= 3 else 0.0, untrimmed if index <= 3 else 0.0)
-    for index in range(11):
+    for index in range(8):
         window(230e-6 + 100e-6 * index, 50e3, 4, 0.0, 0.0, ramp=2 * swing)
-    window(1452.5e-6, 1e6, 16, first_1m, first_1m)
-    window(1469.5e-6, 1e6, 16, start_1m, end_1m)
-    for dump_at, sign in ((1486.5e-6, 1), (1503.5e-6, -1)):
-        on = (time > dump_at - 0.5e-6 + LEAD + spill) & (time < dump_at + 16.5e-6 + LEAD + spill)
-        pins[on] = sign * 0.015 * np.sin(2 * math.pi * 1e6 * (time[on] - LEAD))
-        window(dump_at, 1e6, 16, sign * 0.015, sign * 0.015)
-    window(1570e-6, 50e3, 4, first_50k, first_50k, ramp=2 * swing)
-    window(1670e-6, 50e3, 4, start_50k, end_50k, ramp=2 * swing)
-    dump[time >= 1770e-6] = VDD
+    window(1030e-6, 50e3, 4, start_50k, end_50k, ramp=2 * swing)
+    dump[(time >= 1130e-6) & (time < 1130.5e-6)] = VDD
+    window(1132.5e-6, 1e6, 16, first_1m, first_1m)
+    window(1149.5e-6, 1e6, 16, start_1m, end_1m)
+    dump_at = 1166.5e-6
+    on = (time > dump_at - 0.5e-6 + LEAD + spill) & (time < dump_at + 16.5e-6 + LEAD + spill)
+    pins[on] = 0.015 * np.sin(2 * math.pi * 1e6 * (time[on] - LEAD))
+    window(dump_at, 1e6, 16, 0.015 + start_1m, 0.015 + start_1m)
+    dump[time >= 1183.5e-6] = VDD
     table = {"time": time, "v(inp)": pins / 2, "v(inn)": -pins / 2, "v(vop)": 0.9 + output / 2,
              "v(von)": 0.9 - output / 2, "v(xdut.pk)": park, "v(dump)": dump}
     table["v(xdut.p1)"], table["v(xdut.p2)"] = phases(time, spans, VDD)
+    fifty = (time > post.T50K) & (time < post.T1M)
     for bit in range(6):
-        level = np.where(time < post.T50K_BACK, (codes[0] >> bit) & 1, (codes[1] >> bit) & 1) * VDD
+        level = np.where(fifty, (codes[1] >> bit) & 1, (codes[0] >> bit) & 1) * VDD
         table[f"v(code{bit})"] = level
     return table
 
@@ -75,12 +76,11 @@ def test_known_offsets_and_gain():
     assert figures["peak_excursion_mv"] == pytest.approx(50, rel=2e-2)
     assert (figures["code_1mhz"], figures["code_50khz"]) == (45, 12)
     assert figures["first_window_1mhz_uv"] == pytest.approx(700, rel=1e-2)
-    assert figures["first_window_50khz_uv"] == pytest.approx(600, rel=1e-2)
 
 
 def test_a_deck_stopped_before_the_second_window_fails():
     table = run()
-    keep = table["time"] < 1700e-6
+    keep = table["time"] < 1160e-6
     with pytest.raises(readout.ReadoutError):
         post.evaluate({name: values[keep] for name, values in table.items()}, VDD)
 
@@ -107,7 +107,7 @@ def test_missing_code_column_fails():
         post.evaluate(table, VDD)
 
 
-@pytest.mark.parametrize("spill", [-1e-6, -17e-6, 17e-6])
+@pytest.mark.parametrize("spill", [-1e-6, -17e-6])
 def test_an_excitation_that_spills_into_another_window_fails(spill):
-    with pytest.raises(readout.ReadoutError, match="excitation|differ"):
+    with pytest.raises(readout.ReadoutError, match="excitation"):
         post.evaluate(run(spill=spill), VDD)

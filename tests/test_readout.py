@@ -69,7 +69,7 @@ def test_a_skipped_half_period_fails():
     time, park, dump, p1, p2 = schedule_run()
     # the second p2 pulse of the second window is lost
     p2 = np.where((time > 7.52e-6) & (time < 8.0e-6), 0.0, p2)
-    with pytest.raises(readout.ReadoutError, match="p2 edges"):
+    with pytest.raises(readout.ReadoutError, match="alternate"):
         check(time, park, dump, p1, p2)
 
 

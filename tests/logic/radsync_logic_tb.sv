@@ -339,7 +339,9 @@ module radsync_logic_tb;
       set_range(1'b1);
       errors_before = search_errors + window_errors;
       repeat (2 * 5) @(negedge clk);
-      if (short !== 1'b1 || dut.search_window > 4'd1) search_errors++;
+      // the search restarted at its one warm-up window, since the analog had settled
+      if (short !== 1'b1 || dut.search_window < dut.LATE_START || dut.search_window > dut.LATE_START + 4'd1)
+        search_errors++;
       wait_done(timed_out);
       check_case("50kHz after a switch in a search", offset_mv, timed_out, errors_before, found);
     end

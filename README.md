@@ -60,7 +60,7 @@ The project needs `signoff`, the sign-off tool of this workplace, which judges t
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
 | inp, inn | input | electrode voltage, common mode 1.25 to 1.35 V, full scale ±20 mV in-phase |
-| clk | input | carrier clock; its rising edges lead the carrier's rising zero crossings at the pins by 10 ns |
+| clk | input | carrier clock; its rising edges lead the carrier's rising zero crossings at the pins by 18 ns |
 | lf | input | range: 0 for 1 MHz (16 periods), 1 for 50 kHz (4 periods) |
 | ph3..ph0 | input | phase trim, about 2 ns a step |
 | g2..g0 | input | gain trim, C_int about 12% of its middle value a step |
