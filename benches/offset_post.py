@@ -37,7 +37,8 @@ def evaluate(table, vdd):
     # each range is read at the start and the end of its hold: 50 kHz in the window
     # after its search, 1 MHz in the second window after the switch back
     read_50k = readout.window_near(found, READ_50K)
-    first_1m, second_1m = after_switch(found, T1M)
+    # the window that the switch itself cuts short opens within a period of it
+    first_1m, second_1m = after_switch(found, T1M + 1e-6)
 
     # gain at 1 MHz: the excited window against the unexcited one before it
     excited = readout.window_near(found, TGAIN)

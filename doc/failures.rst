@@ -105,10 +105,38 @@ Each failure met while designing, with its cause and its fix. The newest is last
        logic read it. A latch cannot do that; it is a bistable taking its other state in a
        large time step, as the drivers' kit flip-flops did. The strobe also rises with the
        dump rather than inside the hold.
-     - Open, on the pending list: storage capacitance on the latch nodes as in the drivers'
-       flip-flop, and a strobe inside the hold.
+     - The set-reset latch is gone. The strobe rises on the clock edge that ends the window,
+       is gated in the comparator by the commutator's park, and falls on the edge that ends
+       the hold; the logic reads cmp on that edge, while the StrongARM still holds its
+       decision. No static latch is left in the analog.
    * - The first offset and quadrature runs of the whole sign-off failed as time-outs.
      - Every bench had the tool's default limit of 30 minutes, and an offset sample
        (1772 us with the logic) or a trim bench of five runs takes longer when every core
        is busy.
      - The long transients state their own limit (60 or 120 minutes) in the configuration.
+   * - The drivers dropped pk for 1 to 2 ns at the clkd falling edge after each window's
+       last phase, which made a 2 ns window in the dump.
+     - The phases ran on a copy of clkd delayed 0.47 ns (a dlygate4sd1 and a buffer),
+       while the enable of phase 2 changed about 0.9 ns after the same edge (measured in a
+       22 us cut of the main deck at tt). Phase 2 was requested for a moment, and the
+       non-overlap core released park before the request went away. The retiming
+       flip-flops had the same race.
+     - The logic now drives both enables from clkd (int_en on rising edges, int_en2 on
+       falling edges), and the phases run on a copy of clkd delayed about 2.5 ns by an RC
+       like the hold-off timers'. The benches refuse any window that is not on the
+       sequencer's schedule, so a glitch window now fails the run instead of being skipped.
+   * - Without the step guard the drivers' flip-flops and the comparator's latch took their
+       other state, and an attempt to drop the guard once the analog latches were gone
+       still gave wrong timing.
+     - ngspice's step control (trtol 7) lets one time step of 2 to 8 ns cover a whole
+       clock-edge cascade. In a 22 us cut of the main deck at tt with no guard, clkd and its
+       delayed copy crossed in the same step, and the time from clkd to the rise of p1
+       varied from 1.0 to 6.3 ns between periods; a bistable solved over such a step can
+       land in either state. A guard on clkd alone (five breakpoints 2 ns apart) left the
+       delay line's output scattered over 3.4 ns. A looser charge tolerance
+       (chgtol 1e-13) made 8 ns steps across the edges. trtol 3 still missed the edges,
+       trtol 1 took twice the guard's time (61,000 iterations against 32,000), and device
+       bypass took 350,000.
+     - The analog holds no static latch any more (see the two rows above), so its state no
+       longer depends on the step control. The guard stays for timing: with it, clk to clkd
+       repeats within 0.14 ns and clkd to p1 within 0.4 ns.

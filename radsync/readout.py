@@ -98,13 +98,13 @@ def check_schedule(found, p1_edges, p2_edges, segments):
     In each segment the windows must follow each other every n + 1 periods from
     the first one, which starts within two windows of the segment's start, and
     run on until one window before its stop. Each lasts n periods and holds n
-    rising edges of p1 and of p2, alternating from p1. The window that a range
+    rising edges of p1 and of p2, alternating from p1. A window that a range
     switch cuts short carries no reading, and only its phases must alternate. No
     phase edge may fall outside a window, but for the one the run ends in.
     """
     tolerance = SCHEDULE_TOLERANCE
     p1_edges, p2_edges = np.asarray(p1_edges), np.asarray(p2_edges)
-    for segment in segments:
+    for number, segment in enumerate(segments):
         period = 1.0 / segment.fc
         spacing = (segment.periods + 1) * period
         inside = [window for window in found if segment.start <= window.start < segment.stop]
@@ -119,8 +119,11 @@ def check_schedule(found, p1_edges, p2_edges, segments):
             if first.size - second.size not in (0, 1) or not np.array_equal(order[0::2], first) \
                     or not np.array_equal(order[1::2], second):
                 raise ReadoutError(f"the phases do not alternate in the window at {window.start:.6g} s")
-            # a window that a range switch cuts short carries no reading
-            cut = window.hold_end >= segment.stop - tolerance
+            # A range switch cuts short the window that runs when it comes, or the one that
+            # the logic opens on the new clock's first edge, before it has seen the switch.
+            # Such a window carries no reading.
+            cut = window.hold_end >= segment.stop - tolerance or (
+                number > 0 and window.start < segment.start + period)
             if cut:
                 continue
             length = window.end - window.start

@@ -76,7 +76,9 @@ The benches are plain ngspice decks, except the gain and phase trims, which need
 
 - A reset pulse (rst_n high, low from 100 ns to 2.25 us): a reset held low from time zero never triggers the co-simulated logic's asynchronous reset.
 - `set xtrtol=7`, because ngspice otherwise lowers trtol to 1 for the whole circuit once any XSPICE device is present.
-- `benches/fixtures/step_guard.spice`, which puts a breakpoint every 2 ns for 50 ns after each clock edge. Without it the kit's standard-cell latches in the drivers can land in their other state when the step grows to several ns.
+- `benches/fixtures/step_guard.spice`, which puts a breakpoint every 2 ns for 50 ns after each clock edge. Without it ngspice takes steps of 2 to 8 ns across a whole edge cascade, and the time from the clock to the phases then varies by several ns from period to period. With it the delay line's output repeats within 0.14 ns.
+
+Every whole-circuit bench checks its run against the sequencer's schedule before it reads anything: each window must last n periods and hold n edges of each phase in turn, windows must follow each other every n + 1 periods, and no phase may switch outside a window. A run that fails this check gives no figure.
 
 Transients start from the operating point. Noise comes from two `.noise` runs (commutator held in phase 1, and the dump state) and is an estimate, since ngspice has no periodic noise analysis; `radsync/noise.py` gives the method.
 
