@@ -47,7 +47,6 @@ module radsync_logic (
   logic       aborted;
   logic       dump_fall;
   logic       window_open;
-  logic       strobe_clear;
   logic       cal_last;
   logic       cal_request;
   logic       searching;
@@ -83,12 +82,10 @@ module radsync_logic (
       aborted      <= 1'b0;
       window_open  <= 1'b0;
       dump_fall    <= 1'b0;
-      strobe_clear <= 1'b0;
       int_en2      <= 1'b0;
     end else begin
       running      <= 1'b1;
       dump_fall    <= window_start;
-      strobe_clear <= strobe_set;
       int_en2      <= int_en;
       if (window_start) begin
         period      <= '0;
@@ -109,11 +106,12 @@ module radsync_logic (
 
   // int_en opens and closes the window on rising edges, so phase 1 starts and
   // phase 2 ends it; int_en2 follows half a period later and gates phase 2.
-  // dump rises on a falling edge and falls on the next rising edge. The strobe
-  // rises on the rising edge that ends a whole window and falls on the falling
-  // edge that ends its hold, where the search reads cmp. Each is the AND of one
-  // flop of either edge, and only one of them moves at any edge, so neither can
-  // glitch.
+  // dump rises on a falling edge and falls on the next rising edge; it is the AND
+  // of one flop of either edge, and only one of them moves at any edge, so it
+  // cannot glitch. The strobe rises on the rising edge that ends a whole window
+  // and stays up through the next dump. The search reads cmp on the falling edge
+  // in between, so the comparator's decision is steady for half a period on
+  // either side of that edge.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       int_en     <= 1'b0;
@@ -129,7 +127,7 @@ module radsync_logic (
   end
 
   assign dump   = dump_fall && !dump_rise;
-  assign strobe = strobe_set && !strobe_clear;
+  assign strobe = strobe_set;
 
   // Search sequence, one step a window
   // The decision on a window is taken at the falling edge that ends its hold,

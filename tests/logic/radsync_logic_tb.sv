@@ -156,13 +156,13 @@ module radsync_logic_tb;
   end
 
   always @(negedge strobe)
-    if (window_checked && $realtime - strobe_start != period_of(lf) / 2.0) window_errors++;
+    if (window_checked && $realtime - strobe_start != period_of(lf)) window_errors++;
 
   // Outputs move only on clock edges and at reset, so overlaps are looked for
   // just after each edge, when both ends of a handover have settled.
   always @(clk) begin
     #(SETTLE_NS);
-    if (dump && (int_en || int_en2) || strobe && (dump || int_en)) window_errors++;
+    if (dump && (int_en || int_en2) || strobe && int_en) window_errors++;
   end
 
   // Reset test
