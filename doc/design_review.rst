@@ -159,3 +159,69 @@ Second round
      - The DAC's .noise contribution, reference included, is weighed by the
        window's sinc-squared and integrated from 10 Hz, at an end code.
      - ``noise`` bench (``noise_dac_uv``); ``tests/test_noise.py``
+
+Third round
+-----------
+
+A review of the first cut as landed, before the corners are closed and the core
+is drawn. Rows that are not listed here (RV1, RV3, RV7, RV9 to RV11, RV13) are
+still open and stand on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV2
+     - Offset sample 6 kept 1.51 mV because the comparator's set-reset latch
+       took its other state in one time step.
+     - serious
+     - No set-reset latch: the StrongARM holds its decision while strobed and
+       the logic reads cmp in the middle of the strobe.
+     - ``offset`` bench, 20 samples in both ranges (row ``offset_trimmed``)
+   * - RV4
+     - The drivers dropped pk for 1 to 2 ns in each dump, which a readout rule
+       for short park pulses hid.
+     - serious
+     - The logic drives both phase enables on clkd, and the phases run on a
+       copy of clkd delayed about 2.5 ns, past the enables' clock-to-output
+       time. The 200 ns rule is gone.
+     - schedule check of every whole-circuit bench (RV8)
+   * - RV5
+     - The strobe rose with the dump instead of inside the hold.
+     - serious
+     - The strobe rises on the clock edge that ends the window, fires the
+       StrongARM once the commutator has parked, and stays up through the
+       dump; the search reads cmp on the falling edge that ends the hold.
+     - logic bench checks the strobe's edges against the window; ``main``
+       bench plot
+   * - RV6
+     - ``.ci/run`` stopped when a simulator was missing.
+     - minor
+     - It installs ngspice, Icarus Verilog and make from Debian's packages
+       when they are missing.
+     - ``.ci/run``
+   * - RV8
+     - A main run with skipped half-periods and three extra windows passed its
+       row.
+     - serious
+     - ``readout.check_schedule`` refuses a run in which a window does not last
+       n periods, holds other than n edges of each phase in turn, or does not
+       follow the last by n + 1 periods, or in which a phase switches outside
+       a window. Every whole-circuit bench runs it before reading.
+     - ``tests/test_readout.py`` plants a skipped half-period, an extra window,
+       a missing window and a stray phase, each of which must fail
+   * - RV12
+     - The sign-off took 79 minutes on 8 cores, against an aim of 30 and a
+       ceiling of 40.
+     - serious
+     - Shorter schedules (one window a polarity in the gain trim, three phases
+       a phase trial, one switch in the offset bench, one warm-up window for a
+       search after the analog has settled). The step guard cannot go: without
+       it the offset search ended 0.5 and 2.0 mV off in two samples at tt.
+       Still over the ceiling; see ``signoff/pending``.
+     - CI prints each bench's run time

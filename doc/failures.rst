@@ -138,5 +138,16 @@ Each failure met while designing, with its cause and its fix. The newest is last
        trtol 1 took twice the guard's time (61,000 iterations against 32,000), and device
        bypass took 350,000.
      - The analog holds no static latch any more (see the two rows above), so its state no
-       longer depends on the step control. The guard stays for timing: with it, clk to clkd
-       repeats within 0.14 ns and clkd to p1 within 0.4 ns.
+       longer depends on the step control. The guard stays: with it, clk to clkd repeats
+       within 0.14 ns and clkd to p1 within 0.4 ns, and without it the offset search of
+       samples 1 and 2 at tt ended 0.52 and 2.03 mV off where the guarded runs left 94 and
+       95 uV (``signoff sim`` of the offset bench with and without the guard, 2026-12-24).
+   * - With the strobe inside the hold, the start-up search of the main bench at tt ended
+       0.79 mV off, while the same run without the step guard ended within 0.02 mV.
+     - The search read cmp on the falling edge that also lowered the strobe, so the
+       decision and the StrongARM's reset were about 1.5 ns apart. The co-simulated logic
+       runs in 1 ns ticks and cannot step back when ngspice rejects a time step, so that
+       margin is not safe in simulation.
+     - The strobe stays up through the dump and falls on the next rising edge, half a
+       period after the search reads cmp. The main bench's search then ends within
+       0.03 mV at tt, and its calibration gain (39.00 V/V) agrees with the gain bench.

@@ -41,7 +41,7 @@ Figures from simulations of 2026-12-24 on the hand-written schematics (no layout
 
 ![Integrator outputs, pins and timing of three windows of the main bench at tt](doc/main_tt.png)
 
-The plot is of the main bench at tt (`signoff sim`, commit e4f1503): three 1 MHz windows of the tissue reading, with dump, integration over 16 periods and hold; the park trace shows the drivers' 1 ns glitch in each dump, and the strobe rises with the dump (both on the pending list).
+The plot is of the main bench at tt (`signoff sim` of 2026-12-24 on the design of this commit's parent, lead 18 ns): the last window of the start-up search, the calibration window and the first tissue window. Each window dumps for half a period, integrates for 16 periods and holds for half a period; the strobe rises when integration ends and stays up through the dump, and the search reads the comparator in between.
 
 ## Using it
 
