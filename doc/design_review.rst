@@ -146,8 +146,10 @@ Second round
        common-mode loops settled.
      - serious
      - The logic runs four dump-and-integrate windows before the first
-       decision.
-     - logic bench checks the four warm-up windows; the ``search_powerup``
+       decision of a search that starts within four windows of reset, and one
+       before a later search (cal, or a range switch), when the loops have
+       settled.
+     - logic bench checks the warm-up windows; the ``search_powerup``
        bench runs the 1 MHz search from a dead supply, so every capacitor
        starts discharged, with reset released before the bias has settled, in
        three mismatch samples at tt (project row
