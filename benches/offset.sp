@@ -58,7 +58,7 @@ Xlogic vdd 0 clkd rst_n lf cal cmp int_en int_en2 dump strobe short
 .control
 save v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(xdut.p1) v(xdut.p2) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 set xtrtol=7
-tran 50n 1184.5u
+tran 100n 1184.5u
 set wr_vecnames
 set wr_singlescale
 wrdata offset.txt v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(xdut.p1) v(xdut.p2) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
