@@ -184,7 +184,10 @@ still open and stand on ``signoff/pending``.
      - serious
      - No set-reset latch: the StrongARM holds its decision while strobed and
        the logic reads cmp in the middle of the strobe.
-     - ``offset`` bench, 20 samples in both ranges (row ``offset_trimmed``)
+     - ``offset`` bench, 20 samples in both ranges (row ``offset_trimmed``).
+       The latch is gone, but the row is still open: with the strobe inside
+       the hold about half the samples end 0.5 to 1.6 mV off, for a reason
+       not yet traced (``signoff/pending``)
    * - RV4
      - The drivers dropped pk for 1 to 2 ns in each dump, which a readout rule
        for short park pulses hid.

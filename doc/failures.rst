@@ -151,3 +151,14 @@ Each failure met while designing, with its cause and its fix. The newest is last
      - The strobe stays up through the dump and falls on the next rising edge, half a
        period after the search reads cmp. The main bench's search then ends within
        0.03 mV at tt, and its calibration gain (39.00 V/V) agrees with the gain bench.
+   * - With the strobe inside the hold, offset samples 3 and 4 at tt end their 1 MHz search
+       three and four codes from the null (0.64 and 0.89 mV).
+     - Not traced yet. The integrator output is settled when the comparator fires (it moves
+       by less than 0.2 mV from 3 ns to 400 ns after the window), and every decision of
+       those searches agrees with a comparator threshold near -25 mV (sample 3) and
+       +25 mV (sample 4) at the output, ten times the comparator bench's sigma of 2.3 mV.
+       The comparator bench drives the StrongARM from fixed sources, and the decision in
+       the circuit happens a few ns after the commutator parks. Firing it about 180 ns
+       later (an RC on pk, sample 3 only) made it worse: 4.1 mV. In the clean-clone CI of
+       commit 98539df, 8 of 20 samples end within 0.5 mV.
+     - Open, on the pending list.

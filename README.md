@@ -14,30 +14,32 @@ radsyncdemod is a synchronous-detection bioimpedance read-out IP in SKY130 (sky1
 
 ## Results
 
-Figures from simulations of 2026-12-24 on the hand-written schematics (no layout yet), with the kit's corners and, where a row has samples, its fixed-seed mismatch at tt. Gain and quadrature come from `signoff run signoff/radsyncdemod.toml --only spec` at commit dd8c7e5; the project row from `signoff sim signoff/radsyncdemod.toml search_powerup --samples 3`; every other row from `signoff sim` of its bench at commit e4f1503, whose changes after dd8c7e5 touch only the offset bench. The clean-clone CI run of commit 45319a1 (`.ci/run`, 2026-12-24: pytest, then `signoff run signoff/radsyncdemod.toml`, 79 minutes on 8 cores, verdict SIGNOFF OPEN) printed the same figures for every row below. `signoff/pending` lists every unmet row with its reason.
+Figures from simulations of 2026-12-24 on the hand-written schematics (no layout yet), with the kit's corners and, where a row has samples, its fixed-seed mismatch at tt. Rows marked CI come from the clean-clone `.ci/run` of commit 98539df (this design, with the offset bench at a 50 ns maximum step); rows marked sim from `signoff sim` of the bench on the same design; rows marked first cut come from the clean-clone CI of commit 45319a1, on blocks this design did not change. `signoff/pending` lists every unmet row with its reason.
 
-| Row | Limit | Measured (worst corner or sample) | Status |
-|---|---|---|---|
-| Conversion gain, 1 MHz, gain code trimmed | 32 to 48 V/V | 37.72 to 39.83 | met |
-| Conversion gain, 50 kHz, same code | 32 to 48 V/V | 39.28 to 41.08 | met |
-| Range ratio, every corner | 0.985 to 1.0149 | 1.0137 to 1.0421 (ss_hot) | **unmet** at tt, ss_hot, ss_cold |
-| Range ratio, tt | 0.995 to 1.005 | 1.0189 | **unmet** |
-| Quadrature response at 1 MHz after phase trim | at most 2% | 0.15 to 0.97% (ss_cold) | met |
-| Offset after the start-up search, 20 samples, both ranges | at most 0.5 mV | 0.017 to 0.40 mV in 19 samples; 1.51 mV in sample 6 | **unmet** |
-| Input-referred noise | at most 15 uV | 10.84 to 14.60 uV (ss_hot) | met |
-| Supply current, tt | at most 170 uA | 93.9 uA | met |
-| Comparator offset sigma, 20 samples | at most 3 mV | 1.37 mV | met |
-| Offset-trim DAC span, input-referred | at least 5 mV | 5.57 (ff_cold) to 7.05 mV | met |
-| Reading error of the tissue model, tt | at most 3% | 0.24% | met |
-| Reading error of the tissue model, every corner | at most 10% | 0.18 to 7.39% (ss_cold) | met |
-| OTA differential phase margin | at least 60 deg | 84.7 deg (ss_cold) | met |
-| OTA CMFB phase margin | at least 45 deg | 89.7 deg (ff_cold) | met |
-| gm CMFB phase margin | at least 45 deg | 87.0 deg (ff_cold) | met |
-| Bias start-up from a dead supply | at most 20 us | 4.23 us (ff_cold) | met |
-| Logic bench: wrong signs, unknowns after reset | 0, 0 | 0, 0 | met |
-| Range switch to a settled output (stretch) | at most 2 windows | 1 | met |
-| Project row: offset after a search from a dead supply, 3 samples | at most 0.5 mV | 0.050 to 0.246 mV | met |
-| Model rows, logic timing and routing | | not built yet | pending |
+| Row | Limit | Measured (worst corner or sample) | Source | Status |
+|---|---|---|---|---|
+| Conversion gain, 1 MHz, gain code trimmed | 32 to 48 V/V | 37.47 (ss_hot) to 39.02 | CI | met |
+| Conversion gain, 50 kHz, same code | 32 to 48 V/V | 39.18 to 40.95 (ss_cold) | CI | met |
+| Range ratio, every corner | 0.985 to 1.0149 | 1.0149 (ff_cold) to 1.0862 (ss_cold) | CI | **unmet** at tt, ss_hot, ss_cold |
+| Range ratio, tt | 0.995 to 1.005 | 1.0196 | CI | **unmet** |
+| Quadrature response at 1 MHz after phase trim | at most 2% | 0.06 to 0.97% (ss_cold), codes 7 to 9 | CI | met |
+| Offset after the start-up search, 20 samples, both ranges | at most 0.5 mV | 0.078 to 1.62 mV; 8 of 20 samples within 0.5 mV; untrimmed sigma 0.16 mV | CI | **unmet** |
+| Input-referred noise, tt | at most 15 uV | 12.38 uV | sim | met |
+| Supply current, tt | at most 170 uA | 93.8 uA | sim | met |
+| Comparator offset sigma, 20 samples | at most 3 mV | 2.33 mV | sim | met |
+| Offset-trim DAC span, input-referred | at least 5 mV | 5.57 (ff_cold) to 7.05 mV | first cut | met |
+| Reading error of the tissue model, tt | at most 3% | 0.06% | sim | met |
+| Reading error of the tissue model, every corner | at most 10% | 0.01 to 7.31% (ss_cold) | sim | met |
+| OTA differential phase margin | at least 60 deg | 84.7 deg (ss_cold) | first cut | met |
+| OTA CMFB phase margin | at least 45 deg | 89.7 deg (ff_cold) | first cut | met |
+| gm CMFB phase margin | at least 45 deg | 87.0 deg (ff_cold) | first cut | met |
+| Bias start-up from a dead supply | at most 20 us | 4.23 us (ff_cold) | first cut | met |
+| Logic bench: wrong signs, unknowns after reset | 0, 0 | 0, 0 | sim | met |
+| Range switch to a settled output (stretch) | at most 2 windows | 1 | sim | met |
+| Project row: offset after a search from a dead supply, 3 samples | at most 0.5 mV | 0.069 to 0.201 mV | sim | met |
+| Model rows, logic timing and routing | | not built yet | | pending |
+
+The clean-clone CI of 98539df ended SIGNOFF OPEN and took 104 minutes on 8 cores (719 CPU-minutes), over the 40-minute ceiling. The run time of each bench, summed over its corners and samples, was: offset 483 minutes (20 samples), quadrature 100, main 72, gain 62, search_powerup 47, range_switch 8, every other bench under 4. CI prints this table after each run.
 
 ![Integrator outputs, pins and timing of three windows of the main bench at tt](doc/main_tt.png)
 
