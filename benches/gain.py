@@ -31,11 +31,7 @@ def polarity_gain(result, fc, periods):
     """(V+ - V-) over (A+ - A-) of the two excited windows."""
     if len(result.windows) < 3:
         raise readout.ReadoutError(f"{len(result.windows)} windows where 3 were expected")
-    plus, minus = result.windows[1], result.windows[2]
-    output = readout.hold_values(result.time, result.output, plus)[0] - readout.hold_values(result.time, result.output, minus)[0]
-    pins = (readout.pin_inphase(result.time, result.pins, plus, fc, periods, system.LEAD)
-            - readout.pin_inphase(result.time, result.pins, minus, fc, periods, system.LEAD))
-    return output / pins
+    return readout.polarity_gain(result, result.windows[1], result.windows[2], fc, periods, system.LEAD)[0]
 
 
 def main():

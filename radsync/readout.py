@@ -133,7 +133,7 @@ def check_schedule(found, p1_edges, p2_edges, segments):
             if first.size != segment.periods or second.size != segment.periods:
                 raise ReadoutError(f"the window at {window.start:.6g} s holds {first.size} p1 and "
                                    f"{second.size} p2 edges where {segment.periods} of each were due")
-            if index + 1 < len(inside) and not cut:
+            if index + 1 < len(inside):
                 gap = inside[index + 1].start - window.start
                 if abs(gap - spacing) > tolerance:
                     raise ReadoutError(f"the windows at {window.start:.6g} s and {inside[index + 1].start:.6g} s "
