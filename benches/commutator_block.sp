@@ -8,11 +8,11 @@ vclk clksrc 0 pulse(0 {vdd} 0.5u 1.5n 1.5n 498.5n 1u)
 rclk clksrc clkin 50
 xbclk clkin vss vss vdd vdd clkd sky130_fd_sc_hd__buf_2
 * The enables change about a nanosecond after their clkd edges, as the logic drives them:
-* int_en after the rising edges at 1.5 and 4.5 us, int_en2 after the falling ones at 2 and 5 us.
-ven ensrc 0 pwl(0 0 1.5015u 0 1.503u {vdd} 4.5015u {vdd} 4.503u 0)
+* int_en after the falling edges at 1 and 4 us, int_en2 after the rising ones at 1.5 and 4.5 us.
+ven ensrc 0 pwl(0 0 1.0015u 0 1.003u {vdd} 4.0015u {vdd} 4.003u 0)
 ren ensrc enin 50
 xben enin vss vss vdd vdd int_en sky130_fd_sc_hd__buf_2
-ven2 en2src 0 pwl(0 0 2.0015u 0 2.003u {vdd} 5.0015u {vdd} 5.003u 0)
+ven2 en2src 0 pwl(0 0 1.5015u 0 1.503u {vdd} 4.5015u {vdd} 4.503u 0)
 ren2 en2src en2in 50
 xben2 en2in vss vss vdd vdd int_en2 sky130_fd_sc_hd__buf_2
 xdrv vdd vss clkd int_en int_en2 p1 p1b p2 p2b pk pkb drivers

@@ -49,7 +49,7 @@ tran 50n 215u
 let half = v(vdd)[0] / 2
 meas tran dump_s trig v(dump) val=$&half rise=3 targ v(dump) val=$&half fall=3
 meas tran int_s trig v(int_en) val=$&half rise=3 targ v(int_en) val=$&half fall=3
-meas tran strobe_s trig v(int_en) val=$&half fall=1 td=30u targ v(strobe) val=$&half rise=1 td=30u
+meas tran strobe_s trig v(int_en2) val=$&half fall=1 td=30u targ v(strobe) val=$&half rise=1 td=30u
 meas tran delay_s trig v(clk) val=$&half fall=1 td=36.5u targ v(dump) val=$&half rise=1 td=36.5u
 meas tran window_s trig v(dump) val=$&half rise=3 targ v(dump) val=$&half rise=4
 meas tran done_s when v(done)=$&half rise=1
@@ -62,14 +62,14 @@ meas tran c0 find v(code0) when v(done)=$&half rise=1
 
 let dump_ns = dump_s * 1e9
 let int_periods = int_s / 1e-6
-let strobe_after_int_ns = strobe_s * 1e9
+let strobe_after_window_ns = strobe_s * 1e9
 let window_us = window_s * 1e6
 let clk_to_dump_ns = delay_s * 1e9
 let search_us = (done_s - 2.25e-6) * 1e6
 let code_found = 32 * (c5 gt half) + 16 * (c4 gt half) + 8 * (c3 gt half) + 4 * (c2 gt half) + 2 * (c1 gt half) + (c0 gt half)
 echo "dump_ns = $&dump_ns"
 echo "int_periods = $&int_periods"
-echo "strobe_after_int_ns = $&strobe_after_int_ns"
+echo "strobe_after_window_ns = $&strobe_after_window_ns"
 echo "window_us = $&window_us"
 echo "clk_to_dump_ns = $&clk_to_dump_ns"
 echo "search_us = $&search_us"

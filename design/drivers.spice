@@ -3,22 +3,29 @@
 .subckt drivers vdd vss clkd int_en int_en2 p1 p1b p2 p2b pk pkb
 *.PININFO vdd:B vss:B clkd:I int_en:I int_en2:I p1:O p1b:O p2:O p2b:O pk:O pkb:O
 
-* phase clock
-* The logic runs on clkd: int_en changes about 1 ns after a rising edge and int_en2 after a
-* falling one. The phases run on a copy of clkd delayed about 2.5 ns by an RC like the
-* hold-off timers', so each enable settles while its phase is off and neither request can
-* glitch.
-xrcl clkd clkslow vss sky130_fd_pr__res_high_po_0p35 l=103 $ about 95 kOhm
-mcnl vss clkslow vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with the PMOS, about 35 fF
-mcpl vdd clkslow vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlate clkslow vss vss vdd vdd clkphase sky130_fd_sc_hd__buf_1
+* phase clock and late enables
+* The logic runs on clkd and changes each enable half a period away from the edges that it
+* gates: int_en (phase 1, clock high) on falling edges, int_en2 (phase 2, clock low) on rising
+* ones. The phases run on clkd itself, so their edges are the clock's; each enable reaches the
+* gates through an RC like the hold-off timers' (about 2.5 ns), so when it turns on, the clock
+* has already held its own phase off for that long and no request can glitch.
+xclk clkd vss vss vdd vdd clkphase sky130_fd_sc_hd__buf_1
 xphaseb clkphase vss vss vdd vdd clkphaseb sky130_fd_sc_hd__inv_1
+xrce1 int_en en1slow vss sky130_fd_pr__res_high_po_0p35 l=103 $ about 95 kOhm
+mcne1 vss en1slow vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with the PMOS, about 35 fF
+mcpe1 vdd en1slow vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xen1 en1slow vss vss vdd vdd en1 sky130_fd_sc_hd__buf_1
+xrce2 int_en2 en2slow vss sky130_fd_pr__res_high_po_0p35 l=103
+mcne2 vss en2slow vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+mcpe2 vdd en2slow vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xen2 en2slow vss vss vdd vdd en2 sky130_fd_sc_hd__buf_1
 
 * phase requests, active low
-xreq1 clkphase int_en vss vss vdd vdd req1b sky130_fd_sc_hd__nand2_1
-xreq2 clkphaseb int_en2 vss vss vdd vdd req2b sky130_fd_sc_hd__nand2_1
-xen1b int_en vss vss vdd vdd en1b sky130_fd_sc_hd__inv_1
-xreqk en1b req2b vss vss vdd vdd reqkb sky130_fd_sc_hd__nand2_1
+* The commutator parks whenever neither phase is requested: outside the window, and for the
+* few tens of ps of a falling clock edge inside it, which the hold-off timers below swallow.
+xreq1 clkphase en1 vss vss vdd vdd req1b sky130_fd_sc_hd__nand2_1
+xreq2 clkphaseb en2 vss vss vdd vdd req2b sky130_fd_sc_hd__nand2_1
+xreqk req1b req2b vss vss vdd vdd reqkb sky130_fd_sc_hd__nand2_1
 
 * non-overlap core
 xcore1 holdk hold2 req1b vss vss vdd vdd set1 sky130_fd_sc_hd__nor3_1

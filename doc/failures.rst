@@ -152,13 +152,35 @@ Each failure met while designing, with its cause and its fix. The newest is last
        period after the search reads cmp. The main bench's search then ends within
        0.03 mV at tt, and its calibration gain (39.00 V/V) agrees with the gain bench.
    * - With the strobe inside the hold, offset samples 3 and 4 at tt end their 1 MHz search
-       three and four codes from the null (0.64 and 0.89 mV).
-     - Not traced yet. The integrator output is settled when the comparator fires (it moves
-       by less than 0.2 mV from 3 ns to 400 ns after the window), and every decision of
-       those searches agrees with a comparator threshold near -25 mV (sample 3) and
-       +25 mV (sample 4) at the output, ten times the comparator bench's sigma of 2.3 mV.
-       The comparator bench drives the StrongARM from fixed sources, and the decision in
-       the circuit happens a few ns after the commutator parks. Firing it about 180 ns
-       later (an RC on pk, sample 3 only) made it worse: 4.1 mV. In the clean-clone CI of
-       commit 98539df, 8 of 20 samples end within 0.5 mV.
-     - Open, on the pending list.
+       three and four codes from the null (0.64 and 0.89 mV); in the clean-clone CI of
+       commit 98539df 8 of 20 samples ended within 0.5 mV.
+     - The StrongARM did not resolve. Runs of the 1 MHz search cut at 190 us (samples 1 to
+       8 at tt, with and without the step guard, 2026-12-24) show cmp low after windows whose
+       output was positive by up to 44 mV (sample 1), while every negative output read
+       correctly, and in the failing windows rp stayed at the supply. The latch regenerated
+       with a time constant near 0.1 ns, at the same instant as the park edge, where
+       ngspice's steps were 0.2 to 0.5 ns and the park, fire and rp nodes rang from point to
+       point. The trapezoidal rule turns a growing mode whose step is more than twice its time
+       constant into one that changes sign each step, so the latch's state came from the
+       steps and not from its inputs.
+     - The comparator's tail is a long device (a few uA once strobed) and each latch node
+       carries 100 fF of MIM, which sets the regeneration time constant near 3 ns and the
+       decision about 50 ns after the strobe, still 450 ns before the logic reads it at 1 MHz.
+       Its bench sigma fell from 2.33 to 2.09 mV. In the same eight cut runs every decision
+       then agreed with the sign of the output, within the comparator's own offset.
+   * - Every whole-circuit transient ran with a breakpoint every 2 ns for 50 ns after each
+       clock edge, which doubled its cost.
+     - The phase enables changed about 1 ns after the very clock edges that they gated, and
+       the phases ran on a copy of clkd delayed 2.5 ns to stay clear of them. A late event
+       from a long time step made the enable win that race, and the time from clkd to p1
+       scattered by several ns from period to period.
+     - Each enable now changes half a period away from the edges that it gates (int_en,
+       which gates phase 1, on falling edges; int_en2, phase 2, on rising edges), and the
+       drivers delay the enables, not the clock, so a late enable only lands further inside
+       the half period in which its phase is off. The phases run on clkd itself, about 1.8 ns
+       after it instead of 4 ns. The step guard is gone. The main bench at tt (2026-12-24) finds
+       its 15 windows with and without it and reads the tissue within 0.07% and 0.02%; its
+       calibration windows agree within 0.05% once each run's residual offset after the
+       search is taken off (7.8 mV and 0.03 mV at the output, one DAC step apart), and the
+       gain bench without the guard gives the main bench's guarded calibration gain,
+       38.937 V/V. The offset search decides as in the row above.

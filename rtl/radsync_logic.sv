@@ -82,11 +82,9 @@ module radsync_logic (
       aborted      <= 1'b0;
       window_open  <= 1'b0;
       dump_fall    <= 1'b0;
-      int_en2      <= 1'b0;
     end else begin
       running      <= 1'b1;
       dump_fall    <= window_start;
-      int_en2      <= int_en;
       if (window_start) begin
         period      <= '0;
         range_lf    <= lf;
@@ -104,8 +102,13 @@ module radsync_logic (
     end
   end
 
-  // int_en opens and closes the window on rising edges, so phase 1 starts and
-  // phase 2 ends it; int_en2 follows half a period later and gates phase 2.
+  // Each phase enable changes half a period away from the edges that it gates,
+  // so the phases start and stop on the clock alone. int_en gates phase 1 (clock
+  // high): it is window_open, a falling-edge flop that rises at the start of the
+  // dump and falls at the start of the last phase 2. int_en2 gates phase 2 (clock
+  // low): it follows window_open on rising edges, from the first phase 1 to the
+  // end of the last phase 2, which is also the window that the drivers leave
+  // unparked.
   // dump rises on a falling edge and falls on the next rising edge; it is the AND
   // of one flop of either edge, and only one of them moves at any edge, so it
   // cannot glitch. The strobe rises on the rising edge that ends a whole window
@@ -114,18 +117,19 @@ module radsync_logic (
   // either side of that edge.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      int_en     <= 1'b0;
+      int_en2    <= 1'b0;
       dump_rise  <= 1'b0;
       strobe_set <= 1'b0;
       eoc        <= 1'b0;
     end else begin
-      int_en     <= window_open;
+      int_en2    <= window_open;
       dump_rise  <= dump_fall;
-      strobe_set <= int_en && !window_open && !aborted;
+      strobe_set <= int_en2 && !window_open && !aborted;
       eoc        <= running && !aborted && period == last_period;
     end
   end
 
+  assign int_en = window_open;
   assign dump   = dump_fall && !dump_rise;
   assign strobe = strobe_set;
 

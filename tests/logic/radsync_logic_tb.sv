@@ -48,10 +48,13 @@ module radsync_logic_tb;
   logic active = 1'b0;
   int windows_since_reset = 0;
 
-  // The drivers run the phases on a late copy of the clock, so int_en and int_en2
-  // settle while their own phase is off.
-  assign #(PHASE_NS) clk_phase = clk;
-  assign integrating = clk_phase ? int_en : int_en2;
+  // The drivers gate the clock with late copies of int_en and int_en2, so each
+  // enable settles while the clock holds its own phase off.
+  logic int_en_late, int_en2_late;
+  assign #(PHASE_NS) int_en_late = int_en;
+  assign #(PHASE_NS) int_en2_late = int_en2;
+  assign clk_phase = clk;
+  assign integrating = clk_phase ? int_en_late : int_en2_late;
 
   function automatic real residual_mv();
     real value;
@@ -120,24 +123,30 @@ module radsync_logic_tb;
     if (dump_checked && dump_end - dump_start != period_of(lf) / 2.0) window_errors++;
   end
 
-  always @(posedge int_en) begin
+  // int_en2 spans the window, from the first phase 1 to the end of the last phase
+  // 2; int_en leads it by half a period at both ends.
+  always @(posedge int_en2) begin
     integrate_start = $realtime;
     range_at_start = lf;
     window_checked = windows_since_switch >= 2;
   end
 
-  always @(negedge int_en) begin
+  always @(negedge int_en2) begin
     integrate_end = $realtime;
     whole_window = integrate_end - integrate_start
         == periods_of(range_at_start) * period_of(range_at_start);
     if (window_checked && (!whole_window || integrate_start != dump_end)) window_errors++;
   end
 
-  always @(posedge int_en2)
-    if (window_checked && $realtime - integrate_start != period_of(lf) / 2.0) window_errors++;
+  always @(posedge int_en) begin
+    #(SETTLE_NS);
+    if (windows_since_switch >= 2 && (dump !== 1'b1 || $realtime - dump_start > 2 * SETTLE_NS))
+      window_errors++;
+  end
 
-  always @(negedge int_en2)
-    if (window_checked && $realtime - integrate_end != period_of(lf) / 2.0) window_errors++;
+  always @(negedge int_en)
+    if (window_checked && integrate_start + (periods_of(lf) - 0.5) * period_of(lf) != $realtime)
+      window_errors++;
 
   always @(posedge integrating) phase_start = $realtime;
 
@@ -146,7 +155,7 @@ module radsync_logic_tb;
       window_errors++;
 
   // Every strobe must follow a whole window, also right after reset or a range
-  // switch. It is checked a moment after it rises because int_en falls on the
+  // switch. It is checked a moment after it rises because int_en2 falls on the
   // same edge.
   always @(posedge strobe) begin
     strobe_start = $realtime;
@@ -162,7 +171,7 @@ module radsync_logic_tb;
   // just after each edge, when both ends of a handover have settled.
   always @(clk) begin
     #(SETTLE_NS);
-    if (dump && (int_en || int_en2) || strobe && int_en) window_errors++;
+    if (int_en2 && (dump || strobe)) window_errors++;
   end
 
   // Reset test
