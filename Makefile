@@ -2,6 +2,9 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 BUILD := build
 CONFIG := signoff/radsyncdemod.toml
+# four simulations at a time at most: the whole-circuit transients are bound by memory,
+# and on an 8-core machine four side by side finish 2.5 times the work of eight (.ci/run)
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 RTL := rtl/radsync_logic.sv
 
@@ -31,7 +34,7 @@ main: deps all
 	@echo "plot: $(BUILD)/main_tt.png"
 
 signoff: deps all
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 clean:
 	rm -rf $(BUILD)/rtl $(BUILD)/main_tt.png $(BUILD)/main_sim

@@ -3,7 +3,6 @@ radsyncdemod current: supply current at 1 MHz, averaged over one window
 .include $ROOT/design/radsync_analog.spice
 .include $ROOT/design/logic_if.spice
 .include $ROOT/benches/fixtures/tissue.spice
-.include $ROOT/benches/fixtures/step_guard.spice
 
 .param fc=1e6 lead=18n
 
@@ -32,7 +31,6 @@ Vg0 g0 0 0
 Xtissue tis_a tis_b inp inn vcm tetrapolar
 Xsource tis_a tis_b carrier_source amp=60u freq={fc} lead={lead} phase=0 ton={lead} toff=1
 
-Xguard clk step_guard
 Xdut vdd 0 inp inn clk ph3 ph2 ph1 ph0 g2 g1 g0 lf int_en int_en2 dump strobe
 + short code5 code4 code3 code2 code1 code0 vop von cmp clkd radsync_analog
 Xlogic vdd_logic 0 clkd rst_n lf cal cmp int_en int_en2 dump strobe short

@@ -3,7 +3,6 @@ radsyncdemod main: in-phase reading of the tissue model at 1 MHz, logic acting
 .include $ROOT/design/radsync_analog.spice
 .include $ROOT/design/logic_if.spice
 .include $ROOT/benches/fixtures/tissue.spice
-.include $ROOT/benches/fixtures/step_guard.spice
 
 .param fc=1e6 lead=18n
 .param tw=17u
@@ -45,7 +44,6 @@ Stis_n tis_n inn relay_tis 0 relay
 .model relay sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * the read-out and its logic
-Xguard clk step_guard
 Xdut vdd 0 inp inn clk ph3 ph2 ph1 ph0 g2 g1 g0 lf int_en int_en2 dump strobe
 + short code5 code4 code3 code2 code1 code0 vop von cmp clkd radsync_analog
 Xlogic vdd 0 clkd rst_n lf cal cmp int_en int_en2 dump strobe short

@@ -3,7 +3,6 @@ radsyncdemod offset: start-up search in both ranges, then both ranges read back
 .include $ROOT/design/radsync_analog.spice
 .include $ROOT/design/logic_if.spice
 .include $ROOT/benches/fixtures/tissue.spice
-.include $ROOT/benches/fixtures/step_guard.spice
 
 .param lead=18n
 * schedule: the start-up search at 1 MHz; a switch to 50 kHz and a search there, whose
@@ -19,7 +18,12 @@ Vdd vdd 0 {vdd}
 Vcm vcm 0 1.3
 
 * carrier clock, switched between ranges by bench relays while both clocks are low
-Xclock_1m clk_1m 0 carrier_clock freq=1e6 level={vdd}
+* The 1 MHz clock runs as two bursts, up to the switch to 50 kHz and from the switch back,
+* with its edges where carrier_clock puts them, so that its breakpoints leave the 50 kHz
+* steps free.
+Vclk_1m_a clk_1m_raw clk_1m_mid pulse(0 {vdd} {1u - 1n} 2n 2n {0.5u - 2n} 1u 190)
+Vclk_1m_b clk_1m_mid 0 pulse(0 {vdd} {1131u - 1n} 2n 2n {0.5u - 2n} 1u 54)
+Rclk_1m clk_1m_raw clk_1m 50
 Xclock_50k clk_50k 0 carrier_clock freq=50e3 level={vdd}
 Vsel_1m sel_1m 0 pwl(0 1 {t50k} 1 {t50k + 1n} 0 {t1m} 0 {t1m + 1n} 1)
 Vsel_50k sel_50k 0 pwl(0 0 {t50k} 0 {t50k + 1n} 1 {t1m} 1 {t1m + 1n} 0)
@@ -49,7 +53,16 @@ Vg0 g0 0 0
 Xref ref_a ref_b inp inn vcm tetrapolar_ref rref=250
 Xsource ref_a ref_b carrier_source amp=60u freq=1e6 lead={lead} phase=0 ton={tgain} toff={texcoff}
 
-Xguard clk step_guard
+* step marks
+* The maximum step is 1 us. After a breakpoint ngspice restarts at a tenth of its last step,
+* so a breakpoint 50 ns before each 50 kHz clock edge starts that edge's cascade with steps
+* of a few ns. Without it a step of over 10 ns crossed a whole cascade and moved a window
+* edge by 20 ns. After the switch back to 1 MHz, where the gain window reads the carrier,
+* breakpoints about every 100 ns bound the steps as a 100 ns maximum step would. (A pulse
+* whose width is 0 takes the default width and repeats no more, hence the 1 ns widths.)
+Vmark_50k mark_50k mark_gain pulse(0 1 {20u - 51n} 50n 1n 1n 10u)
+Vmark_gain mark_gain 0 pulse(0 1 {t1m} 99n 99n 1n 200n)
+Rmark mark_50k 0 1meg
 Xdut vdd 0 inp inn clk ph3 ph2 ph1 ph0 g2 g1 g0 lf int_en int_en2 dump strobe
 + short code5 code4 code3 code2 code1 code0 vop von cmp clkd radsync_analog
 Xlogic vdd 0 clkd rst_n lf cal cmp int_en int_en2 dump strobe short
@@ -58,7 +71,7 @@ Xlogic vdd 0 clkd rst_n lf cal cmp int_en int_en2 dump strobe short
 .control
 save v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(xdut.p1) v(xdut.p2) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 set xtrtol=7
-tran 100n 1184.5u
+tran 100n 1184.5u 0 1u
 set wr_vecnames
 set wr_singlescale
 wrdata offset.txt v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(xdut.p1) v(xdut.p2) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -3,7 +3,6 @@ radsyncdemod range_switch: windows after a switch from 1 MHz to 50 kHz until the
 .include $ROOT/design/radsync_analog.spice
 .include $ROOT/design/logic_if.spice
 .include $ROOT/benches/fixtures/tissue.spice
-.include $ROOT/benches/fixtures/step_guard.spice
 
 .param lead=18n tswitch=50.7u
 
@@ -42,7 +41,6 @@ Xref ref_a ref_b inp inn vcm tetrapolar_ref rref=250
 Xsource_1m ref_a ref_b carrier_source amp=60u freq=1e6 lead={lead} phase=0 ton={lead} toff={50u + lead}
 Xsource_50k ref_a ref_b carrier_source amp=60u freq=50e3 lead={lead} phase=0 ton={60u + lead} toff=1
 
-Xguard clk step_guard
 Xdut vdd 0 inp inn clk ph3 ph2 ph1 ph0 g2 g1 g0 lf int_en int_en2 dump strobe
 + short code5 code4 code3 code2 code1 code0 vop von cmp clkd radsync_analog
 Xlogic vdd 0 clkd rst_n lf cal cmp int_en int_en2 dump strobe short

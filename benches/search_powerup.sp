@@ -10,7 +10,6 @@ radsyncdemod search_powerup: the start-up offset search at 1 MHz from a dead sup
 .include $ROOT/design/radsync_analog.spice
 .include $ROOT/design/logic_if.spice
 .include $ROOT/benches/fixtures/tissue.spice
-.include $ROOT/benches/fixtures/step_guard.spice
 
 .param lead=18n
 .param tplus={206u + lead} tminus={223u + lead} texcoff={240u + lead}
@@ -43,7 +42,6 @@ Xref ref_a ref_b inp inn vcm tetrapolar_ref rref=250
 Xplus ref_a ref_b carrier_source amp=60u freq=1e6 lead={lead} phase=0 ton={tplus} toff={tminus}
 Xminus ref_a ref_b carrier_source amp=60u freq=1e6 lead={lead} phase=180 ton={tminus} toff={texcoff}
 
-Xguard clk step_guard
 Xdut vdd 0 inp inn clk ph3 ph2 ph1 ph0 g2 g1 g0 lf int_en int_en2 dump strobe
 + short code5 code4 code3 code2 code1 code0 vop von cmp clkd radsync_analog
 Xlogic vdd 0 clkd rst_n lf cal cmp int_en int_en2 dump strobe short

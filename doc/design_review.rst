@@ -166,7 +166,7 @@ Third round
 -----------
 
 A review of the first cut as landed, before the corners are closed and the core
-is drawn. Rows that are not listed here (RV1, RV3, RV7, RV9 to RV11, RV13) are
+is drawn. Rows that are not listed here (RV1, RV3, RV9 to RV11, RV13) are
 still open and stand on ``signoff/pending``.
 
 .. list-table::
@@ -180,22 +180,32 @@ still open and stand on ``signoff/pending``.
      - Covered by
    * - RV2
      - Offset sample 6 kept 1.51 mV because the comparator's set-reset latch
-       took its other state in one time step.
+       took its other state in one time step; with the latch gone, half the
+       samples still ended 0.5 to 1.6 mV off.
      - serious
      - No set-reset latch: the StrongARM holds its decision while strobed and
-       the logic reads cmp in the middle of the strobe.
-     - ``offset`` bench, 20 samples in both ranges (row ``offset_trimmed``).
-       The latch is gone, but the row is still open: with the strobe inside
-       the hold about half the samples end 0.5 to 1.6 mV off, for a reason
-       not yet traced (``signoff/pending``)
+       the logic reads cmp in the middle of the strobe. The cause of both
+       misses was the same: the StrongARM regenerated with a time constant
+       near 0.1 ns, shorter than half the steps that ngspice took at the
+       commutation edge, where the trapezoidal rule flips the sign of a
+       growing mode each step. A long tail and 100 fF on each latch node set
+       the time constant near 3 ns (decision in about 50 ns, read 450 ns
+       later); bench sigma 2.09 mV.
+     - ``offset`` bench, 20 samples in both ranges (row ``offset_trimmed``);
+       cut runs of the 1 MHz search in samples 1 to 8 with every decision
+       listed against the output's sign (``doc/failures.rst``)
    * - RV4
      - The drivers dropped pk for 1 to 2 ns in each dump, which a readout rule
        for short park pulses hid.
      - serious
-     - The logic drives both phase enables on clkd, and the phases run on a
-       copy of clkd delayed about 2.5 ns, past the enables' clock-to-output
-       time. The 200 ns rule is gone.
-     - schedule check of every whole-circuit bench (RV8)
+     - The logic runs on clkd and changes each phase enable half a period
+       away from the edges that it gates: int_en (phase 1) on falling edges,
+       int_en2 (phase 2) on rising ones. The drivers delay the enables by an
+       RC of about 2.5 ns and run the phases on clkd itself, so a phase edge
+       is a clock edge and an enable never races one. The 200 ns rule is gone.
+     - schedule check of every whole-circuit bench (RV8); ``drivers_block``
+       gaps; the logic bench checks each enable against the dump and the
+       window
    * - RV5
      - The strobe rose with the dump instead of inside the hold.
      - serious
@@ -210,6 +220,15 @@ still open and stand on ``signoff/pending``.
      - It installs ngspice, Icarus Verilog and make from Debian's packages
        when they are missing.
      - ``.ci/run``
+   * - RV7
+     - C_int is 16.1 pF per side at the middle gain code, where the
+       specification says about 14 pF.
+     - minor
+     - Kept at 16.1 pF: 14 pF at 40 V/V needs Gm of 27.5 uS, whose 15% larger
+       1/Gm refers the tail, load and DAC noise to the input and would put the
+       noise row (14.60 uV at ss_hot in the first cut's CI, at most 15 uV)
+       near 16 uV. The reason stands in the README's interface section.
+     - ``noise`` bench at every corner
    * - RV8
      - A main run with skipped half-periods and three extra windows passed its
        row.

@@ -17,8 +17,7 @@ from pathlib import Path
 from radsync import readout
 
 ROOT = Path(__file__).resolve().parent.parent
-DESIGN_FILES = ["design/radsync_analog.spice", "design/logic_if.spice", "benches/fixtures/tissue.spice",
-                "benches/fixtures/step_guard.spice"]
+DESIGN_FILES = ["design/radsync_analog.spice", "design/logic_if.spice", "benches/fixtures/tissue.spice"]
 
 # The carrier clock leads the carrier's zero crossings at the pins by this much
 # (an interface requirement). It puts the phase trim's null near the middle of its
@@ -126,7 +125,6 @@ def deck(setup: Setup, vdd: float, header: str, netlist: str) -> str:
         lines.append(f"Xsource{index} drive_a drive_b carrier_source amp={excitation.amplitude} freq={setup.fc} "
                      f"lead={setup.lead} phase={excitation.phase_deg} ton={start} toff={stop}")
     lines += [
-        "Xguard clk step_guard",
         "Xdut vdd 0 inp inn clk ph3 ph2 ph1 ph0 g2 g1 g0 lf int_en int_en2 dump strobe",
         "+ short code5 code4 code3 code2 code1 code0 vop von cmp clkd radsync_analog",
         "Xlogic vdd 0 clkd rst_n lf cal cmp int_en int_en2 dump strobe short",

@@ -70,15 +70,20 @@ The project needs `signoff`, the sign-off tool of this workplace, which judges t
 | vop, von | output | integrator outputs; sample vop - von during the hold |
 | eoc, done | output | end of each window; end of the offset search |
 
+C_int is 16.1 pF per side at the middle gain code, where the specification says about 14 pF. The conversion gain of about 40 V/V is (4/pi) Gm n / (fc C_int), so 14 pF would need Gm of 27.5 uS instead of 31.6 uS. The tail, load and DAC noise reach the input through 1/Gm, which would grow by 15%, and the noise row (at most 15 uV), at 14.60 uV at ss_hot in the first cut's CI, would come near 16 uV. The integrator therefore keeps 16.1 pF.
+
 A reading is n + 1 carrier periods: half a period of dump, n periods of integration starting on a commutation edge, and half a period of hold, during which the comparator strobes and an outside converter samples the output. The trim procedure runs offset first (the logic's search, in each range), then one gain code from a 1 MHz reading of a reference resistor for both ranges, then the phase code by signed bisection on a quadrature input at 1 MHz.
 
 ## How the benches run
 
-The benches are plain ngspice decks, except the gain and phase trims, which need one transient per step and so run as Python command benches (`benches/gain.py`, `benches/quadrature.py`) that start ngspice once per run. The logic runs inside ngspice through d_cosim and Icarus, with kit buffers between every bridge and the analog. Three things in the transient benches are there for the simulator, not the circuit:
+The benches are plain ngspice decks, except the gain and phase trims, which need one transient per step and so run as Python command benches (`benches/gain.py`, `benches/quadrature.py`) that start ngspice once per run. The logic runs inside ngspice through d_cosim and Icarus, with kit buffers between every bridge and the analog. Two things in the transient benches are there for the simulator, not the circuit:
 
 - A reset pulse (rst_n high, low from 100 ns to 2.25 us): a reset held low from time zero never triggers the co-simulated logic's asynchronous reset.
 - `set xtrtol=7`, because ngspice otherwise lowers trtol to 1 for the whole circuit once any XSPICE device is present.
-- `benches/fixtures/step_guard.spice`, which puts a breakpoint every 2 ns for 50 ns after each clock edge. Without it ngspice takes steps of 2 to 8 ns across a whole edge cascade, and the time from the clock to the phases then varies by several ns from period to period. With it the delay line's output repeats within 0.14 ns.
+
+No bench forces small steps at the clock edges any more. Each phase enable changes half a period away from the edges that it gates, so a long step cannot make an enable race its clock, and the comparator regenerates over about 3 ns, longer than the steps that ngspice takes there (`doc/failures.rst`).
+
+The sign-off runs four simulations at a time (`signoff run -j 4`, fewer on a smaller machine). A whole-circuit transient evaluates about 620 kit transistors at each Newton iteration and is bound by memory: on this project's 8-core machine, four 22 us cuts of the main deck side by side took 15 s each, six took 56 s and eight 85 s, so four at a time finish 2.5 times the work of eight.
 
 Every whole-circuit bench checks its run against the sequencer's schedule before it reads anything: each window must last n periods and hold n edges of each phase in turn, windows must follow each other every n + 1 periods, and no phase may switch outside a window. A run that fails this check gives no figure.
 
