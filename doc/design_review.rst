@@ -166,7 +166,8 @@ Third round
 -----------
 
 A review of the first cut as landed, before the corners are closed and the core
-is drawn. Rows that are not listed here (RV1, RV3, RV9 to RV11, RV13) are
+is drawn. The crossings outside the locked corners are in ``doc/crossings.rst``. Rows
+that are not listed here (RV1, RV3, RV9 to RV11, RV13) are
 still open and stand on ``signoff/pending``.
 
 .. list-table::
@@ -243,9 +244,18 @@ still open and stand on ``signoff/pending``.
      - The sign-off took 79 minutes on 8 cores, against an aim of 30 and a
        ceiling of 40.
      - serious
-     - Shorter schedules (one window a polarity in the gain trim, three phases
-       a phase trial, one switch in the offset bench, one warm-up window for a
-       search after the analog has settled). The step guard cannot go: without
-       it the offset search ended 0.5 and 2.0 mV off in two samples at tt.
-       Still over the ceiling; see ``signoff/pending``.
-     - CI prints each bench's run time
+     - First attempt (commit 98539df, 104 minutes): shorter schedules (one
+       window a polarity in the gain trim, three phases a phase trial, one
+       switch in the offset bench, one warm-up window for a search after the
+       analog has settled). Second attempt (commit 0d0429c, 62 minutes, 242
+       run-minutes): the step guard is gone, its causes mended (RV2, RV4); the
+       offset bench steps up to 1 us at 50 kHz; CI runs four simulations at a
+       time, since the transients are bound by memory and eight side by side
+       each ran 5.7 times slower than one. Still over the ceiling: the offset
+       bench is 156 of the 242 run-minutes (20 samples of about 8 minutes,
+       five rounds of four). Next levers, measured but not yet made: two
+       warm-up windows after reset instead of four if the dead-supply run
+       allows it, the 1 MHz read-back of the offset bench without the switch
+       back, and a phase trial without its unexcited first window.
+     - CI prints each bench's run time; ``signoff/pending`` row
+       ``cpu_budget``

@@ -184,3 +184,15 @@ Each failure met while designing, with its cause and its fix. The newest is last
        search is taken off (7.8 mV and 0.03 mV at the output, one DAC step apart), and the
        gain bench without the guard gives the main bench's guarded calibration gain,
        38.937 V/V. The offset search decides as in the row above.
+   * - With a 1 us maximum step in the offset bench, sample 17 at tt failed the schedule
+       check: two 50 kHz windows started 99.9795 us apart where 100 us was due.
+     - After a breakpoint ngspice restarts at a tenth of its last step. At a 50 kHz clock edge
+       the last step was about 1 us, so the first step after the edge (14 ns) crossed the
+       delay line and drivers in one solve and moved the window's edge by 20 ns. Breakpoints
+       meant to shorten the step before each edge did nothing at first: a pulse source whose
+       width is 0 takes the default width and never repeats.
+     - A breakpoint 50 ns before each 50 kHz edge (a pulse of 1 ns width), so each cascade
+       starts with steps of a few ns: window edges then repeat within 4.4 ns in samples 2, 9,
+       17 and 20, and breakpoints every 100 ns bound the steps of the 1 MHz gain window
+       after the switch back (its gain reads 38.9 to 39.6 V/V, against 37.6 to 37.9 with 1 us
+       steps).

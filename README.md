@@ -14,36 +14,36 @@ radsyncdemod is a synchronous-detection bioimpedance read-out IP in SKY130 (sky1
 
 ## Results
 
-Figures from simulations of 2026-12-24 on the hand-written schematics (no layout yet), with the kit's corners and, where a row has samples, its fixed-seed mismatch at tt. Rows marked CI come from the clean-clone `.ci/run` of commit 98539df (this design, with the offset bench at a 50 ns maximum step); rows marked sim from `signoff sim` of the bench on the same design; rows marked first cut come from the clean-clone CI of commit 45319a1, on blocks this design did not change. `signoff/pending` lists every unmet row with its reason.
+Figures from simulations of 2026-12-24 and 25 on the hand-written schematics (no layout yet), with the kit's corners and, where a row has samples, its fixed-seed mismatch at tt. Rows marked CI come from the clean-clone `.ci/run` of commit 0d0429c (this design); rows marked first cut come from the clean-clone CI of commit 45319a1, on blocks this design did not change. `signoff/pending` lists every unmet row with its reason.
 
 | Row | Limit | Measured (worst corner or sample) | Source | Status |
 |---|---|---|---|---|
-| Conversion gain, 1 MHz, gain code trimmed | 32 to 48 V/V | 37.47 (ss_hot) to 39.02 | CI | met |
-| Conversion gain, 50 kHz, same code | 32 to 48 V/V | 39.18 to 40.95 (ss_cold) | CI | met |
-| Range ratio, every corner | 0.985 to 1.0149 | 1.0149 (ff_cold) to 1.0862 (ss_cold) | CI | **unmet** at tt, ss_hot, ss_cold |
-| Range ratio, tt | 0.995 to 1.005 | 1.0196 | CI | **unmet** |
-| Quadrature response at 1 MHz after phase trim | at most 2% | 0.06 to 0.97% (ss_cold), codes 7 to 9 | CI | met |
-| Offset after the start-up search, 20 samples, both ranges | at most 0.5 mV | 0.078 to 1.62 mV; 8 of 20 samples within 0.5 mV; untrimmed sigma 0.16 mV | CI | **unmet** |
-| Input-referred noise, tt | at most 15 uV | 12.38 uV | sim | met |
-| Supply current, tt | at most 170 uA | 93.8 uA | sim | met |
-| Comparator offset sigma, 20 samples | at most 3 mV | 2.33 mV | sim | met |
-| Offset-trim DAC span, input-referred | at least 5 mV | 5.57 (ff_cold) to 7.05 mV | first cut | met |
-| Reading error of the tissue model, tt | at most 3% | 0.06% | sim | met |
-| Reading error of the tissue model, every corner | at most 10% | 0.01 to 7.31% (ss_cold) | sim | met |
-| OTA differential phase margin | at least 60 deg | 84.7 deg (ss_cold) | first cut | met |
-| OTA CMFB phase margin | at least 45 deg | 89.7 deg (ff_cold) | first cut | met |
-| gm CMFB phase margin | at least 45 deg | 87.0 deg (ff_cold) | first cut | met |
-| Bias start-up from a dead supply | at most 20 us | 4.23 us (ff_cold) | first cut | met |
-| Logic bench: wrong signs, unknowns after reset | 0, 0 | 0, 0 | sim | met |
-| Range switch to a settled output (stretch) | at most 2 windows | 1 | sim | met |
-| Project row: offset after a search from a dead supply, 3 samples | at most 0.5 mV | 0.069 to 0.201 mV | sim | met |
+| Conversion gain, 1 MHz, gain code trimmed | 32 to 48 V/V | 37.49 (ss_hot) to 38.94 | CI | met |
+| Conversion gain, 50 kHz, same code | 32 to 48 V/V | 38.90 to 41.04 (ss_cold) | CI | met |
+| Range ratio, every corner | 0.985 to 1.0149 | 1.0165 (ff_cold) to 1.0844 (ss_cold) | CI | **unmet** at every corner |
+| Range ratio, tt | 0.995 to 1.005 | 1.0202 | CI | **unmet** |
+| Quadrature response at 1 MHz after phase trim | at most 2% | 0.02 to 0.46% (ss_hot), codes 9 to 10 | CI | met |
+| Offset after the start-up search, 20 samples, both ranges | at most 0.5 mV | 0.031 to 0.329 mV; untrimmed sigma 0.19 mV | CI | met |
+| Input-referred noise | at most 15 uV | 10.84 to 14.60 uV (ss_hot) | CI | met |
+| Supply current, tt | at most 170 uA | 93.8 uA | CI | met |
+| Comparator offset sigma, 20 samples | at most 3 mV | 2.09 mV | CI | met |
+| Offset-trim DAC span, input-referred | at least 5 mV | 5.57 (ff_cold) to 7.05 mV | CI | met |
+| Reading error of the tissue model, tt | at most 3% | 0.07% | CI | met |
+| Reading error of the tissue model, every corner | at most 10% | 0.07 to 7.12% (ss_cold) | CI | met |
+| OTA differential phase margin | at least 60 deg | 84.7 deg (ss_cold) | CI | met |
+| OTA CMFB phase margin | at least 45 deg | 89.7 deg (ff_cold) | CI | met |
+| gm CMFB phase margin | at least 45 deg | 87.0 deg (ff_cold) | CI | met |
+| Bias start-up from a dead supply | at most 20 us | 4.23 us (ff_cold) | CI | met |
+| Logic bench: wrong signs, unknowns after reset | 0, 0 | 0, 0 | CI | met |
+| Range switch to a settled output (stretch) | at most 2 windows | 1 | CI | met |
+| Project row: offset after a search from a dead supply, 3 samples | at most 0.5 mV | 0.138 to 0.274 mV | CI | met |
 | Model rows, logic timing and routing | | not built yet | | pending |
 
-The clean-clone CI of 98539df ended SIGNOFF OPEN and took 104 minutes on 8 cores (719 CPU-minutes), over the 40-minute ceiling. The run time of each bench, summed over its corners and samples, was: offset 483 minutes (20 samples), quadrature 100, main 72, gain 62, search_powerup 47, range_switch 8, every other bench under 4. CI prints this table after each run.
+The clean-clone CI of 0d0429c ended SIGNOFF OPEN (17 of 27 rows met, every miss on the pending list) and took 62 minutes on 8 cores, over the 40-minute ceiling; the one before (98539df) took 104. Its benches ran 242 minutes in all, four at a time: offset 156 minutes (20 samples of about 8), quadrature 28, main 22, search_powerup 15, gain 14, range_switch 4, every other bench under 2. CI prints this table after each run.
 
 ![Integrator outputs, pins and timing of three windows of the main bench at tt](doc/main_tt.png)
 
-The plot is of the main bench at tt (`signoff sim` of 2026-12-24 on the design of this commit's parent, lead 18 ns): the last window of the start-up search, the calibration window and the first tissue window. Each window dumps for half a period, integrates for 16 periods and holds for half a period; the strobe rises when integration ends and stays up through the dump, and the search reads the comparator in between.
+The plot is of the main bench at tt in the clean-clone CI of 0d0429c (lead 18 ns): the last window of the start-up search, the calibration window and the first tissue window. Each window dumps for half a period, integrates for 16 periods and holds for half a period; the strobe rises when integration ends and stays up through the dump, and the search reads the comparator in between.
 
 ## Using it
 
@@ -99,4 +99,4 @@ Transients start from the operating point. Noise comes from two `.noise` runs (c
 | radsync/ | the carrier extractor, the readout and noise post-processing, the trim decisions |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
 | tests/ | pytest tests of the project's own measurement code, and the logic's Icarus bench |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, and the crossings outside the locked corners (`crossings.rst`) |
