@@ -14,7 +14,7 @@ radsyncdemod is a synchronous-detection bioimpedance read-out IP in SKY130 (sky1
 
 ## Results
 
-Figures from simulations of 2026-12-24 and 25 on the hand-written schematics (no layout yet), with the kit's corners and, where a row has samples, its fixed-seed mismatch at tt. Rows marked CI come from the clean-clone `.ci/run` of commit 0d0429c (this design); rows marked first cut come from the clean-clone CI of commit 45319a1, on blocks this design did not change. `signoff/pending` lists every unmet row with its reason.
+Figures from simulations of 2026-12-24 and 25 on the hand-written schematics (no layout yet), with the kit's corners and, where a row has samples, its fixed-seed mismatch at tt. Every row comes from the clean-clone `.ci/run` of commit 0d0429c (this design; later commits changed only documents and the pending list). `signoff/pending` lists every unmet row with its reason.
 
 | Row | Limit | Measured (worst corner or sample) | Source | Status |
 |---|---|---|---|---|
