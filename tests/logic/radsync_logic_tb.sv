@@ -40,7 +40,7 @@ module radsync_logic_tb;
   // Phase 1 runs while the clock is high and int_en is set, phase 2 while it is
   // low and int_en2 is set. The integrator sums the residual offset in either
   // phase and is cleared by dump.
-  logic clk_phase, integrating;
+  logic integrating;
   real offset_mv = 0.0;
   real integrator = 0.0;
   real rate = 0.0;
@@ -53,8 +53,7 @@ module radsync_logic_tb;
   logic int_en_late, int_en2_late;
   assign #(PHASE_NS) int_en_late = int_en;
   assign #(PHASE_NS) int_en2_late = int_en2;
-  assign clk_phase = clk;
-  assign integrating = clk_phase ? int_en_late : int_en2_late;
+  assign integrating = clk ? int_en_late : int_en2_late;
 
   function automatic real residual_mv();
     real value;
