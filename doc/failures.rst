@@ -196,3 +196,12 @@ Each failure met while designing, with its cause and its fix. The newest is last
        17 and 20, and breakpoints every 100 ns bound the steps of the 1 MHz gain window
        after the switch back (its gain reads 38.9 to 39.6 V/V, against 37.6 to 37.9 with 1 us
        steps).
+   * - At the crossings outside the locked corners (doc/crossings.rst, 2026-12-25): the bias
+       start-up gave no 1% settling time after the fast supply ramp at ss, 1.7 V, 0 C with
+       typical passives; a transconductor or OTA device left saturation by 17 mV at 1.35 V
+       input common mode at ff, 1.7 V, 70 C; the comparator took 1.9 uA at ff when strobed
+       every 1 us, over its 1 uA budget.
+     - Not traced yet. The DAC bias reaches 0.918 uA in 2 us and creeps to 0.939 uA by
+       37.5 us, so some slow node of the bias settles over tens of us at that crossing. The
+       comparator's charge is mostly the 100 fF latch capacitors, recharged at each strobe.
+     - Open, on the pending list.
