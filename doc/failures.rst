@@ -202,6 +202,7 @@ Each failure met while designing, with its cause and its fix. The newest is last
        input common mode at ff, 1.7 V, 70 C; the comparator took 1.9 uA at ff when strobed
        every 1 us, over its 1 uA budget.
      - Not traced yet. The DAC bias reaches 0.918 uA in 2 us and creeps to 0.939 uA by
-       37.5 us, so some slow node of the bias settles over tens of us at that crossing. The
-       comparator's charge is mostly the 100 fF latch capacitors, recharged at each strobe.
+       37.5 us, so some slow node of the bias settles over tens of us at that crossing. Of the
+       comparator's 1.9 pC a decision at ff, recharging its two 100 fF latch capacitors
+       takes about 0.36 pC; where the rest flows is not traced.
      - Open, on the pending list.
