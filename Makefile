@@ -2,12 +2,10 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 BUILD := build
 CONFIG := signoff/radsyncdemod.toml
-# Four simulations at a time at most. Whole-circuit transients evaluate about 620 kit
-# transistors each iteration and are bound by memory, not by arithmetic: on the 8-core
-# machine of the CI, four ngspice runs side by side took 15 s each on a 22 us cut of the
-# main deck, six took 56 s and eight 85 s, so four at a time finish 2.5 times as much work
-# as eight. Fewer cores than four use them all. .ci/run takes the number from `make jobs`.
-JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+# Simulations at a time: radsync/jobs.py measures it on this machine (four, or every
+# core where eight side by side do clearly more work than four) and says why.
+# .ci/run takes the number from `make jobs`; the probe runs only when JOBS is used.
+JOBS ?= $(shell $(PYTHON) -m radsync.jobs)
 
 RTL := rtl/radsync_logic.sv
 

@@ -57,11 +57,13 @@ Xsource ref_a ref_b carrier_source amp=60u freq=1e6 lead={lead} phase=0 ton={tga
 * The maximum step is 1 us. After a breakpoint ngspice restarts at a tenth of its last step,
 * so a breakpoint 50 ns before each 50 kHz clock edge starts that edge's cascade with steps
 * of a few ns. Without it a step of over 10 ns crossed a whole cascade and moved a window
-* edge by 20 ns. After the switch back to 1 MHz, where the gain window reads the carrier,
-* breakpoints about every 100 ns bound the steps as a 100 ns maximum step would. (A pulse
-* whose width is 0 takes the default width and repeats no more, hence the 1 ns widths.)
+* edge by 20 ns. Over the gain window, where the integrators read the carrier, breakpoints
+* about every 100 ns bound the steps as a 100 ns maximum step would: without them the
+* reading came out 3.3% low (4 samples at tt, against the same runs with the marks). The
+* read-back windows before it carry no carrier and need none. (A pulse whose width is 0
+* takes the default width and repeats no more, hence the 1 ns widths.)
 Vmark_50k mark_50k mark_gain pulse(0 1 {20u - 51n} 50n 1n 1n 10u)
-Vmark_gain mark_gain 0 pulse(0 1 {t1m} 99n 99n 1n 200n)
+Vmark_gain mark_gain 0 pulse(0 1 {tgain - 1u} 99n 99n 1n 200n 95)
 Rmark mark_50k 0 1meg
 Xdut vdd 0 inp inn clk ph3 ph2 ph1 ph0 g2 g1 g0 lf int_en int_en2 dump strobe
 + short code5 code4 code3 code2 code1 code0 vop von cmp clkd radsync_analog
