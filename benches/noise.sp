@@ -31,6 +31,9 @@ Xfixd dd_a dd_b dsense_p dinn vcm tetrapolar
 Vnoise_d dsense_p dinp dc 0 ac 1
 Xdmp vdd 0 dinp dinn dvop dvon 0 hi 0 hi hi 0 hi 0 hi held
 
+* ngspice has no noise analysis with KLU, which the sign-off sets for every run
+.option sparse
+
 .control
 noise v(vop,von) Vnoise dec 20 1 100meg 1
 setplot noise1
