@@ -167,8 +167,9 @@ Third round
 
 A review of the first cut as landed, before the corners are closed and the core
 is drawn. The crossings outside the locked corners are in ``doc/crossings.rst``. Rows
-that are not listed here (RV1, RV3, RV9 to RV11, RV13) are
-still open and stand on ``signoff/pending``.
+that are not listed here (RV3, RV9 to RV11, RV13) are still open and stand on
+``signoff/pending``; RV1 is listed with what its trace has found so far and is
+still open.
 
 .. list-table::
    :header-rows: 1
@@ -179,6 +180,27 @@ still open and stand on ``signoff/pending``.
      - Severity
      - Fix
      - Covered by
+   * - RV1
+     - The 1 MHz range read 1.4% (ff_cold) to 8.4% (ss_cold) below the 50 kHz
+       range after one gain code (range_ratio 1.0165 to 1.0844, CI of
+       0d0429c), while the transconductor alone gives 5.000.
+     - serious
+     - Open; traced in part (2026-12-25, runs outside CI with the read-out's
+       transconductor replaced by an ideal 31.6 uS source and a fifth of it at
+       50 kHz, ``build/exp/rv1.toml``, not committed). With the ideal source the
+       ratio was still 1.007 at tt and 1.056 at ss_cold; ideal switches in the
+       commutator changed neither. The phases integrate 15.87 of 16 periods at
+       1 MHz (non-overlap gaps of 3 to 4 ns at carrier zero crossings), which
+       costs nothing measurable. The cause at ss_cold was the dump: its
+       standard-threshold switches at the 0.87 V output common mode left 9.5%
+       of a window's output for the next (``doc/failures.rst``). With lvt dump
+       and trim switches the ideal-source ratio is 1.006 at ss_cold and the
+       circuit's 1.067 (was 1.084); tt 1.020, ss_hot 1.047 and ff_cold 1.017 are
+       unchanged. So about 0.6% lies in the integrator path at every corner and
+       1 to 6% in the real transconductor's part in the commutated loop, which its
+       own .ac does not show: not traced yet.
+     - ``gain`` bench (rows ``range_ratio``, ``range_ratio_typical``), on the
+       pending list
    * - RV2
      - Offset sample 6 kept 1.51 mV because the comparator's set-reset latch
        took its other state in one time step; with the latch gone, half the

@@ -206,3 +206,28 @@ Each failure met while designing, with its cause and its fix. The newest is last
        comparator's 1.9 pC a decision at ff, recharging its two 100 fF latch capacitors
        takes about 0.36 pC; where the rest flows is not traced.
      - Open, on the pending list.
+   * - With the offset deck's 100 ns step marks dropped after the switch back to 1 MHz,
+       its gain window read 3.3% low (37.31 against 38.58 V/V, sample 1 at tt, 2026-12-25).
+     - Without the marks the steps between clock edges grow to several hundred ns while
+       the integrators read the 1 MHz carrier, and the trapezoidal rule's error control
+       does not bound the error of the integrated charge.
+     - The marks stay over the gain window alone, from 1 us before the excitation to its
+       end (4 samples at tt: 38.61 to 39.05 V/V, against 38.58 to 39.07 with marks over the
+       whole read-back); the read-back windows before it carry no carrier.
+   * - With KLU set for every ngspice run, the noise bench gave no figure: ngspice stops
+       with "Noise simulation is not (yet) supported with 'option KLU'".
+     - ngspice 45 has no noise analysis on KLU.
+     - The noise deck asks for Sparse itself (``.option sparse``); every other deck keeps KLU.
+   * - The integrator's dump left 9.5% of the last window's output at ss, 0 C, 1.7 V: after
+       a window that ended at -525 mV the next one started from -50 mV. A 1 MHz gain reading
+       in two polarities then came out 5% low, and with a transconductor replaced by an ideal
+       one the range ratio was still 1.056 at ss_cold (1.007 at tt).
+     - The dump switches were standard-threshold transmission gates of 4/0.15 at the output
+       common mode, 0.87 V. At 1.7 V and 0 C the NMOS, with its source 0.8 V above the
+       substrate, and the PMOS, 0.8 V below its well, both sat near threshold: C_int
+       discharged with a time constant of about 200 ns against a 0.48 us dump. At 50 kHz
+       the dump lasts 10 us and empties it.
+     - Dump and trim switches are lvt (NMOS 0.15 um, PMOS 0.35 um long; dump switches 8 um
+       wide). With the ideal transconductor the ratio is 1.006 at ss_cold; with the real one
+       the ss_cold range ratio went from 1.084 to 1.067 (gain bench, 2026-12-25). The rest
+       is open (range_ratio on the pending list).
