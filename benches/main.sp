@@ -13,22 +13,31 @@ Vdd vdd 0 {vdd}
 Vcm vcm 0 1.3
 Xclock clk 0 carrier_clock freq={fc} level={vdd}
 
-* controls: reset pulse, start-up search, 1 MHz range, middle codes
+* controls: reset pulse, start-up search, 1 MHz range
 Vrst rst_raw 0 pwl(0 {vdd} 100n {vdd} 102n 0 2.25u 0 2.252u {vdd})
 Rrst rst_raw rst_n 1k
 Vcal cal_raw 0 {vdd}
 Rcal cal_raw cal 1k
 Vlf lf_raw 0 0
 Rlf lf_raw lf 1k
-Vph3 ph3_raw 0 {vdd}
+
+* trim codes, one parameter a bit: benches/main.py sets the codes that the trim
+* procedure picks at the corner; run alone, the deck reads at the middle codes
+.param ph3=1 ph2=0 ph1=0 ph0=0 g2=1 g1=0 g0=0
+Vph3 ph3_raw 0 {vdd * ph3}
 Rph3 ph3_raw ph3 1k
-Vph2 ph2 0 0
-Vph1 ph1 0 0
-Vph0 ph0 0 0
-Vg2 g2_raw 0 {vdd}
+Vph2 ph2_raw 0 {vdd * ph2}
+Rph2 ph2_raw ph2 1k
+Vph1 ph1_raw 0 {vdd * ph1}
+Rph1 ph1_raw ph1 1k
+Vph0 ph0_raw 0 {vdd * ph0}
+Rph0 ph0_raw ph0 1k
+Vg2 g2_raw 0 {vdd * g2}
 Rg2 g2_raw g2 1k
-Vg1 g1 0 0
-Vg0 g0 0 0
+Vg1 g1_raw 0 {vdd * g1}
+Rg1 g1_raw g1 1k
+Vg0 g0_raw 0 {vdd * g0}
+Rg0 g0_raw g0 1k
 
 * reference resistor, then tissue, switched onto the pins by bench relays
 Xref ref_a ref_b ref_p ref_n vcm tetrapolar_ref rref=250

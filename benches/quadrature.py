@@ -23,10 +23,11 @@ PERIODS = 16
 PHASES = (90.0, 270.0, 0.0)
 
 
-def trial(code):
+def trial(code, gain_code=4):
+    """One phase trial at this phase code and gain code: (G_I, G_Q, offset)."""
     excitations = [system.excitation_for(FC, PERIODS, index + 1, index + 1, AMPLITUDE, phase)
                    for index, phase in enumerate(PHASES)]
-    setup = Setup(name=f"quadrature_code{code}", fc=FC, phase_code=code,
+    setup = Setup(name=f"quadrature_code{code}", fc=FC, phase_code=code, gain_code=gain_code,
                   stop=system.dump_start(FC, PERIODS, len(PHASES) + 1) + 0.1 / FC,
                   excitations=excitations)
     result = system.run(setup)

@@ -167,7 +167,7 @@ Third round
 
 A review of the first cut as landed, before the corners are closed and the core
 is drawn. The crossings outside the locked corners are in ``doc/crossings.rst``. Rows
-that are not listed here (RV3, RV9 to RV11, RV13) are still open and stand on
+that are not listed here (RV9 to RV11, RV13) are still open and stand on
 ``signoff/pending``; RV1 is listed with what its trace has found so far and is
 still open.
 
@@ -185,20 +185,22 @@ still open.
        range after one gain code (range_ratio 1.0165 to 1.0844, CI of
        0d0429c), while the transconductor alone gives 5.000.
      - serious
-     - Open; traced in part (2026-12-25, runs outside CI with the read-out's
-       transconductor replaced by an ideal 31.6 uS source and a fifth of it at
-       50 kHz, ``build/exp/rv1.toml``, not committed). With the ideal source the
-       ratio was still 1.007 at tt and 1.056 at ss_cold; ideal switches in the
-       commutator changed neither. The phases integrate 15.87 of 16 periods at
-       1 MHz (non-overlap gaps of 3 to 4 ns at carrier zero crossings), which
-       costs nothing measurable. The cause at ss_cold was the dump: its
-       standard-threshold switches at the 0.87 V output common mode left 9.5%
-       of a window's output for the next (``doc/failures.rst``). With lvt dump
-       and trim switches the ideal-source ratio is 1.006 at ss_cold and the
-       circuit's 1.067 (was 1.084); tt 1.020, ss_hot 1.047 and ff_cold 1.017 are
-       unchanged. So about 0.6% lies in the integrator path at every corner and
-       1 to 6% in the real transconductor's part in the commutated loop, which its
-       own .ac does not show: not traced yet.
+     - Open; traced in part (2026-12-25, gain bench and runs outside CI with
+       the read-out's transconductor replaced by an ideal 31.6 uS source, a
+       fifth of it at 50 kHz, and with ideal 100 Ohm commutator switches;
+       ``build/exp/``, not committed). Two causes found and mended, both
+       standard-threshold transmission gates near threshold at the 0.9 V
+       virtual grounds and outputs of a 1.7 V supply: the dump, which left
+       9.5% of a window's output for the next at ss_cold (the ideal-source
+       ratio was 1.056 there, 1.006 after), and the commutator, 27 kOhm on at
+       ss, 0 C, 1.7 V (with ideal switches the circuit's ratio was 1.015 at
+       ss_cold and 1.012 at tt). Both are lvt now (``doc/failures.rst``):
+       the gain bench reads 1.0125 at tt, 1.0175 at ss_cold, 1.0203 at
+       ss_hot and 1.0129 at ff_cold. Left: about 0.7% with the ideal source
+       and ideal switches at tt (1 MHz 39.67 V/V against 39.94 at 50 kHz and
+       40.0 designed; the phases integrate 15.91 of 16 periods, with their
+       gaps at the carrier's zero crossings, which costs under 0.01%), and
+       0.6 to 1.4% more with the real transconductor: not traced yet.
      - ``gain`` bench (rows ``range_ratio``, ``range_ratio_typical``), on the
        pending list
    * - RV2
@@ -217,6 +219,20 @@ still open.
      - ``offset`` bench, 20 samples in both ranges (row ``offset_trimmed``);
        cut runs of the 1 MHz search in samples 1 to 8 with every decision
        listed against the output's sign (``doc/failures.rst``)
+   * - RV3
+     - The main deck read the tissue 7.39% high at ss_cold against 0.24% at
+       tt, within its row but untraced, and kept phase code 8 and gain code 4
+       at every corner, where a user would trim first.
+     - moderate
+     - The cause was the dump's residual at ss_cold (RV1): the tissue window
+       started from 9.5% of the calibration window's output. With the lvt
+       dump the main bench reads 0.23% at ss_cold and 0.07% at tt (runs of
+       2026-12-25). The main bench is now ``benches/main.py``: at each corner
+       it runs the gain trim reading and the phase bisection as the gain and
+       quadrature benches do (the phase at the gain code just picked), then
+       ``benches/main.sp`` with both codes; the README says so.
+     - ``main`` bench (rows ``main_function``, ``main_function_typical``);
+       ``tests/test_main_bench.py``
    * - RV4
      - The drivers dropped pk for 1 to 2 ns in each dump, which a readout rule
        for short park pulses hid.

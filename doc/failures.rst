@@ -231,3 +231,15 @@ Each failure met while designing, with its cause and its fix. The newest is last
        wide). With the ideal transconductor the ratio is 1.006 at ss_cold; with the real one
        the ss_cold range ratio went from 1.084 to 1.067 (gain bench, 2026-12-25). The rest
        is open (range_ratio on the pending list).
+   * - With the dump mended, the range ratio was still 1.067 at ss_cold and 1.020 at tt; the
+       same read-out with ideal 100 Ohm switches in the commutator gave 1.015 and 1.012
+       (gain bench, 2026-12-25).
+     - The commutator's standard-threshold transmission gates (1.5/0.15 and 2/0.15) sat near
+       threshold at the 0.9 to 1.0 V virtual grounds, as the dump switches did: 27 kOhm on at
+       ss, 1.7 V, 0 C (doc/crossings.rst). Against the transconductor's output the large
+       on-resistance cost the 1 MHz range, with five times the current, more than the 50 kHz
+       range.
+     - lvt gates, NMOS 3/0.15 and PMOS 4/0.35: on-resistance 1.42 kOhm at tt, 3.42 at ss_cold,
+       2.95 at ss_hot, 0.60 at ff_cold (commutator_block). Range ratio 1.0125 at tt, 1.0175 at
+       ss_cold, 1.0203 at ss_hot, 1.0129 at ff_cold (gain bench); still outside its limits, so
+       the row stays open.

@@ -72,7 +72,7 @@ The project needs `signoff`, the sign-off tool of this workplace, which judges t
 
 C_int is 16.1 pF per side at the middle gain code, where the specification says about 14 pF. The conversion gain of about 40 V/V is (4/pi) Gm n / (fc C_int), so 14 pF would need Gm of 27.5 uS instead of 31.6 uS. The tail, load and DAC noise reach the input through 1/Gm, which would grow by 15%, and the noise row (at most 15 uV), at 14.60 uV at ss_hot in the first cut's CI, would come near 16 uV. The integrator therefore keeps 16.1 pF.
 
-A reading is n + 1 carrier periods: half a period of dump, n periods of integration starting on a commutation edge, and half a period of hold, during which the comparator strobes and an outside converter samples the output. The trim procedure runs offset first (the logic's search, in each range), then one gain code from a 1 MHz reading of a reference resistor for both ranges, then the phase code by signed bisection on a quadrature input at 1 MHz.
+A reading is n + 1 carrier periods: half a period of dump, n periods of integration starting on a commutation edge, and half a period of hold, during which the comparator strobes and an outside converter samples the output. The trim procedure runs offset first (the logic's search, in each range), then one gain code from a 1 MHz reading of a reference resistor for both ranges, then the phase code by signed bisection on a quadrature input at 1 MHz. The main bench runs this procedure at each corner before it reads the tissue model (`benches/main.py`): the logic's search at reset, the gain code from one reading at the middle code, and the phase bisection at that gain code.
 
 ## How the benches run
 
@@ -83,9 +83,11 @@ The benches are plain ngspice decks, except the gain and phase trims, which need
 
 No bench forces small steps at the clock edges any more. Each phase enable changes half a period away from the edges that it gates, so a long step cannot make an enable race its clock, and the comparator regenerates over about 3 ns, longer than the steps that ngspice takes there (`doc/failures.rst`).
 
-The sign-off runs four simulations at a time (`signoff run -j 4`, fewer on a smaller machine). A whole-circuit transient evaluates about 620 kit transistors at each Newton iteration and is bound by memory: on this project's 8-core machine, four 22 us cuts of the main deck side by side took 15 s each, six took 56 s and eight 85 s, so four at a time finish 2.5 times the work of eight.
+Every ngspice run is one thread and solves its matrix with KLU (set for all runs in `signoff/radsyncdemod.toml`), except the noise deck, since ngspice has no noise analysis on KLU. How many runs go side by side is measured on the machine just before the sign-off (`radsync/jobs.py`, through `make jobs`): a 16 us cut of the main deck runs four copies at a time and then one on every core, and every core is used where that does at least 1.15 times the work of four, else four. A whole-circuit transient evaluates about 620 kit transistors at each Newton iteration and is bound by memory, and machines differ: on one, eight side by side each ran 5.7 times slower than four; on this session's machine eight ran 2 to 38% slower than four, so eight finished up to twice the work. Only the wall time depends on the count: each run has one thread and fixed seeds.
 
 Every whole-circuit bench checks its run against the sequencer's schedule before it reads anything: each window must last n periods and hold n edges of each phase in turn, windows must follow each other every n + 1 periods, and no phase may switch outside a window. A run that fails this check gives no figure.
+
+The sign-off also plants each `[[fault]]` of the configuration in a copy of the project and reruns the row that must catch it. So far there is one: `tests/faults/ota_cascode_length.patch` types the OTA's output cascodes with L = 5 um for 0.5 um, and the differential phase margin falls to 48 to 59 deg at the four corners against its 60 deg limit (runs of 2026-12-25 outside CI). The fault in the drawn core and the two of the model and the logic wait for those parts (pending list).
 
 Transients start from the operating point. Noise comes from two `.noise` runs (commutator held in phase 1, and the dump state) and is an estimate, since ngspice has no periodic noise analysis; `radsync/noise.py` gives the method.
 
@@ -96,7 +98,7 @@ Transients start from the operating point. Noise comes from two `.noise` runs (c
 | design/ | one SPICE subcircuit a block; `radsync_analog.spice` connects them; `logic_if.spice` runs the logic in ngspice |
 | rtl/ | the sequencer and offset search in SystemVerilog |
 | benches/ | ngspice decks, post scripts and the trim benches; `fixtures/` holds the tissue-and-electrode model |
-| radsync/ | the carrier extractor, the readout and noise post-processing, the trim decisions |
+| radsync/ | the carrier extractor, the readout and noise post-processing, the trim decisions, the probe for the number of simulations at a time |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
-| tests/ | pytest tests of the project's own measurement code, and the logic's Icarus bench |
+| tests/ | pytest tests of the project's own measurement code, the logic's Icarus bench, and `faults/`: patches that plant a deliberate design slip in a copy of the project |
 | doc/ | design review, design failures, and the crossings outside the locked corners (`crossings.rst`) |
