@@ -47,7 +47,7 @@ xcap vdd vss vgp vgn vop von dump dump_b g2 g1 g0 intcap
 cop vop vss 20f
 con von vss 20f
 
-* The CM loops are broken across their own wire resistors, 100 ohm in each block:
+* The CM loops are broken across their own kit resistors, XRBK in each block:
 * a current across the resistor stands for a series voltage, a current into
 * the driving node for the current test.
 icv xota.vcm xota.vcmg dc 0 ac 0
@@ -67,6 +67,9 @@ ipi 0 xgmp.fy dc 0 ac 0
 
 .control
 set num_threads=1
+* break resistors in ohm, set by benches/stability.py from the netlist that runs
+set rbreak_ota = 100
+set rbreak_gm = 100
 
 * differential: voltage then current injection
 alter vbp_ ac = 1
@@ -118,8 +121,8 @@ let pm = 180 + ota_dm_ph
 echo "ota_dm_pm_deg = $&pm"
 
 setplot ac4
-let tv = -ac3.v(xota.vcm)/(ac3.v(xota.vcm) + 100)
-let ir = (ac4.v(xota.vcm) - ac4.v(xota.vcmg))/100
+let tv = -ac3.v(xota.vcm)/(ac3.v(xota.vcm) + $rbreak_ota)
+let ir = (ac4.v(xota.vcm) - ac4.v(xota.vcmg))/$rbreak_ota
 let q = (ir - 1)/ir
 let u = (1 + tv)/(1 - q)
 let tcm = (tv - u)/(1 + u)
@@ -131,8 +134,8 @@ let pm = 180 + ota_cm_ph
 echo "ota_cm_pm_deg = $&pm"
 
 setplot ac6
-let tv = -ac5.v(xgm.fy)/(ac5.v(xgm.fy) + 100)
-let ir = (ac6.v(xgm.fy) - ac6.v(xgm.fyw))/100
+let tv = -ac5.v(xgm.fy)/(ac5.v(xgm.fy) + $rbreak_gm)
+let ir = (ac6.v(xgm.fy) - ac6.v(xgm.fyw))/$rbreak_gm
 let q = (ir - 1)/ir
 let u = (1 + tv)/(1 - q)
 let tg = (tv - u)/(1 + u)
@@ -144,8 +147,8 @@ let pm = 180 + gm_cmfb_ph
 echo "gm_cmfb_integrating_pm_deg = $&pm"
 
 setplot ac8
-let tv = -ac7.v(xgmp.fy)/(ac7.v(xgmp.fy) + 100)
-let ir = (ac8.v(xgmp.fy) - ac8.v(xgmp.fyw))/100
+let tv = -ac7.v(xgmp.fy)/(ac7.v(xgmp.fy) + $rbreak_gm)
+let ir = (ac8.v(xgmp.fy) - ac8.v(xgmp.fyw))/$rbreak_gm
 let q = (ir - 1)/ir
 let u = (1 + tv)/(1 - q)
 let tp = (tv - u)/(1 + u)

@@ -69,8 +69,12 @@ XKND vcm kz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42
 XCL1 vop vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4 $ 2 pF
 XCL2 von vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 
+* loop-break point of the CM stability test
+* A kit resistor, so that it survives LVS and extraction; about 100 Ohm is nothing
+* beside the detector's output. The stability bench reads its value.
+XRBK vcm vcmg vss sky130_fd_pr__res_high_po_5p73 l=0.5
+
 * wiring
-RWCM vcm vcmg 100
 CWOP vop vss 15f
 CWON von vss 15f
 .ends ota

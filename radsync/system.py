@@ -78,6 +78,7 @@ class Setup:
     stop: float = 100e-6
     excitations: list = field(default_factory=list)
     lead: float = LEAD
+    max_step: float | None = None   # s; the transient's step (50 ns at most) when None
 
 
 def environment():
@@ -133,7 +134,7 @@ def deck(setup: Setup, vdd: float, header: str, netlist: str) -> str:
         "set num_threads=1",
         "save v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(xdut.p1) v(xdut.p2)",
         "set xtrtol=7",
-        f"tran {min(50e-9, period / 20):.4g} {setup.stop:.6g}",
+        transient(setup),
         "set wr_vecnames",
         "set wr_singlescale",
         f"wrdata {setup.name}.txt v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(xdut.p1) v(xdut.p2)",
@@ -141,6 +142,13 @@ def deck(setup: Setup, vdd: float, header: str, netlist: str) -> str:
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def transient(setup: Setup) -> str:
+    step = min(50e-9, 1.0 / setup.fc / 20)
+    if setup.max_step is None:
+        return f"tran {step:.4g} {setup.stop:.6g}"
+    return f"tran {step:.4g} {setup.stop:.6g} 0 {setup.max_step:.4g}"
 
 
 def run(setup: Setup) -> readout.Trace:

@@ -1,0 +1,138 @@
+"""Loop stability of the OTA and transconductor, broken across their kit resistors.
+
+Each CM loop is broken across a small res_high_po (XRBK in gm and ota), which
+the formulas of benches/stability.sp need in ohm. The value is taken from the
+netlist that runs, schematic or extracted, and simulated alone at this corner.
+"""
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from radsync import system
+
+BREAKS = {"rbreak_ota": ("ota", "vcm", "vcmg"), "rbreak_gm": ("gm", "fy", "fyw")}
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+class BenchError(RuntimeError):
+    """The netlist or a simulation can't give what the bench needs."""
+
+
+def logical_lines(text):
+    """Netlist lines with '+' continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subckt_body(text, name):
+    body, inside = [], False
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+        elif inside and words[0].lower() == ".ends":
+            return body
+        elif inside:
+            body.append(line)
+    raise BenchError(f"the netlist holds no subcircuit {name}")
+
+
+def break_resistor(text, cell, first, second):
+    """The one kit resistor of `cell` between nets `first` and `second`: (model, parameters)."""
+    found = []
+    for line in subckt_body(text, cell):
+        words = line.split()
+        if words[0][0].lower() != "x" or len(words) < 5:
+            continue
+        nodes = {words[1].lower(), words[2].lower()}
+        model = words[4]
+        if nodes == {first, second} and "__res_" in model:
+            found.append((model, " ".join(word for word in words[5:] if "=" in word)))
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} resistors between {first} and {second} in {cell}, where one was expected")
+    return found[0]
+
+
+def resistance_deck(model, parameters, header):
+    return "\n".join([
+        "break resistor alone",
+        f".include {header}",
+        f"Xbreak a 0 0 {model} {parameters}",
+        "Vtest a 0 1m",
+        ".control",
+        "op",
+        "let r = -1m/i(vtest)",
+        'echo "resistance = $&r"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def printed(output, name):
+    """The value that ngspice printed as 'name = number'; fails when absent or garbled."""
+    values = [match.group(2) for match in map(FIGURE.match, output.splitlines()) if match and match.group(1) == name]
+    if len(values) != 1:
+        raise BenchError(f"ngspice printed {name} {len(values)} times, where once was expected")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise BenchError(f"ngspice printed {name} as {values[0]!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"ngspice printed {name} as {values[0]!r}")
+    return value
+
+
+def ngspice(folder, name, deck):
+    (folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    if done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal)", output, re.I):
+        raise BenchError(f"ngspice failed on {name}.sp; see {name}.log")
+    return output
+
+
+def stability_deck(text, values, header, netlist):
+    """benches/stability.sp on the sign-off's header and netlist, with the break resistors set."""
+    for name, value in values.items():
+        pattern = re.compile(rf"(?m)^set {name} = \S+$")
+        if len(pattern.findall(text)) != 1:
+            raise BenchError(f"benches/stability.sp must set {name} exactly once")
+        text = pattern.sub(f"set {name} = {value:.6g}", text)
+    lines = text.splitlines()
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+
+
+def main():
+    told = system.environment()
+    folder = Path(told["SIGNOFF_DIR"])
+    netlist = Path(told["SIGNOFF_NETLIST"]).read_text()
+    values = {}
+    for name, (cell, first, second) in BREAKS.items():
+        model, parameters = break_resistor(netlist, cell, first, second)
+        output = ngspice(folder, name, resistance_deck(model, parameters, told["SIGNOFF_HEADER"]))
+        values[name] = printed(output, "resistance")
+    deck = stability_deck((system.ROOT / "benches" / "stability.sp").read_text(), values,
+                          told["SIGNOFF_HEADER"], told["SIGNOFF_NETLIST"])
+    output = ngspice(folder, "stability", deck)
+    for name, value in values.items():
+        print(f"{name}_ohm = {value:.5g}")
+    for line in output.splitlines():
+        if FIGURE.match(line):
+            print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
