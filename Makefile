@@ -9,9 +9,9 @@ JOBS ?= $(shell $(PYTHON) -m radsync.jobs)
 
 RTL := rtl/radsync_logic.sv
 
-.PHONY: all rtl deps test main signoff clean jobs
+.PHONY: all rtl layout picture deps test main signoff clean jobs
 
-all: rtl
+all: rtl layout
 
 rtl: $(BUILD)/rtl/radsync_logic.vvp
 
@@ -19,10 +19,18 @@ $(BUILD)/rtl/radsync_logic.vvp: $(RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s radsync_logic -o $@ $(RTL)
 
-# Python packages that the extractor, post scripts and tests import
+# the drawn core: gm, commutator and intcap, written as GDS for the sign-off's checks
+layout: deps
+	$(PYTHON) layout/core.py $(BUILD)/layout
+
+# the README's picture of the core (committed, made here)
+picture: layout
+	$(PYTHON) layout/render.py $(BUILD)/layout doc/core_layout.png
+
+# Python packages that the extractor, post scripts, layout script and tests import
 deps:
-	@$(PYTHON) -c 'import numpy, pytest, matplotlib' 2>/dev/null || \
-	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+	@$(PYTHON) -c 'import numpy, pytest, matplotlib, klayout.db' 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib klayout
 
 test: deps
 	$(PYTHON) -m pytest -q tests
@@ -41,4 +49,4 @@ signoff: deps all
 	signoff run -j $(JOBS) $(CONFIG)
 
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/main_tt.png $(BUILD)/main_sim
+	rm -rf $(BUILD)/rtl $(BUILD)/layout $(BUILD)/main_tt.png $(BUILD)/main_sim

@@ -25,10 +25,4 @@ mp2n vgp p2b in vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.
 mnpk ip pk in vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 mppk ip pkb in vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* quad wiring
-cwip ip vss 4f
-cwin in vss 4f
-cwgp vgp vss 4f
-cwgn vgn vss 4f
-
 .ends commutator

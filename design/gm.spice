@@ -148,5 +148,5 @@ XHL2 cg cg fyw vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.5
 * loop-break point of the CMFB stability test
 * A kit resistor, so that it survives LVS and extraction; about 100 Ohm is nothing
 * beside the diode node and the hold switch. The stability bench reads its value.
-XRBK fy fyw vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XRBK fy fyw vss sky130_fd_pr__res_high_po_5p73 l=0.52
 .ends gm

@@ -85,10 +85,4 @@ XSRn0P von g0 tn0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * dump switch, side n
 XSDnN vgn dump von vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSDnP vgn dump_b von vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* wiring
-CWGP vgp vss 30f
-CWGN vgn vss 30f
-CWOP vop vss 30f
-CWON von vss 30f
 .ends intcap

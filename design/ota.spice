@@ -72,7 +72,7 @@ XCL2 von vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 * loop-break point of the CM stability test
 * A kit resistor, so that it survives LVS and extraction; about 100 Ohm is nothing
 * beside the detector's output. The stability bench reads its value.
-XRBK vcm vcmg vss sky130_fd_pr__res_high_po_5p73 l=0.5
+XRBK vcm vcmg vss sky130_fd_pr__res_high_po_5p73 l=0.52
 
 * wiring
 CWOP vop vss 15f

@@ -8,7 +8,10 @@ transistors (ss transistors with low resistors and capacitors, ff transistors wi
 high ones, both at 1.8 V and 27 C). Run: ``signoff sim`` of commit 0d0429c's
 design on 2026-12-25, with a configuration that adds these four corners to the
 project's cells and benches (kept outside the repository), nominal devices, no
-mismatch. The locked corners' figures are in the README.
+mismatch. The locked corners' figures are in the README. Rows marked [2] were run again
+on 2026-12-25 after the lvt commutator and dump switches, the degeneration in units and
+the drawn core: gm, commutator and intcap from their extraction (gm_block and headroom,
+which read device operating points, on the schematics, whose DC is the same).
 
 .. list-table::
    :header-rows: 1
@@ -29,17 +32,17 @@ mismatch. The locked corners' figures are in the README.
      - 3.72 us
      - 3.64 us
    * - gm
-     - gm_block (Gm at 1 MHz, range ratio of Gm)
-     - 32.0 uS, 4.979
-     - 26.4 uS, 5.034
-     - 37.5 uS, 4.979
-     - 27.5 uS, 5.013
+     - gm_block (Gm at 1 MHz, range ratio of Gm) [2]
+     - 32.2 uS, 5.014
+     - 26.5 uS, 5.067
+     - 37.6 uS, 5.014
+     - 27.7 uS, 5.046
    * - commutator
-     - commutator_block (on-resistance)
-     - 27.3 kOhm
-     - 5.4 kOhm
-     - 16.9 kOhm
-     - 5.7 kOhm
+     - commutator_block (on-resistance) [2]
+     - 3.42 kOhm
+     - 1.48 kOhm
+     - 2.25 kOhm
+     - 0.95 kOhm
    * - drivers
      - drivers_block (non-overlap, least to most)
      - 2.72 to 2.94 ns
@@ -53,17 +56,17 @@ mismatch. The locked corners' figures are in the README.
      - 30.5 ns; 0.94 to 2.16 ns
      - 39.9 ns; 1.54 to 3.15 ns
    * - ota, intcap
-     - ota_block (DC gain, C_int)
-     - 61.1 dB, 16.09 pF
-     - 60.0 dB, 16.09 pF
-     - 61.4 dB, 14.23 pF
-     - 60.7 dB, 18.05 pF
+     - ota_block (DC gain, C_int) [2]
+     - 61.1 dB, 16.23 pF
+     - 60.0 dB, 16.23 pF
+     - 61.4 dB, 14.37 pF
+     - 60.7 dB, 18.19 pF
    * - ota, gm
-     - stability (OTA differential, OTA CM, gm CMFB margins)
-     - 84.4, 93.7, 93.7 deg
-     - 88.7, 91.4, 90.2 deg
-     - 84.5, 92.7, 93.3 deg
-     - 86.5, 89.3, 88.0 deg
+     - stability (OTA differential, OTA CM, gm CMFB margins) [2]
+     - 85.3, 94.0, 93.6 deg
+     - 89.1, 91.0, 90.2 deg
+     - 85.6, 92.6, 93.3 deg
+     - 87.1, 88.9, 87.9 deg
    * - dac
      - dac (smaller span end, input-referred, limit at least 5 mV)
      - 5.66 mV
@@ -83,11 +86,11 @@ mismatch. The locked corners' figures are in the README.
      - 11.47 uV
      - 13.24 uV
    * - gm, ota
-     - headroom (least vds - vdsat; the same at 1.35 V input common mode)
-     - 99.9 mV; 55.9 mV
-     - 22.8 mV; **-17.2 mV**
-     - 104.4 mV; 100.7 mV
-     - 113.4 mV; 69.2 mV
+     - headroom (least vds - vdsat; the same at 1.35 V input common mode) [2]
+     - 101.8 mV; 57.8 mV
+     - 25.0 mV; **-15.4 mV**
+     - 104.5 mV; 102.8 mV
+     - 115.5 mV; 71.3 mV
 
 Open cases, on ``signoff/pending``:
 
@@ -95,7 +98,7 @@ Open cases, on ``signoff/pending``:
   1% settling time within its 40 us run (above). Not traced yet; the locked ss_cold
   corner, with high passives, settles in 2.9 to 4.2 us.
 - gm or ota, fast and hot at 1.7 V: at the top of the input common-mode range (1.35 V) a
-  device of the transconductor or the OTA leaves saturation by 17 mV (the headroom bench's margin
+  device of the transconductor or the OTA leaves saturation by 15 mV (the headroom bench's margin
   is negative). Not traced yet.
 - comparator, fast corners: the charge per decision, scaled to a strobe every 1 us,
   is 1.9 uA, over the architecture's 1 uA budget for the comparator. The logic strobes

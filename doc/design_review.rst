@@ -166,10 +166,8 @@ Third round
 -----------
 
 A review of the first cut as landed, before the corners are closed and the core
-is drawn. The crossings outside the locked corners are in ``doc/crossings.rst``. Rows
-that are not listed here (RV9 to RV11, RV13) are still open and stand on
-``signoff/pending``; RV1 is listed with what its trace has found so far and is
-still open.
+is drawn. The crossings outside the locked corners are in ``doc/crossings.rst``.
+RV11 belongs to the behavioural model and is still open.
 
 .. list-table::
    :header-rows: 1
@@ -185,24 +183,37 @@ still open.
        range after one gain code (range_ratio 1.0165 to 1.0844, CI of
        0d0429c), while the transconductor alone gives 5.000.
      - serious
-     - Open; traced in part (2026-12-25, gain bench and runs outside CI with
-       the read-out's transconductor replaced by an ideal 31.6 uS source, a
-       fifth of it at 50 kHz, and with ideal 100 Ohm commutator switches;
-       ``build/exp/``, not committed). Two causes found and mended, both
-       standard-threshold transmission gates near threshold at the 0.9 V
-       virtual grounds and outputs of a 1.7 V supply: the dump, which left
-       9.5% of a window's output for the next at ss_cold (the ideal-source
-       ratio was 1.056 there, 1.006 after), and the commutator, 27 kOhm on at
-       ss, 0 C, 1.7 V (with ideal switches the circuit's ratio was 1.015 at
-       ss_cold and 1.012 at tt). Both are lvt now (``doc/failures.rst``):
-       the gain bench reads 1.0125 at tt, 1.0175 at ss_cold, 1.0203 at
-       ss_hot and 1.0129 at ff_cold. Left: about 0.7% with the ideal source
-       and ideal switches at tt (1 MHz 39.67 V/V against 39.94 at 50 kHz and
-       40.0 designed; the phases integrate 15.91 of 16 periods, with their
-       gaps at the carrier's zero crossings, which costs under 0.01%), and
-       0.6 to 1.4% more with the real transconductor: not traced yet.
-     - ``gain`` bench (rows ``range_ratio``, ``range_ratio_typical``), on the
-       pending list
+     - Traced block by block (2026-12-25, the gain bench's set-up at tt with
+       zero-volt sources between the transconductor, the commutator and the
+       integrator, and runs with an ideal transconductor and ideal switches;
+       scripts in ``build/exp/``, not committed). Four causes:
+
+       * The dump left 9.5% of a window's output for the next at ss_cold, and
+         the commutator's standard-threshold gates were 27 kOhm on there. Both
+         are lvt now (``doc/failures.rst``).
+       * The bench itself: with 50 ns steps, 20 a period at 1 MHz, the
+         trapezoidal rule integrates the commutated current about 0.7% short
+         (about (pi/2N)^2/3 for N steps a half period). The 1 MHz gain read
+         39.36 V/V with 50 ns steps, 39.64 with 10 ns and 39.65 with 5 ns,
+         while the 50 kHz range, with 400 steps a period, did not move. The
+         gain bench now steps 80 times a period.
+       * In the commutated loop the transconductor gives 0.6% less in-phase
+         current at 1 MHz than its DC Gm (31.46 against 31.65 uS), the same
+         at 1.5 mV and 15 mV inputs, with 0.5 degree of lag; at 50 kHz the
+         two agree within 0.03%. The charge into the virtual grounds is
+         0.9999 of the charge that leaves the transconductor in both ranges,
+         and the integrators' capacitance is the same in both, so the loss is
+         inside the transconductor. Its mechanism is not found.
+       * The DC ratio of Gm falls with temperature: 4.986 at ss_hot against
+         5.000 at tt, as the pair's 1/gm grows.
+
+       The degeneration is now 3 + 14 + 14 + 3 units of one res_high_po
+       (RV10), which sets the DC ratio of Gm to 5.034 at tt and so takes up
+       the transconductor's loss at 1 MHz. Gain bench after (runs of
+       2026-12-25, schematics): 0.9987 at tt, 1.0067 at ss_hot, 1.0038 at
+       ss_cold, 0.9987 at ff_cold.
+     - ``gain`` bench (rows ``range_ratio``, ``range_ratio_typical``) on the
+       extracted core
    * - RV2
      - Offset sample 6 kept 1.51 mV because the comparator's set-reset latch
        took its other state in one time step; with the latch gone, half the
@@ -278,6 +289,44 @@ still open.
        a window. Every whole-circuit bench runs it before reading.
      - ``tests/test_readout.py`` plants a skipped half-period, an extra window,
        a missing window and a stray phase, each of which must fail
+   * - RV9
+     - The stability bench broke both CM loops across plain 100 Ohm wire
+       resistors, with 100 typed into its formulas. Drawing removes such
+       resistors, which voids the three stability rows.
+     - serious
+     - Each break is a kit resistor, ``XRBK`` in gm and in the OTA
+       (res_high_po, 5.73 by 0.52 um, about 100 Ohm, the shortest that Magic's rules take, labelled fy/fyw and
+       vcm/vcmg in the cell). ``benches/stability.py`` finds the one resistor
+       between those nets in the netlist that runs, schematic or extracted,
+       simulates it alone at the corner (101.08 Ohm at tt) and sets it in
+       ``benches/stability.sp``.
+     - ``stability`` bench on the extracted gm; ``tests/test_stability_bench.py``
+       (a missing, doubled or renamed break must fail)
+   * - RV10
+     - Every res_high_po device carries its contact resistance (255 Ohm at
+       1.41 um), and LVS merges series resistors without comparing bodies, so
+       a layout that splits R1 and R2 differently from the schematic moves
+       the range ratio while LVS passes.
+     - serious
+     - design/gm.spice holds the layout's segmentation: R1 is 3 + 3 and R2
+       14 + 14 units of one 1.41 by 16.0 um res_high_po, the tail and load
+       resistors 5 and 6 units of one 5.73 by 72.86 um unit, the CMFB
+       resistors 8 units of 1.41 by 66.73 um. The layout draws exactly these
+       units. The counts set the ratio; the unit length sets Gm (31.8 uS at
+       tt) and, with the pair's 1/gm, the DC ratio of 5.034 (RV1).
+     - ``gm`` configuration (row ``gm_ratio`` on the drawn cell); ``gain``
+       bench
+   * - RV13
+     - The planned layout fault exchanged two common-centroid units, which
+       LVS (parallel devices merged) and every other check pass.
+     - moderate
+     - The layout fault is a connectivity slip: in the capacitor array's
+       track table, trim bit 0's top-plate stub is put on the main array's
+       bus track, which joins the bit's trim node to the virtual ground. LVS
+       fails (a MIM group missing on vop/von, extra switch terminals on
+       vgp/vgn); DRC passes.
+     - [[fault]] ``tests/faults/intcap_trim_track.patch`` in the intcap
+       configuration
    * - RV12
      - The sign-off took 79 minutes on 8 cores, against an aim of 30 and a
        ceiling of 40.

@@ -243,3 +243,37 @@ Each failure met while designing, with its cause and its fix. The newest is last
        2.95 at ss_hot, 0.60 at ff_cold (commutator_block). Range ratio 1.0125 at tt, 1.0175 at
        ss_cold, 1.0203 at ss_hot, 1.0129 at ff_cold (gain bench); still outside its limits, so
        the row stays open.
+   * - With the commutator and dump mended, the 1 MHz range still read 1.25% below the
+       50 kHz range at tt (gain bench, 39.36 against 39.85 V/V).
+     - About 0.7% of it was the bench: with 50 ns steps, 20 a period at 1 MHz, the
+       trapezoidal rule integrates the commutated current short, as a sum of ten points a
+       half period falls short of the integral of a rectified sine. The 50 kHz range takes
+       400 steps a period. The rest (0.6%) is the transconductor's own in the commutated
+       loop (design review, RV1).
+     - The gain bench steps 80 times a period (39.64 V/V with 10 ns steps, 39.65 with 5 ns).
+       R1 and R2 became 6 and 28 units of one resistor, whose DC ratio of 5.034 takes up the
+       transconductor's loss: range ratio 0.9987 at tt, 1.0067 at ss_hot.
+   * - In the first drawn intcap, Magic's extraction gave each MIM unit about 80 fF more
+       between its plates than the kit's model (C_int 5.3% high).
+     - A met4 pad over the whole unit reached the top plate. Magic counts met4 over capm as
+       met4 over the met3 bottom plate, which capm in fact shields.
+     - The top plate is reached through a 1 um met4 strip, as the kit's own generator does:
+       C_int 16.37 pF extracted against 16.15 pF in the schematic at tt.
+   * - A dummy ring left floating by a misplaced via stack passed LVS.
+     - LVS drops shorted dummy devices whatever their net.
+     - The extracted netlist was read for unnamed nets; there are none, and the dummies have
+       both plates on vss.
+   * - The commutator's configuration refused its row: "drivers has no layout yet; met on the
+       schematic".
+     - Its bench, commutator_block, drives the switches through the drivers, which are not
+       drawn, and a drawn cell's configuration judges only drawn cells.
+     - The configuration runs commutator_alone, which drives the six gates from sources with
+       1 ns edges and 2 ns of non-overlap. Window charge difference 0.08 to 0.09 fC on the
+       extracted cell.
+   * - The drawn gm failed Magic's DRC once: "xhrpoly resistor width < 0.35um (P+ poly.1a)" at
+       the loop-break resistor, 5.73 by 0.5 um.
+     - Magic measures a res_high_po's body 0.08 um short of the contact heads at each end,
+       which leaves 0.34 um of a 0.5 um resistor; the kit's own generator fails the same
+       way. A layout at 0.51 um would differ from the schematic by more than LVS's 1%.
+     - Both break resistors (gm and OTA) are 0.52 um long in the schematic and the layout
+       (about 102 Ohm at tt, read by the stability bench).
