@@ -17,7 +17,7 @@ XM2 outn inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=4
 * unit as drawn, and their ratio is set by counts: 3 + 3 for R1, 14 + 14 for R2.
 * The range switch shorts R2 in the 1 MHz range. It sits at the middle of the
 * degeneration so its own resistance is the only part that is not res_high_po.
-XR1A1 s1 r1a_1 vss sky130_fd_pr__res_high_po_1p41 l=16.0 $ 3.94 kOhm a unit: Gm 31.6 uS with C_int 16.1 pF
+XR1A1 s1 r1a_1 vss sky130_fd_pr__res_high_po_1p41 l=16.0 $ 3.94 kOhm a unit: Gm 31.8 uS with C_int 16.1 pF
 XR1A2 r1a_1 r1a_2 vss sky130_fd_pr__res_high_po_1p41 l=16.0
 XR1A3 r1a_2 ra vss sky130_fd_pr__res_high_po_1p41 l=16.0
 XR2A1 ra r2a_1 vss sky130_fd_pr__res_high_po_1p41 l=16.0 $ 28 units for R2 set the 5.000 ratio with the pair's 1/gm

@@ -45,9 +45,23 @@ The clean-clone CI of 0d0429c ended SIGNOFF OPEN (17 of 27 rows met, every miss 
 
 The plot is of the main bench at tt in the clean-clone CI of 0d0429c (lead 18 ns): the last window of the start-up search, the calibration window and the first tissue window. Each window dumps for half a period, integrates for 16 periods and holds for half a period; the strobe rises when integration ends and stays up through the dump, and the search reads the comparator in between.
 
+## Layout
+
+![The drawn core: gm, commutator and intcap](doc/core_layout.png)
+
+The core is drawn by one klayout.db script, `layout/core.py`, which `make layout` runs into `build/layout/` (the GDS is never committed); `make picture` redraws the picture above with `layout/render.py`. The other blocks are schematics with estimated wire loads.
+
+| Cell | Size | Matching |
+|---|---|---|
+| gm | 193.5 x 294.8 um | input pair ABBA finger by finger with dummies; split tails in a two-row common centroid; R1 and R2 as 3 + 14 + 14 + 3 identical res_high_po units in one row, symmetric about the range switch, with dummy units; tail, load and CMFB resistors interleaved unit by unit |
+| commutator | 6.2 x 13.7 um | both halves of the quad mirrored about the park switch on the axis |
+| intcap | 337.8 x 289.8 um | both sides' C_int and trim units in one 4 x 6 common-centroid array, each n unit the p unit turned 180 degrees, in a ring of 24 dummies |
+
+Each drawn cell passes the kit's KLayout DRC deck and Magic's full rules, matches its schematic in LVS and is extracted for capacitance only. Its own configuration (`signoff/gm.toml`, `commutator.toml`, `intcap.toml`) holds one row on that cell alone: the DC ratio of Gm between the ranges (guards the R2 against R1 segmentation), the charge that the two virtual grounds take in a window with no signal, and the mismatch of the two sides' C_int. Every row of `signoff/radsyncdemod.toml` simulates these three cells from their extraction. The design files hold the layout's segmentation exactly (every res_high_po unit carries its own contact resistance, and LVS merges series resistors without comparing their bodies).
+
 ## Using it
 
-Two commands set up and run everything on a fresh machine of this project's kind (ngspice, Icarus Verilog and the sky130A kit installed). Each installs the Python packages it imports.
+Two commands set up and run everything on a fresh machine of this project's kind (ngspice, Icarus Verilog, Magic, Netgen, KLayout and the sky130A kit installed). Each installs the Python packages it imports.
 
     make main     # reads the tissue model at the typical corner and plots the integrator outputs (build/main_tt.png)
     make test     # the project's own tests (pytest)
@@ -76,10 +90,11 @@ A reading is n + 1 carrier periods: half a period of dump, n periods of integrat
 
 ## How the benches run
 
-The benches are plain ngspice decks, except the gain and phase trims, which need one transient per step and so run as Python command benches (`benches/gain.py`, `benches/quadrature.py`) that start ngspice once per run. The logic runs inside ngspice through d_cosim and Icarus, with kit buffers between every bridge and the analog. Two things in the transient benches are there for the simulator, not the circuit:
+The benches are plain ngspice decks, except the gain and phase trims, which need one transient per step and so run as Python command benches (`benches/gain.py`, `benches/quadrature.py`, `benches/main.py`) that start ngspice once per run. The stability bench (`benches/stability.py`) breaks each CM loop across a small kit resistor in the cell and reads that resistor's value from the netlist that runs, schematic or extracted. The two benches that read DC operating points by device name (`gm_block`, `headroom`) run on the schematics in `signoff/operating_point.toml`, since an extraction renumbers devices and a capacitance-only extraction leaves the DC as it is. The logic runs inside ngspice through d_cosim and Icarus, with kit buffers between every bridge and the analog. Two things in the transient benches are there for the simulator, not the circuit:
 
 - A reset pulse (rst_n high, low from 100 ns to 2.25 us): a reset held low from time zero never triggers the co-simulated logic's asynchronous reset.
 - `set xtrtol=7`, because ngspice otherwise lowers trtol to 1 for the whole circuit once any XSPICE device is present.
+- The gain bench steps at most 1/80 of a period: with 50 ns steps (20 a period at 1 MHz) the trapezoidal rule integrated the commutated current 0.7% short.
 
 No bench forces small steps at the clock edges any more. Each phase enable changes half a period away from the edges that it gates, so a long step cannot make an enable race its clock, and the comparator regenerates over about 3 ns, longer than the steps that ngspice takes there (`doc/failures.rst`).
 
@@ -87,7 +102,7 @@ Every ngspice run is one thread and solves its matrix with KLU (set for all runs
 
 Every whole-circuit bench checks its run against the sequencer's schedule before it reads anything: each window must last n periods and hold n edges of each phase in turn, windows must follow each other every n + 1 periods, and no phase may switch outside a window. A run that fails this check gives no figure.
 
-The sign-off also plants each `[[fault]]` of the configuration in a copy of the project and reruns the row that must catch it. So far there is one: `tests/faults/ota_cascode_length.patch` types the OTA's output cascodes with L = 5 um for 0.5 um, and the differential phase margin falls to 48 to 59 deg at the four corners against its 60 deg limit (runs of 2026-12-25 outside CI). The fault in the drawn core and the two of the model and the logic wait for those parts (pending list).
+The sign-off also plants each `[[fault]]` of the configuration in a copy of the project and reruns the row that must catch it. There are two. `tests/faults/ota_cascode_length.patch` types the OTA's output cascodes with L = 5 um for 0.5 um, and the differential phase margin falls to 48 to 59 deg at the four corners against its 60 deg limit (runs of 2026-12-25 outside CI). `tests/faults/intcap_trim_track.patch` puts trim bit 0's top-plate stub on the main array's bus track in `layout/core.py`, which joins the bit's trim node to the virtual ground; the intcap configuration's LVS must fail. The faults of the model and the logic wait for those parts (pending list).
 
 Transients start from the operating point. Noise comes from two `.noise` runs (commutator held in phase 1, and the dump state) and is an estimate, since ngspice has no periodic noise analysis; `radsync/noise.py` gives the method.
 
@@ -97,8 +112,9 @@ Transients start from the operating point. Noise comes from two `.noise` runs (c
 |---|---|
 | design/ | one SPICE subcircuit a block; `radsync_analog.spice` connects them; `logic_if.spice` runs the logic in ngspice |
 | rtl/ | the sequencer and offset search in SystemVerilog |
+| layout/ | `core.py`, the layout of gm, commutator and intcap; `render.py`, the README's picture |
 | benches/ | ngspice decks, post scripts and the trim benches; `fixtures/` holds the tissue-and-electrode model |
 | radsync/ | the carrier extractor, the readout and noise post-processing, the trim decisions, the probe for the number of simulations at a time |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
+| signoff/ | the sign-off configurations (the locked rows in `radsyncdemod.toml`, one per drawn cell, and `operating_point.toml`), the copy of the locked limits, and the pending list |
 | tests/ | pytest tests of the project's own measurement code, the logic's Icarus bench, and `faults/`: patches that plant a deliberate design slip in a copy of the project |
 | doc/ | design review, design failures, and the crossings outside the locked corners (`crossings.rst`) |
