@@ -9,9 +9,9 @@ JOBS ?= $(shell $(PYTHON) -m radsync.jobs)
 
 RTL := rtl/radsync_logic.sv
 
-.PHONY: all rtl layout picture deps test main signoff clean jobs
+.PHONY: all rtl layout extract picture deps test main signoff clean jobs
 
-all: rtl layout
+all: rtl layout extract
 
 rtl: $(BUILD)/rtl/radsync_logic.vvp
 
@@ -22,6 +22,15 @@ $(BUILD)/rtl/radsync_logic.vvp: $(RTL)
 # the drawn core: gm, commutator and intcap, written as GDS for the sign-off's checks
 layout: deps
 	$(PYTHON) layout/core.py $(BUILD)/layout
+
+# Magic's extraction of each drawn cell, by the sign-off tool, with parallel fingers
+# merged for simulation (radsync/netlist.py)
+CORE := gm commutator intcap
+extract: layout
+	for cell in $(CORE); do \
+	  signoff extract signoff/$$cell.toml $$cell && \
+	  $(PYTHON) -m radsync.netlist build/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; \
+	done
 
 # the README's picture of the core (committed, made here)
 picture: layout
@@ -49,4 +58,4 @@ signoff: deps all
 	signoff run -j $(JOBS) $(CONFIG)
 
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/layout $(BUILD)/main_tt.png $(BUILD)/main_sim
+	rm -rf $(BUILD)/rtl $(BUILD)/layout $(BUILD)/extracted $(BUILD)/merged $(BUILD)/main_tt.png $(BUILD)/main_sim

@@ -21,23 +21,24 @@ STEPS_PER_PERIOD = 80
 
 
 def polarity_setup(name, fc, lf, gain_code, periods):
-    """Window 0 warms up; window 1 in one polarity, window 2 in the other.
+    """Window 0 in one polarity, window 1 in the other.
 
-    The reference resistor needs no settling: a first excited window reads
-    within 0.01% of the next one.
+    Neither the reference resistor nor the read-out needs a window to settle
+    from the operating point: at tt the first two windows read within 0.03% of
+    the second and third.
     """
     return Setup(name=name, fc=fc, lf=lf, gain_code=gain_code,
                  max_step=min(50e-9, 1.0 / fc / STEPS_PER_PERIOD),
-                 stop=system.dump_start(fc, periods, 3) + 0.1 / fc,
-                 excitations=[system.excitation_for(fc, periods, 1, 1, AMPLITUDE, 0.0),
-                              system.excitation_for(fc, periods, 2, 2, AMPLITUDE, 180.0)])
+                 stop=system.dump_start(fc, periods, 2) + 0.1 / fc,
+                 excitations=[system.excitation_for(fc, periods, 0, 0, AMPLITUDE, 0.0),
+                              system.excitation_for(fc, periods, 1, 1, AMPLITUDE, 180.0)])
 
 
 def polarity_gain(result, fc, periods):
     """(V+ - V-) over (A+ - A-) of the two excited windows."""
-    if len(result.windows) < 3:
-        raise readout.ReadoutError(f"{len(result.windows)} windows where 3 were expected")
-    return readout.polarity_gain(result, result.windows[1], result.windows[2], fc, periods, system.LEAD)[0]
+    if len(result.windows) < 2:
+        raise readout.ReadoutError(f"{len(result.windows)} windows where 2 were expected")
+    return readout.polarity_gain(result, result.windows[0], result.windows[1], fc, periods, system.LEAD)[0]
 
 
 def main():

@@ -1,7 +1,7 @@
 """Quadrature response at 1 MHz with the phase code that the trim procedure picks.
 
-Every run reads three windows: the reference set-up driven 90, 270 and 0
-degrees from the carrier. The source's phase turns by a few degrees before the
+Every run reads its first three windows: the reference set-up driven 90, 270
+and 0 degrees from the carrier. The source's phase turns by a few degrees before the
 pins, so each window's input is measured at the pins (in-phase I and
 quadrature Q against the carrier) and the output's hold value is solved for
 out = G_I I + G_Q Q + offset. G_Q is the response to a quadrature input at the
@@ -25,18 +25,18 @@ PHASES = (90.0, 270.0, 0.0)
 
 def trial(code, gain_code=4):
     """One phase trial at this phase code and gain code: (G_I, G_Q, offset)."""
-    excitations = [system.excitation_for(FC, PERIODS, index + 1, index + 1, AMPLITUDE, phase)
+    excitations = [system.excitation_for(FC, PERIODS, index, index, AMPLITUDE, phase)
                    for index, phase in enumerate(PHASES)]
     setup = Setup(name=f"quadrature_code{code}", fc=FC, phase_code=code, gain_code=gain_code,
-                  stop=system.dump_start(FC, PERIODS, len(PHASES) + 1) + 0.1 / FC,
+                  stop=system.dump_start(FC, PERIODS, len(PHASES)) + 0.1 / FC,
                   excitations=excitations)
     result = system.run(setup)
-    expected = 1 + len(PHASES)
+    expected = len(PHASES)
     if len(result.windows) < expected:
         raise readout.ReadoutError(f"{len(result.windows)} windows where {expected} were expected")
     rows = []
     for index in range(len(PHASES)):
-        window = result.windows[index + 1]
+        window = result.windows[index]
         inphase, quadrature = readout.pin_carrier(result.time, result.pins, window, FC, PERIODS, system.LEAD)
         rows.append((inphase, quadrature, readout.hold_values(result.time, result.output, window)[0]))
     return readout.pin_gains(rows)

@@ -9,7 +9,8 @@ XMPA na nb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 XMPB nb nb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * K = 8, I = n UT ln(K)/Rb
 XMNA na na vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 1 uA
-XMNB nb na nrb vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 8
+* mult as m: the group's mismatch is that of its m units (the kit draws once for m)
+XMNB nb na nrb vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 8
 XRB nrb vss vss sky130_fd_pr__res_high_po_0p35 l=75 $ about 73 kOhm, sets 1 uA
 
 * start-up

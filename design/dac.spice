@@ -3,9 +3,12 @@
 .subckt dac vdd vss ibdac lf pk pkb code5 code4 code3 code2 code1 code0 vgp vgn
 *.PININFO vdd:B vss:B ibdac:I lf:I pk:I pkb:I code5:I code4:I code3:I code2:I code1:I code0:I vgp:O vgn:O
 
+* The kit's mismatch scales with 1/sqrt(w l mult), and m alone draws once for the whole
+* group: mult equal to m gives a group of m units the spread of m units, not of one.
+
 * reference termination
 * Twenty sub-units of 2/16 take the 1 uA, so each output sub-unit below mirrors 50 nA.
-mref ibdac ibdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+mref ibdac ibdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cref ibdac vss 5f $ wire from the bias block
 
 * range divider
@@ -26,13 +29,13 @@ msel4 master lfb div4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 * master and binary array
 * Every cell is built of 2/10 units, because narrow devices carry more current per width in weak
 * inversion. Units run at about 4 nA, and the long channel keeps their 1/f noise down, which is not chopped.
-mmaster master master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 m=64 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 64 units
+mmaster master master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 m=64 mult=64 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 64 units
 cmaster master vss 20f $ gate line along the array
-mcell5 cell5 master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 32 units
-mcell4 cell4 master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 units
-mcell3 cell3 master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 units
-mcell2 cell2 master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 units
-mcell1 cell1 master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 units
+mcell5 cell5 master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 32 units
+mcell4 cell4 master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 units
+mcell3 cell3 master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 units
+mcell2 cell2 master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 units
+mcell1 cell1 master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 units
 mcell0 cell0 master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 unit
 * One unit always goes to the negative side, so code 100000 splits 32 against 32.
 mcellx cellx master vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=10 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

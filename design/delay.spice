@@ -13,10 +13,11 @@
 xselect select vss vss vdd vdd selectb sky130_fd_sc_hd__inv_1
 
 * first starved inverter
-mpsa psa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA, four bias units
+* mult as m: the group's mismatch is that of its m units (the kit draws once for m)
+mpsa psa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA, four bias units
 mpwa slowa in psa vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 mnwa slowa in nsa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-mnsa nsa vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA, four bias units
+mnsa nsa vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA, four bias units
 mpra fasta slowa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ weak, limits crowbar on slow ramps
 mnra fasta slowa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * The capacitor is switched at its top plate by a transmission gate. A bottom-plate switch
@@ -29,10 +30,10 @@ xcapa capa vss sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 xswap fasta vss vss vdd vdd middle sky130_fd_sc_hd__inv_1
 
 * second starved inverter
-mpsb psb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+mpsb psb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 mpwb slowb middle psb vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 mnwb slowb middle nsb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-mnsb nsb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+mnsb nsb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 mprb out slowb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
 mnrb out slowb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 mncb capb select slowb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -45,7 +46,7 @@ xcapb capb vss sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 *.PININFO vdd:B vss:B clk:I ph3:I ph2:I ph1:I ph0:I ibdly:I clkd:O
 
 * starving bias
-mbias ibdly ibdly vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA per unit
+mbias ibdly ibdly vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA per unit
 mbnp vbp ibdly vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA into the PMOS diode
 * One PMOS unit carries 1 uA, the stages use four.
 mbpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

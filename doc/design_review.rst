@@ -344,5 +344,23 @@ RV11 belongs to the behavioural model and is still open.
        warm-up windows after reset instead of four if the dead-supply run
        allows it, the 1 MHz read-back of the offset bench without the switch
        back, and a phase trial without its unexcited first window.
+       Third attempt (commit 8e5e36f, 30.6 minutes, 223 run-minutes): KLU for
+       every run, the offset deck's 100 ns step marks only over its gain
+       window, and the number of runs at a time measured on the machine
+       (``radsync/jobs.py``). The main bench's own trims (RV3), the drawn cells
+       and the gain bench's finer steps then took the CI of 2858ca6 to 49.5
+       minutes (346.6 run-minutes: offset 184.8, main 70.3, quadrature 38.3,
+       gain 22.8, search_powerup 20.1). Fourth attempt (this commit): the
+       extracted cells are simulated with their parallel fingers merged and
+       tied-off dummies left out (``radsync/netlist.py``; a 20 us cut of the
+       main deck took about 15% less), the gain and phase trials read from the
+       first window after the operating point (one window less a run, within
+       0.04%), and CI starts half as many runs again as the probe's count, so
+       that the main bench, which the sign-off starts last, overlaps the
+       offset samples. Measured and not made: device bypass (20.1 to 10.9 s
+       on the cut, but the 50 kHz gain 8.4% high), and two warm-up windows
+       after reset instead of four (the same codes in three dead-supply
+       samples of one draw, but 0.7 to 2.5 mV left in three samples of
+       another, where four leave 53 to 184 uV).
      - CI prints each bench's run time; ``signoff/pending`` row
        ``cpu_budget``

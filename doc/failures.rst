@@ -277,3 +277,21 @@ Each failure met while designing, with its cause and its fix. The newest is last
        way. A layout at 0.51 um would differ from the schematic by more than LVS's 1%.
      - Both break resistors (gm and OTA) are 0.52 um long in the schematic and the layout
        (about 102 Ohm at tt, read by the stability bench).
+   * - Offset sample 13 kept 562 uV after the 50 kHz search (clean-clone CI of 2858ca6): the
+       output at midscale was 3.2 mV, the comparator's offset turned the first decision down,
+       and the step from code 32 to 31 was 18.8 mV where the others were 7.5 mV a code.
+     - The DAC's binary cells are kit transistors with m = 32, 16 and so on, and the kit draws
+       one mismatch for a device whatever its m, scaled by 1/sqrt(w l mult) with mult = 1. Each
+       group of m units got the spread of one unit, so the MSB carried the mismatch of one
+       2/10 device instead of 32 of them, and the major carry a DNL of 1.5 LSB.
+     - Every kit device with m = N also takes mult = N (DAC, delay line, bias), so that a group
+       has the spread of its N units. Sample 13 then kept 42 uV, and samples 1 to 16 at most
+       281 uV (run of 2026-12-25 outside CI).
+   * - The clean-clone CI of 2858ca6 took 49.5 minutes, over the 40-minute ceiling: 346.6
+       run-minutes, of which offset 184.8, main 70.3 and quadrature 38.3.
+     - Three additions since the last measured CI: the main bench's own trim runs at each corner
+       (RV3), the drawn cells, whose extraction gives every finger and dummy of the
+       transconductor as a transistor (100 where the schematic has 28), and the gain bench's
+       finer steps. The sign-off starts the rows' benches in the locked order, so the main
+       bench, the longest run a corner, starts last.
+     - Design review RV12, fourth attempt.

@@ -57,7 +57,7 @@ The core is drawn by one klayout.db script, `layout/core.py`, which `make layout
 | commutator | 6.2 x 13.7 um | both halves of the quad mirrored about the park switch on the axis |
 | intcap | 337.8 x 289.8 um | both sides' C_int and trim units in one 4 x 6 common-centroid array, each n unit the p unit turned 180 degrees, in a ring of 24 dummies |
 
-Each drawn cell passes the kit's KLayout DRC deck and Magic's full rules, matches its schematic in LVS and is extracted for capacitance only. Its own configuration (`signoff/gm.toml`, `commutator.toml`, `intcap.toml`) holds one row on that cell alone: the DC ratio of Gm between the ranges (guards the R2 against R1 segmentation), the charge that the two virtual grounds take in a window with no signal, and the mismatch of the two sides' C_int. Every row of `signoff/radsyncdemod.toml` simulates these three cells from their extraction. The design files hold the layout's segmentation exactly (every res_high_po unit carries its own contact resistance, and LVS merges series resistors without comparing their bodies).
+Each drawn cell passes the kit's KLayout DRC deck and Magic's full rules, matches its schematic in LVS and is extracted for capacitance only. Its own configuration (`signoff/gm.toml`, `commutator.toml`, `intcap.toml`) holds one row on that cell alone: the DC ratio of Gm between the ranges (guards the R2 against R1 segmentation), the charge that the two virtual grounds take in a window with no signal, and the mismatch of the two sides' C_int. Every row of `signoff/radsyncdemod.toml` simulates these three cells from their extraction: Magic's netlist with each transistor's parallel fingers merged into one device and the dummies tied to a supply left out (`radsync/netlist.py`, run by `make extract`), as LVS merges them; the transconductor's 100 extracted transistors become its 28. Each cell's own configuration runs its row on Magic's netlist as it is. The design files hold the layout's segmentation exactly (every res_high_po unit carries its own contact resistance, and LVS merges series resistors without comparing their bodies).
 
 ## Using it
 
@@ -94,11 +94,12 @@ The benches are plain ngspice decks, except the gain and phase trims, which need
 
 - A reset pulse (rst_n high, low from 100 ns to 2.25 us): a reset held low from time zero never triggers the co-simulated logic's asynchronous reset.
 - `set xtrtol=7`, because ngspice otherwise lowers trtol to 1 for the whole circuit once any XSPICE device is present.
+- The gain and phase trials read from the first window after the operating point, which reads within 0.04% of the next ones.
 - The gain bench steps at most 1/80 of a period: with 50 ns steps (20 a period at 1 MHz) the trapezoidal rule integrated the commutated current 0.7% short.
 
 No bench forces small steps at the clock edges any more. Each phase enable changes half a period away from the edges that it gates, so a long step cannot make an enable race its clock, and the comparator regenerates over about 3 ns, longer than the steps that ngspice takes there (`doc/failures.rst`).
 
-Every ngspice run is one thread and solves its matrix with KLU (set for all runs in `signoff/radsyncdemod.toml`), except the noise deck, since ngspice has no noise analysis on KLU. How many runs go side by side is measured on the machine just before the sign-off (`radsync/jobs.py`, through `make jobs`): a 16 us cut of the main deck runs four copies at a time and then one on every core, and every core is used where that does at least 1.15 times the work of four, else four. A whole-circuit transient evaluates about 620 kit transistors at each Newton iteration and is bound by memory, and machines differ: on one, eight side by side each ran 5.7 times slower than four; on this session's machine eight ran 2 to 38% slower than four, so eight finished up to twice the work. Only the wall time depends on the count: each run has one thread and fixed seeds.
+Every ngspice run is one thread and solves its matrix with KLU (set for all runs in `signoff/radsyncdemod.toml`), except the noise deck, since ngspice has no noise analysis on KLU. How many runs go side by side is measured on the machine just before the sign-off (`radsync/jobs.py`, through `make jobs`): a 16 us cut of the main deck runs four copies at a time and then one on every core, and every core is used where that does at least 1.15 times the work of four, else four. A whole-circuit transient evaluates about 620 kit transistors at each Newton iteration and is bound by memory, and machines differ: on one, eight side by side each ran 5.7 times slower than four; on this session's machine eight ran 2 to 38% slower than four, so eight finished up to twice the work. CI starts half as many runs again as that count, because the sign-off starts the benches in the order of the locked rows and the main bench, the longest run a corner, would otherwise start last. Only the wall time depends on the count: each run has one thread and fixed seeds.
 
 Every whole-circuit bench checks its run against the sequencer's schedule before it reads anything: each window must last n periods and hold n edges of each phase in turn, windows must follow each other every n + 1 periods, and no phase may switch outside a window. A run that fails this check gives no figure.
 
@@ -114,7 +115,7 @@ Transients start from the operating point. Noise comes from two `.noise` runs (c
 | rtl/ | the sequencer and offset search in SystemVerilog |
 | layout/ | `core.py`, the layout of gm, commutator and intcap; `render.py`, the README's picture |
 | benches/ | ngspice decks, post scripts and the trim benches; `fixtures/` holds the tissue-and-electrode model |
-| radsync/ | the carrier extractor, the readout and noise post-processing, the trim decisions, the probe for the number of simulations at a time |
+| radsync/ | the carrier extractor, the readout and noise post-processing, the trim decisions, the probe for the number of simulations at a time, the merge of parallel fingers in extracted netlists |
 | signoff/ | the sign-off configurations (the locked rows in `radsyncdemod.toml`, one per drawn cell, and `operating_point.toml`), the copy of the locked limits, and the pending list |
 | tests/ | pytest tests of the project's own measurement code, the logic's Icarus bench, and `faults/`: patches that plant a deliberate design slip in a copy of the project |
 | doc/ | design review, design failures, and the crossings outside the locked corners (`crossings.rst`) |
