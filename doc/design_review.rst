@@ -209,9 +209,9 @@ RV11 belongs to the behavioural model and is still open.
 
        The degeneration is now 3 + 14 + 14 + 3 units of one res_high_po
        (RV10), which sets the DC ratio of Gm to 5.034 at tt and so takes up
-       the transconductor's loss at 1 MHz. Gain bench after (runs of
-       2026-12-25, schematics): 0.9987 at tt, 1.0067 at ss_hot, 1.0038 at
-       ss_cold, 0.9987 at ff_cold.
+       the transconductor's loss at 1 MHz. Gain bench after, on the
+       extracted core (CI of 7cb93f6): 0.9989 at tt and 0.9988 to 1.0072
+       (ss_hot) over the corners.
      - ``gain`` bench (rows ``range_ratio``, ``range_ratio_typical``) on the
        extracted core
    * - RV2
@@ -361,6 +361,12 @@ RV11 belongs to the behavioural model and is still open.
        on the cut, but the 50 kHz gain 8.4% high), and two warm-up windows
        after reset instead of four (the same codes in three dead-supply
        samples of one draw, but 0.7 to 2.5 mV left in three samples of
-       another, where four leave 53 to 184 uV).
+       another, where four leave 53 to 184 uV). The CI of 7cb93f6 took 44.6
+       minutes (302 CPU-minutes against 349): still over the ceiling, so the
+       row stays open as a failure. The main bench started 26 minutes in and
+       ran about 17 minutes a corner; next are the main bench's own cost (its
+       phase trials and its start-up search) and the delay line, which is
+       about half of each 1 MHz time point's device work (a 20 us cut with the
+       delay line replaced by one kit buffer took 10.6 s against 20.1 s).
      - CI prints each bench's run time; ``signoff/pending`` row
        ``cpu_budget``

@@ -14,36 +14,37 @@ radsyncdemod is a synchronous-detection bioimpedance read-out IP in SKY130 (sky1
 
 ## Results
 
-Figures from simulations of 2026-12-24 and 25 on the hand-written schematics (no layout yet), with the kit's corners and, where a row has samples, its fixed-seed mismatch at tt. Every row comes from the clean-clone `.ci/run` of commit 0d0429c (this design; later commits changed only documents and the pending list). `signoff/pending` lists every unmet row with its reason.
+Every figure below comes from the clean-clone `.ci/run` of commit 7cb93f6 (2026-12-25) with the kit's corners and, where a row has samples, its fixed-seed mismatch at tt. In every row the core (gm, commutator, intcap) is simulated from its capacitance-only extraction and the other blocks from their schematics with estimated wire loads. `signoff/pending` lists everything not yet met or built, with its reason.
 
-| Row | Limit | Measured (worst corner or sample) | Source | Status |
-|---|---|---|---|---|
-| Conversion gain, 1 MHz, gain code trimmed | 32 to 48 V/V | 37.49 (ss_hot) to 38.94 | CI | met |
-| Conversion gain, 50 kHz, same code | 32 to 48 V/V | 38.90 to 41.04 (ss_cold) | CI | met |
-| Range ratio, every corner | 0.985 to 1.0149 | 1.0165 (ff_cold) to 1.0844 (ss_cold) | CI | **unmet** at every corner |
-| Range ratio, tt | 0.995 to 1.005 | 1.0202 | CI | **unmet** |
-| Quadrature response at 1 MHz after phase trim | at most 2% | 0.02 to 0.46% (ss_hot), codes 9 to 10 | CI | met |
-| Offset after the start-up search, 20 samples, both ranges | at most 0.5 mV | 0.031 to 0.329 mV; untrimmed sigma 0.19 mV | CI | met |
-| Input-referred noise | at most 15 uV | 10.84 to 14.60 uV (ss_hot) | CI | met |
-| Supply current, tt | at most 170 uA | 93.8 uA | CI | met |
-| Comparator offset sigma, 20 samples | at most 3 mV | 2.09 mV | CI | met |
-| Offset-trim DAC span, input-referred | at least 5 mV | 5.57 (ff_cold) to 7.05 mV | CI | met |
-| Reading error of the tissue model, tt | at most 3% | 0.07% | CI | met |
-| Reading error of the tissue model, every corner | at most 10% | 0.07 to 7.12% (ss_cold) | CI | met |
-| OTA differential phase margin | at least 60 deg | 84.7 deg (ss_cold) | CI | met |
-| OTA CMFB phase margin | at least 45 deg | 89.7 deg (ff_cold) | CI | met |
-| gm CMFB phase margin | at least 45 deg | 87.0 deg (ff_cold) | CI | met |
-| Bias start-up from a dead supply | at most 20 us | 4.23 us (ff_cold) | CI | met |
-| Logic bench: wrong signs, unknowns after reset | 0, 0 | 0, 0 | CI | met |
-| Range switch to a settled output (stretch) | at most 2 windows | 1 | CI | met |
-| Project row: offset after a search from a dead supply, 3 samples | at most 0.5 mV | 0.138 to 0.274 mV | CI | met |
-| Model rows, logic timing and routing | | not built yet | | pending |
+| Row | Limit | Measured (worst corner or sample) | Status |
+|---|---|---|---|
+| Conversion gain, 1 MHz, gain code trimmed | 32 to 48 V/V | 38.75 (ff_cold) to 41.21 | met |
+| Conversion gain, 50 kHz, same code | 32 to 48 V/V | 38.70 to 41.38 (ss_cold) | met |
+| Range ratio, every corner | 0.985 to 1.0149 | 0.9988 to 1.0072 (ss_hot) | met |
+| Range ratio, tt | 0.995 to 1.005 | 0.9989 | met |
+| Quadrature response at 1 MHz after phase trim | at most 2% | 0.05 to 0.59% (ss_hot) | met |
+| Offset after the start-up search, 20 samples, both ranges | at most 0.5 mV | 0.035 to 0.266 mV; untrimmed sigma 0.18 mV | met (stretch 0.2 mV missed) |
+| Input-referred noise | at most 15 uV | 10.75 to 14.23 uV (ss_hot) | met |
+| Supply current, tt | at most 170 uA | 93.8 uA | met |
+| Comparator offset sigma, 20 samples | at most 3 mV | 2.09 mV | met |
+| Offset-trim DAC span, input-referred | at least 5 mV | 5.54 (ff_cold) to 7.00 mV | met |
+| Reading error of the tissue model, tt | at most 3% | 0.006% | met |
+| Reading error of the tissue model, every corner | at most 10% | 0.001 to 0.043% (ss_hot) | met |
+| OTA differential phase margin | at least 60 deg | 85.5 deg (ss_cold) | met |
+| OTA CMFB phase margin | at least 45 deg | 88.7 deg (ff_cold) | met |
+| gm CMFB phase margin | at least 45 deg | 86.4 deg (ff_cold) | met |
+| Bias start-up from a dead supply | at most 20 us | 4.23 us (ff_cold) | met |
+| Logic bench: wrong signs, unknowns after reset | 0, 0 | 0, 0 | met |
+| Range switch to a settled output (stretch) | at most 2 windows | 1 | met |
+| Project row: offset after a search from a dead supply, 3 samples | at most 0.5 mV | 0.053 to 0.184 mV | met |
+| Drawn cells, own rows: gm's DC range ratio of Gm; commutator's window charge difference; intcap's C_int mismatch | 4.95 to 5.10; ±2 fC; ±0.5% | 5.008 to 5.067; 0.08 to 0.09 fC; -0.0008% | met, on Magic's extraction |
+| Model rows, logic timing and routing | | not built yet | pending |
 
-The clean-clone CI of 0d0429c ended SIGNOFF OPEN (17 of 27 rows met, every miss on the pending list) and took 62 minutes on 8 cores, over the 40-minute ceiling; the one before (98539df) took 104. Its benches ran 242 minutes in all, four at a time: offset 156 minutes (20 samples of about 8), quadrature 28, main 22, search_powerup 15, gain 14, range_switch 4, every other bench under 2. CI prints this table after each run.
+That run ended SIGNOFF OPEN (19 of 27 rows met; the eight others are the model and the logic flow, not built yet) and SIGNOFF PASS for the three drawn cells and the operating-point configuration. It took 44.6 minutes on 8 cores, over the 40-minute ceiling: the sign-off used 302 CPU-minutes (offset 20 samples, main, quadrature and gain the most) and started the main bench 26 minutes in. CI prints each bench's run time after each run.
 
 ![Integrator outputs, pins and timing of three windows of the main bench at tt](doc/main_tt.png)
 
-The plot is of the main bench at tt in the clean-clone CI of 0d0429c (lead 18 ns): the last window of the start-up search, the calibration window and the first tissue window. Each window dumps for half a period, integrates for 16 periods and holds for half a period; the strobe rises when integration ends and stays up through the dump, and the search reads the comparator in between.
+The plot is of the main bench at tt in the clean-clone CI of 0d0429c, before the core was drawn (lead 18 ns): the last window of the start-up search, the calibration window and the first tissue window. Each window dumps for half a period, integrates for 16 periods and holds for half a period; the strobe rises when integration ends and stays up through the dump, and the search reads the comparator in between.
 
 ## Layout
 
@@ -84,7 +85,7 @@ The project needs `signoff`, the sign-off tool of this workplace, which judges t
 | vop, von | output | integrator outputs; sample vop - von during the hold |
 | eoc, done | output | end of each window; end of the offset search |
 
-C_int is 16.1 pF per side at the middle gain code, where the specification says about 14 pF. The conversion gain of about 40 V/V is (4/pi) Gm n / (fc C_int), so 14 pF would need Gm of 27.5 uS instead of 31.6 uS. The tail, load and DAC noise reach the input through 1/Gm, which would grow by 15%, and the noise row (at most 15 uV), at 14.60 uV at ss_hot in the first cut's CI, would come near 16 uV. The integrator therefore keeps 16.1 pF.
+C_int is 16.1 pF per side at the middle gain code, where the specification says about 14 pF. The conversion gain of about 40 V/V is (4/pi) Gm n / (fc C_int), so 14 pF would need Gm of 27.5 uS instead of 31.8 uS. The tail, load and DAC noise reach the input through 1/Gm, which would grow by 15%, and the noise row (at most 15 uV), at 14.23 uV at ss_hot in the CI of 7cb93f6, would come near 16 uV. The integrator therefore keeps 16.1 pF.
 
 A reading is n + 1 carrier periods: half a period of dump, n periods of integration starting on a commutation edge, and half a period of hold, during which the comparator strobes and an outside converter samples the output. The trim procedure runs offset first (the logic's search, in each range), then one gain code from a 1 MHz reading of a reference resistor for both ranges, then the phase code by signed bisection on a quadrature input at 1 MHz. The main bench runs this procedure at each corner before it reads the tissue model (`benches/main.py`): the logic's search at reset, the gain code from one reading at the middle code, and the phase bisection at that gain code.
 
