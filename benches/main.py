@@ -9,7 +9,6 @@ with the two codes, and reads it as benches/main_post.py does.
 """
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -54,11 +53,7 @@ def main():
     folder = Path(told["SIGNOFF_DIR"])
     deck = main_deck((system.ROOT / "benches" / "main.sp").read_text(), gain_code, phase_code,
                      told["SIGNOFF_HEADER"], told["SIGNOFF_NETLIST"])
-    (folder / "main.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "main.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "main.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal)", done.stdout + done.stderr, re.I):
-        raise system.RunError("ngspice failed on main.sp; see main.log")
+    system.ngspice(folder, "main", deck)
     print(f"gain_code = {gain_code}")
     print(f"phase_code = {phase_code}")
     for name, value in main_post.evaluate(readout.read_table(folder / "main.txt"), vdd).items():

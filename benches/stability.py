@@ -7,7 +7,6 @@ netlist that runs, schematic or extracted, and simulated alone at this corner.
 
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -93,16 +92,6 @@ def printed(output, name):
     return value
 
 
-def ngspice(folder, name, deck):
-    (folder / f"{name}.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output)
-    if done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal)", output, re.I):
-        raise BenchError(f"ngspice failed on {name}.sp; see {name}.log")
-    return output
-
-
 def stability_deck(text, values, header, netlist):
     """benches/stability.sp on the sign-off's header and netlist, with the break resistors set."""
     for name, value in values.items():
@@ -121,11 +110,11 @@ def main():
     values = {}
     for name, (cell, first, second) in BREAKS.items():
         model, parameters = break_resistor(netlist, cell, first, second)
-        output = ngspice(folder, name, resistance_deck(model, parameters, told["SIGNOFF_HEADER"]))
+        output = system.ngspice(folder, name, resistance_deck(model, parameters, told["SIGNOFF_HEADER"]))
         values[name] = printed(output, "resistance")
     deck = stability_deck((system.ROOT / "benches" / "stability.sp").read_text(), values,
                           told["SIGNOFF_HEADER"], told["SIGNOFF_NETLIST"])
-    output = ngspice(folder, "stability", deck)
+    output = system.ngspice(folder, "stability", deck)
     for name, value in values.items():
         print(f"{name}_ohm = {value:.5g}")
     for line in output.splitlines():

@@ -151,16 +151,22 @@ def transient(setup: Setup) -> str:
     return f"tran {step:.4g} {setup.stop:.6g} 0 {setup.max_step:.4g}"
 
 
+def ngspice(folder: Path, name: str, text: str) -> str:
+    """Write NAME.sp into folder, run it in batch mode, keep NAME.log; returns ngspice's output."""
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    if done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal)", output, re.I):
+        raise RunError(f"ngspice failed on {name}.sp; see {name}.log")
+    return output
+
+
 def run(setup: Setup) -> readout.Trace:
     told = environment()
     folder = Path(told["SIGNOFF_DIR"])
     vdd = float(told["SIGNOFF_VDD"])
-    path = folder / f"{setup.name}.sp"
-    path.write_text(deck(setup, vdd, told["SIGNOFF_HEADER"], told["SIGNOFF_NETLIST"]))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{setup.name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal)", done.stdout + done.stderr, re.I):
-        raise RunError(f"ngspice failed on {path.name}; see {setup.name}.log")
+    ngspice(folder, setup.name, deck(setup, vdd, told["SIGNOFF_HEADER"], told["SIGNOFF_NETLIST"]))
     periods = 4 if setup.lf else 16
     segments = [readout.Segment(RESET_RELEASE, setup.stop, setup.fc, periods)]
     return readout.trace(readout.read_table(folder / f"{setup.name}.txt"), vdd, segments)
