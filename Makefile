@@ -9,7 +9,7 @@ JOBS ?= $(shell $(PYTHON) -m radsync.jobs)
 
 RTL := rtl/radsync_logic.sv
 
-.PHONY: all rtl layout extract picture deps test main signoff clean jobs
+.PHONY: all rtl layout extract picture deps test main signoff clean jobs flow sweeps logic-parameters
 
 all: rtl layout extract
 
@@ -38,8 +38,8 @@ picture: layout
 
 # Python packages that the extractor, post scripts, layout script and tests import
 deps:
-	@$(PYTHON) -c 'import numpy, pytest, matplotlib, klayout.db' 2>/dev/null || \
-	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib klayout
+	@$(PYTHON) -c 'import numpy, pytest, matplotlib, klayout.db, cocotb, cocotb_tools' 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib klayout cocotb
 
 test: deps
 	$(PYTHON) -m pytest -q tests
@@ -54,8 +54,37 @@ main: deps all
 jobs:
 	@echo $(JOBS)
 
+# the sequencer through the stock OpenROAD flow for sky130hd (about 1.5 minutes on two cores)
+flow:
+	bash flow/run.sh $(BUILD)/flow
+
+# The model's full linearity and phase sweeps and the datasheet's plots, from the
+# model bench at every corner and the noise bench at tt (make -j4 sweeps runs the
+# corners side by side); the tables in doc/records and plots in doc/plots are
+# committed, made here.
+SWEEPS := $(BUILD)/sweeps
+SWEEP_CORNERS := tt ss_hot ss_cold ff_cold
+sweeps: $(SWEEP_CORNERS:%=$(SWEEPS)/%/model_parameters.json) $(SWEEPS)/noise.txt
+	$(PYTHON) -m radsync.sweeps $(SWEEPS) doc/records doc/plots \
+	  --run "make sweeps at $$(git describe --always --dirty)"
+
+$(SWEEPS)/%/model_parameters.json: deps extract
+	signoff sim $(CONFIG) model --corner $* --out $(SWEEPS)/sim_$*
+	mkdir -p $(@D) && cp $(SWEEPS)/sim_$*/spec/model/$*/model_parameters.json $@
+
+$(SWEEPS)/noise.txt: deps extract
+	signoff sim $(CONFIG) noise --corner tt --out $(SWEEPS)/sim_noise
+	cp $(SWEEPS)/sim_noise/spec/noise/tt/run.log $@
+
+# The logic bench's model parameters: the model bench at tt, recorded into the
+# committed file benches/logic/model_tt.json.
+logic-parameters: deps extract
+	signoff sim $(CONFIG) model --corner tt --out $(BUILD)/model_tt
+	$(PYTHON) -m radsync.model $(BUILD)/model_tt/spec/model/tt/model_parameters.json \
+	  benches/logic/model_tt.json --note "make logic-parameters at $$(git rev-parse --short HEAD)"
+
 signoff: deps all
 	signoff run -j $(JOBS) $(CONFIG)
 
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/layout $(BUILD)/extracted $(BUILD)/merged $(BUILD)/main_tt.png $(BUILD)/main_sim
+	rm -rf $(BUILD)/rtl $(BUILD)/flow $(BUILD)/layout $(BUILD)/extracted $(BUILD)/merged $(BUILD)/main_tt.png $(BUILD)/main_sim

@@ -5,7 +5,6 @@ the formulas of benches/stability.sp need in ohm. The value is taken from the
 netlist that runs, schematic or extracted, and simulated alone at this corner.
 """
 
-import math
 import re
 import sys
 from pathlib import Path
@@ -13,7 +12,6 @@ from pathlib import Path
 from radsync import system
 
 BREAKS = {"rbreak_ota": ("ota", "vcm", "vcmg"), "rbreak_gm": ("gm", "fy", "fyw")}
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 class BenchError(RuntimeError):
@@ -78,20 +76,6 @@ def resistance_deck(model, parameters, header):
     ]) + "\n"
 
 
-def printed(output, name):
-    """The value that ngspice printed as 'name = number'; fails when absent or garbled."""
-    values = [match.group(2) for match in map(FIGURE.match, output.splitlines()) if match and match.group(1) == name]
-    if len(values) != 1:
-        raise BenchError(f"ngspice printed {name} {len(values)} times, where once was expected")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise BenchError(f"ngspice printed {name} as {values[0]!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"ngspice printed {name} as {values[0]!r}")
-    return value
-
-
 def stability_deck(text, values, header, netlist):
     """benches/stability.sp on the sign-off's header and netlist, with the break resistors set."""
     for name, value in values.items():
@@ -111,14 +95,14 @@ def main():
     for name, (cell, first, second) in BREAKS.items():
         model, parameters = break_resistor(netlist, cell, first, second)
         output = system.ngspice(folder, name, resistance_deck(model, parameters, told["SIGNOFF_HEADER"]))
-        values[name] = printed(output, "resistance")
+        values[name] = system.printed(output, "resistance")
     deck = stability_deck((system.ROOT / "benches" / "stability.sp").read_text(), values,
                           told["SIGNOFF_HEADER"], told["SIGNOFF_NETLIST"])
     output = system.ngspice(folder, "stability", deck)
     for name, value in values.items():
         print(f"{name}_ohm = {value:.5g}")
     for line in output.splitlines():
-        if FIGURE.match(line):
+        if system.FIGURE.match(line):
             print(line)
     return 0
 

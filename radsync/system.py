@@ -8,6 +8,7 @@ tissue fixture and the stimulus below.
 
 from __future__ import annotations
 
+import math
 import os
 import re
 import subprocess
@@ -57,6 +58,23 @@ def excitation_for(fc: float, periods: int, first: int, last: int, amplitude: fl
 
 class RunError(RuntimeError):
     """ngspice failed or gave no usable waveform."""
+
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def printed(output: str, name: str) -> float:
+    """The value that ngspice printed once as 'name = number'; fails when absent or garbled."""
+    values = [match.group(2) for match in map(FIGURE.match, output.splitlines()) if match and match.group(1) == name]
+    if len(values) != 1:
+        raise RunError(f"ngspice printed {name} {len(values)} times, where once was expected")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise RunError(f"ngspice printed {name} as {values[0]!r}") from None
+    if not math.isfinite(value):
+        raise RunError(f"ngspice printed {name} as {values[0]!r}")
+    return value
 
 
 @dataclass

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from radsync import system
+
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 spec = importlib.util.spec_from_file_location("stability_bench", BENCHES / "stability.py")
 bench = importlib.util.module_from_spec(spec)
@@ -46,10 +48,10 @@ def test_a_missing_doubled_or_unknown_break_fails():
 
 
 def test_printed_value_is_read_once_and_must_be_a_finite_number():
-    assert bench.printed("Note: op\nresistance = 101.08\n", "resistance") == pytest.approx(101.08)
+    assert system.printed("Note: op\nresistance = 101.08\n", "resistance") == pytest.approx(101.08)
     for output in ("", "resistance = 1\nresistance = 2\n", "resistance = nan\n", "resistance = 1e3x\n"):
-        with pytest.raises(bench.BenchError):
-            bench.printed(output, "resistance")
+        with pytest.raises(system.RunError):
+            system.printed(output, "resistance")
 
 
 def test_resistance_deck_measures_one_millivolt_over_the_current():
