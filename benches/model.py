@@ -4,6 +4,8 @@ Each deck runs on the sign-off's header and netlist of the corner. The
 parameters go to model_parameters.json in the run folder, for `make sweeps`.
 """
 
+from __future__ import annotations
+
 import os
 import sys
 from pathlib import Path
@@ -21,9 +23,16 @@ READING_AMPLITUDE = 10e-3
 READING_CODE = 4
 
 
-def on_corner(path: Path, header: str, netlist: str) -> str:
-    """A deck with the corner's header and netlist included after its title line."""
+def on_corner(path: Path, header: str, netlist: str, until: str | None = None) -> str:
+    """A deck with the corner's header and netlist included after its title line.
+
+    With `until`, its control block ends at that line.
+    """
     lines = path.read_text().splitlines()
+    if until is not None:
+        if until not in lines:
+            raise system.RunError(f"{path} has no line '{until}'")
+        lines = lines[:lines.index(until)] + [".endc", ".end"]
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 
@@ -42,8 +51,8 @@ def main():
     folder = Path(told["SIGNOFF_DIR"])
     header, netlist = told["SIGNOFF_HEADER"], told["SIGNOFF_NETLIST"]
 
-    def run(name, path):
-        return system.ngspice(folder, name, on_corner(path, header, netlist))
+    def run(name, path, until=None):
+        return system.ngspice(folder, name, on_corner(path, header, netlist, until))
 
     # transconductor
     output = run("gm_transfer", DECKS / "model" / "gm_transfer.sp")
@@ -61,7 +70,9 @@ def main():
     output = run("dac", DECKS / "dac.sp")
     dac_step = [(system.printed(output, f"span_low_{name}_mv") + system.printed(output, f"span_high_{name}_mv"))
                 / 63 * 1e-3 for name in ("1mhz", "50khz")]
-    output = run("comparator", DECKS / "comparator.sp")
+    # Only the offset search: with no mismatch the decision-time measure at vd = 0
+    # finds no decision at ss_hot.
+    output = run("comparator", DECKS / "comparator.sp", until="* supply current per decision, scaled to a 1 MHz strobe")
     comparator_offset = system.printed(output, "offset_mv") * 1e-3
 
     # clock path of every phase code

@@ -167,7 +167,7 @@ Third round
 
 A review of the first cut as landed, before the corners are closed and the core
 is drawn. The crossings outside the locked corners are in ``doc/crossings.rst``.
-RV11 belongs to the behavioural model and is still open.
+RV11 came with the behavioural model.
 
 .. list-table::
    :header-rows: 1
@@ -316,6 +316,24 @@ RV11 belongs to the behavioural model and is still open.
        tt) and, with the pair's 1/gm, the DC ratio of 5.034 (RV1).
      - ``gm`` configuration (row ``gm_ratio`` on the drawn cell); ``gain``
        bench
+   * - RV11
+     - The suggested model fault, a degeneration segment of the wrong length,
+       moves Gm in the model and in the transistors alike, since both read the
+       patched block. The gain trim then hides it and only the range ratio,
+       a long bench, catches it.
+     - serious
+     - The circuit fault sits where the model has no parameter. The review's
+       example, an OTA cascode gate on the wrong bias line, was tried first
+       (model bench's reading at tt, 2026-12-25): the NMOS cascodes on vbn
+       read 39.36 V/V, the PMOS cascodes on vbp 39.43, one PMOS cascode on
+       vbp 39.49, against 39.67 clean, so the model's error rose from 0.24%
+       to at most 1.0%, inside the 2% row. The folding stage keeps enough
+       loop gain for a 16 us window. The planted slip is one OTA load
+       capacitor returned to vgp instead of vss, which puts 2 pF across one
+       side's C_int: the reading falls to 37.41 V/V (-5.7%), and the model,
+       which takes C_int from intcap alone, does not follow.
+     - [[fault]] ``tests/faults/ota_load_return.patch`` on ``model_agreement``
+       at every corner
    * - RV13
      - The planned layout fault exchanged two common-centroid units, which
        LVS (parallel devices merged) and every other check pass.

@@ -295,3 +295,23 @@ Each failure met while designing, with its cause and its fix. The newest is last
        finer steps. The sign-off starts the rows' benches in the locked order, so the main
        bench, the longest run a corner, starts last.
      - Design review RV12, fourth attempt.
+   * - The planned model fault, an OTA cascode gate on the wrong bias line, moved the model
+       bench's transistor reading by only 0.5 to 0.8% (39.36 to 39.49 V/V against 39.67 at
+       tt), so model_agreement (at most 2%) would not have caught it.
+     - The integrator's error from the OTA's finite gain is small over a 16 us window: with
+       the cascodes wrecked the folding stage still gives enough loop gain.
+     - The fault returns one OTA load capacitor to the virtual ground instead of vss (reading
+       -5.7%), a node slip that the model, which takes C_int from intcap alone, does not carry
+       (design review RV11).
+   * - The model bench's clock-path deck read the delay of some phase codes 2 ns off when its
+       largest time step was 1 ns, and took 209 s at 0.5 ns over three periods a code.
+     - The current-starved stages' edges are slow ramps, and a 1 ns step misplaces their
+       crossing; the first edges after the operating point read within 0.4 ns of the third.
+     - One rising and one falling edge a code at a 0.5 ns largest step (55 s a corner).
+   * - With the model's parameters of tt, the logic bench failed four of its own cases: the
+       searches for -6.9 and +6.7 mV ended at codes 0 and 63 with 0.57 to 0.65 mV left.
+     - The cases were written for a 0.219 mV DAC step; at tt the step is 0.195 mV, so the DAC
+       reaches only -6.25 to +6.05 mV and those offsets lie beyond its span. The logic did
+       what it must.
+     - The bench judges an offset that the corner's DAC cannot reach by the end code it must
+       give, and every other offset by the model's own search and residual bound.
