@@ -74,7 +74,7 @@ $(SWEEPS)/%/model_parameters.json: deps extract
 
 $(SWEEPS)/noise.txt: deps extract
 	signoff sim $(CONFIG) noise --corner tt --out $(SWEEPS)/sim_noise
-	cp $(SWEEPS)/sim_noise/spec/noise/tt/run.log $@
+	cp $(SWEEPS)/sim_noise/spec/noise/tt/post.log $@
 
 # The logic bench's model parameters: the model bench at tt, recorded into the
 # committed file benches/logic/model_tt.json.

@@ -38,7 +38,10 @@ Every figure below comes from the clean-clone `.ci/run` of commit 7cb93f6 (2026-
 | Range switch to a settled output (stretch) | at most 2 windows | 1 | met |
 | Project row: offset after a search from a dead supply, 3 samples | at most 0.5 mV | 0.053 to 0.184 mV | met |
 | Drawn cells, own rows: gm's DC range ratio of Gm; commutator's window charge difference; intcap's C_int mismatch | 4.95 to 5.10; ±2 fC; ±0.5% | 5.008 to 5.067; 0.08 to 0.09 fC; -0.0008% | met, on Magic's extraction |
-| Model rows, logic timing and routing | | not built yet | pending |
+| Model against transistors, 1 MHz gain | at most 2% | 0.06 (ff_cold) to 0.72% (ss_cold) | met, model and extracted core |
+| Nonlinearity from 1 to 20 mV | at most 0.5% of full scale | 0.0012% (ss_cold) | met, model |
+| Published skew errors at 4 MHz, n = 8 | 0.035 and 0.14, within 15% | 0.0353 and 0.139; 3 MHz over 4 MHz 0.57 | met, model |
+| Routed logic: setup slack (slow), hold slack (fast), routing violations | at least 0, at least 0, 0 | 3.03 ns, 0.091 ns, 0 | met |
 
 That run ended SIGNOFF OPEN (19 of 27 rows met; the eight others are the model and the logic flow, not built yet) and SIGNOFF PASS for the three drawn cells and the operating-point configuration. It took 44.6 minutes on 8 cores, over the 40-minute ceiling: the sign-off used 302 CPU-minutes (offset 20 samples, main, quadrature and gain the most) and started the main bench 26 minutes in. CI prints each bench's run time after each run.
 
@@ -67,7 +70,9 @@ Two commands set up and run everything on a fresh machine of this project's kind
     make main     # reads the tissue model at the typical corner and plots the integrator outputs (build/main_tt.png)
     make test     # the project's own tests (pytest)
 
-`make signoff` runs the whole sign-off, which CI also runs through `.ci/run`.
+`make signoff` runs the whole sign-off, which CI also runs through `.ci/run`. `make sweeps` runs the model bench at every corner and the noise bench at tt, and writes the model's full linearity and phase sweeps to `doc/records/` and the datasheet's plots to `doc/plots/`. `make flow` hardens the logic alone.
+
+The datasheet is `doc/datasheet.md` and the trim procedure of both ranges `doc/trim.md`.
 
 The project needs `signoff`, the sign-off tool of this workplace, which judges the benches against the locked limits in `signoff/radsyncdemod.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
@@ -91,7 +96,9 @@ A reading is n + 1 carrier periods: half a period of dump, n periods of integrat
 
 ## How the benches run
 
-The benches are plain ngspice decks, except the gain and phase trims, which need one transient per step and so run as Python command benches (`benches/gain.py`, `benches/quadrature.py`, `benches/main.py`) that start ngspice once per run. The stability bench (`benches/stability.py`) breaks each CM loop across a small kit resistor in the cell and reads that resistor's value from the netlist that runs, schematic or extracted. The two benches that read DC operating points by device name (`gm_block`, `headroom`) run on the schematics in `signoff/operating_point.toml`, since an extraction renumbers devices and a capacitance-only extraction leaves the DC as it is. The logic runs inside ngspice through d_cosim and Icarus, with kit buffers between every bridge and the analog. Two things in the transient benches are there for the simulator, not the circuit:
+The benches are plain ngspice decks, except the gain and phase trims, which need one transient per step and so run as Python command benches (`benches/gain.py`, `benches/quadrature.py`, `benches/main.py`) that start ngspice once per run. The stability bench (`benches/stability.py`) breaks each CM loop across a small kit resistor in the cell and reads that resistor's value from the netlist that runs, schematic or extracted. The two benches that read DC operating points by device name (`gm_block`, `headroom`) run on the schematics in `signoff/operating_point.toml`, since an extraction renumbers devices and a capacitance-only extraction leaves the DC as it is. The logic runs inside ngspice through d_cosim and Icarus, with kit buffers between every bridge and the analog.
+
+The behavioural model (`radsync/model.py`) takes its parameters from block decks that the `model` bench runs at each corner (`benches/model.py`): the transconductor's DC transfer, C_int of each gain code, the commutator's charge per edge, the DAC step, the comparator's offset and the clock delay of each phase code. The same bench reads the 1 MHz gain once on transistors, with the window timing from bench sources through kit buffers, and prints the model's error against it. The logic bench (`benches/logic/`) runs the RTL in Icarus through cocotb, with the model answering each strobe, and counts the search cases that fail and the outputs left unknown after reset. The `flow` bench runs the stock OpenROAD flow for sky130hd on the logic (`flow/run.sh`, slow and fast corners, 5% derate, a 20 ns clock against the 1 MHz carrier) and prints its slack and routing violations. The flow's `make lvs` fails as installed, so the flow stops at its finish step. Two things in the transient benches are there for the simulator, not the circuit:
 
 - A reset pulse (rst_n high, low from 100 ns to 2.25 us): a reset held low from time zero never triggers the co-simulated logic's asynchronous reset.
 - `set xtrtol=7`, because ngspice otherwise lowers trtol to 1 for the whole circuit once any XSPICE device is present.
@@ -104,7 +111,7 @@ Every ngspice run is one thread and solves its matrix with KLU (set for all runs
 
 Every whole-circuit bench checks its run against the sequencer's schedule before it reads anything: each window must last n periods and hold n edges of each phase in turn, windows must follow each other every n + 1 periods, and no phase may switch outside a window. A run that fails this check gives no figure.
 
-The sign-off also plants each `[[fault]]` of the configuration in a copy of the project and reruns the row that must catch it. There are two. `tests/faults/ota_cascode_length.patch` types the OTA's output cascodes with L = 5 um for 0.5 um, and the differential phase margin falls to 48 to 59 deg at the four corners against its 60 deg limit (runs of 2026-12-25 outside CI). `tests/faults/intcap_trim_track.patch` puts trim bit 0's top-plate stub on the main array's bus track in `layout/core.py`, which joins the bit's trim node to the virtual ground; the intcap configuration's LVS must fail. The faults of the model and the logic wait for those parts (pending list).
+The sign-off also plants each `[[fault]]` of the configuration in a copy of the project and reruns the row that must catch it. There are four. `tests/faults/ota_cascode_length.patch` types the OTA's output cascodes with L = 5 um for 0.5 um, and the differential phase margin falls to 48 to 59 deg at the four corners against its 60 deg limit (runs of 2026-12-25 outside CI). `tests/faults/intcap_trim_track.patch` puts trim bit 0's top-plate stub on the main array's bus track in `layout/core.py`, which joins the bit's trim node to the virtual ground; the intcap configuration's LVS must fail. `tests/faults/ota_load_return.patch` returns one OTA load capacitor to the virtual ground instead of vss, which the model does not carry, so the model bench's transistor reading falls about 6% below the model. `tests/faults/logic_cmp_rising_edge.patch` retimes cmp on the rising clock edge, before the comparator has decided, and the logic bench's search cases fail.
 
 Transients start from the operating point. Noise comes from two `.noise` runs (commutator held in phase 1, and the dump state) and is an estimate, since ngspice has no periodic noise analysis; `radsync/noise.py` gives the method.
 
@@ -115,8 +122,9 @@ Transients start from the operating point. Noise comes from two `.noise` runs (c
 | design/ | one SPICE subcircuit a block; `radsync_analog.spice` connects them; `logic_if.spice` runs the logic in ngspice |
 | rtl/ | the sequencer and offset search in SystemVerilog |
 | layout/ | `core.py`, the layout of gm, commutator and intcap; `render.py`, the README's picture |
-| benches/ | ngspice decks, post scripts and the trim benches; `fixtures/` holds the tissue-and-electrode model |
-| radsync/ | the carrier extractor, the readout and noise post-processing, the trim decisions, the probe for the number of simulations at a time, the merge of parallel fingers in extracted netlists |
+| benches/ | ngspice decks, post scripts, the trim benches and the model bench (`model/` holds its block decks); `logic/` holds the cocotb logic bench and its model parameters of tt; `fixtures/` holds the tissue-and-electrode model |
+| radsync/ | the behavioural model and its sweeps, the carrier extractor, the readout and noise post-processing, the trim decisions, the probe for the number of simulations at a time, the merge of parallel fingers in extracted netlists |
+| flow/ | the OpenROAD flow's configuration, constraints and script for the logic |
 | signoff/ | the sign-off configurations (the locked rows in `radsyncdemod.toml`, one per drawn cell, and `operating_point.toml`), the copy of the locked limits, and the pending list |
-| tests/ | pytest tests of the project's own measurement code, the logic's Icarus bench, and `faults/`: patches that plant a deliberate design slip in a copy of the project |
-| doc/ | design review, design failures, and the crossings outside the locked corners (`crossings.rst`) |
+| tests/ | pytest tests of the project's own measurement code and model, and `faults/`: patches that plant a deliberate design slip in a copy of the project |
+| doc/ | datasheet, trim procedure, design review, design failures, the crossings outside the locked corners (`crossings.rst`), the model's recorded sweeps (`records/`) and plots (`plots/`) |
