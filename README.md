@@ -38,8 +38,8 @@ Every figure below comes from the clean-clone `.ci/run` of commit 7cb93f6 (2026-
 | Range switch to a settled output (stretch) | at most 2 windows | 1 | met |
 | Project row: offset after a search from a dead supply, 3 samples | at most 0.5 mV | 0.053 to 0.184 mV | met |
 | Drawn cells, own rows: gm's DC range ratio of Gm; commutator's window charge difference; intcap's C_int mismatch | 4.95 to 5.10; ±2 fC; ±0.5% | 5.008 to 5.067; 0.08 to 0.09 fC; -0.0008% | met, on Magic's extraction |
-| Model against transistors, 1 MHz gain | at most 2% | 0.06 (ff_cold) to 0.72% (ss_cold) | met, model and extracted core |
-| Nonlinearity from 1 to 20 mV | at most 0.5% of full scale | 0.0012% (ss_cold) | met, model |
+| Model against transistors, 1 MHz gain | at most 2% | 0.06 (ff_cold) to 1.49% (ss_hot) | met, model and extracted core |
+| Nonlinearity from 1 to 20 mV | at most 0.5% of full scale | 0.0008 to 0.0035% (ss_hot) | met, model |
 | Published skew errors at 4 MHz, n = 8 | 0.035 and 0.14, within 15% | 0.0353 and 0.139; 3 MHz over 4 MHz 0.57 | met, model |
 | Routed logic: setup slack (slow), hold slack (fast), routing violations | at least 0, at least 0, 0 | 3.03 ns, 0.091 ns, 0 | met |
 

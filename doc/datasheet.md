@@ -1,0 +1,246 @@
+# radsyncdemod datasheet
+
+radsyncdemod is a synchronous-detection bioimpedance read-out IP in SKY130 (sky130A) at 1.8 V. It measures the in-phase amplitude of an electrode voltage at a carrier that the system supplies, in a 1 MHz range and a 50 kHz range. A source-degenerated NMOS transconductor turns the pin voltage into a current, transmission-gate switches commutate that current with the carrier's own clock, and a fully differential integrate-and-dump sums it over 16 periods (1 MHz) or 4 periods (50 kHz). A 6-bit current DAC, a StrongARM comparator and SystemVerilog logic search the offset at start-up, and the gain and phase are trimmed from the pins.
+
+```
+ inp ──┬─[short]─┐                                                        ┌── vop
+ inn ──┘         ├─[gm: NMOS pair, split tails, R1 (+R2 at 50 kHz)]─[commutator]─[OTA + 2 x C_int + dump]─┤
+                 │        PMOS loads + CMFB             ▲  ▲          ▲   ▲    └── von
+ clk ─[delay line, ph3..ph0]─[non-overlap drivers]──────┘  │  [offset DAC] [StrongARM]── cmp
+                                   ▲ int_en               │       ▲ code   ▲ strobe
+                      [sequencer + offset search (rtl/)] ◄─────────────────┘
+ [constant-gm bias + start-up] ── every bias current
+```
+
+The trim procedure of both ranges is in `doc/trim.md`.
+
+## Pins
+
+| Pin | Direction | Function | Timing |
+|---|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V | |
+| inp, inn | input | electrode voltage, full scale ±20 mV in-phase amplitude (peak) | common mode 1.25 to 1.35 V, set outside the IP |
+| clk | input | carrier clock, 1 MHz with lf low and 50 kHz with lf high | rising edges lead the carrier's rising zero crossings at the pins by 18 ns |
+| lf | input | range select | sampled on falling edges of clkd (below) |
+| cal | input | starts the offset search of the present range | sampled on falling edges of clkd |
+| rst_n | input | logic reset, active low, asynchronous | the first window starts on the first falling edge of clkd after release |
+| ph3..ph0 | input | phase trim, about 2 ns a step over about 30 ns | held by the system, 1000 is the middle code |
+| g2..g0 | input | gain trim, C_int about 12% of its code-4 value a step | held by the system, 100 is the middle code |
+| vop, von | output | integrator outputs | sample vop - von during the hold |
+| eoc | output | end of a whole window | high for one period from the end of integration |
+| done | output | end of the offset search | rises at the end of the check window, low while a search runs |
+
+The logic and the analog also share signals that stay inside the IP. They are listed here because the timing below refers to them.
+
+| Signal | From | To | Function |
+|---|---|---|---|
+| clkd | delay line | logic, drivers | clk delayed by the phase-trim line |
+| int_en, int_en2 | logic | drivers | enables of phase 1 (clkd high) and phase 2 (clkd low) |
+| dump | logic | integrator, OTA | shorts C_int and refreshes the OTA's CMFB |
+| strobe | logic | comparator | fires the comparator when an integration ends |
+| cmp | comparator | logic | high when vop - von is positive |
+| short | logic | transconductor | shorts inp to inn while a search runs |
+| code[5:0] | logic | DAC | offset code of the range that lf selects |
+
+## Timing
+
+### The window
+
+The logic and the drivers run on clkd, so every window edge is a commutation edge. Windows run back to back from reset, each n + 1 periods long.
+
+| Part | Starts on | 1 MHz range (n = 16) | 50 kHz range (n = 4) |
+|---|---|---|---|
+| Dump | falling edge of clkd | 0.5 us | 10 us |
+| Integration | next rising edge of clkd | 16 us | 80 us |
+| Hold | rising edge of clkd that ends the integration | 0.5 us | 10 us |
+| Whole window | | 17 us | 100 us |
+
+In the dump C_int is shorted, the commutator is parked and the OTA's switched-capacitor CMFB is refreshed. The integration commutates on every edge of clkd, phase 1 while it is high and phase 2 while it is low, which makes 32 commutation edges in a 1 MHz window and 8 in a 50 kHz one. In the hold the commutator is parked again and the DAC steers its current away from the virtual grounds, so the output stays put until the next dump.
+
+### Strobe, eoc and done
+
+| Signal | Rises | Falls |
+|---|---|---|
+| strobe | on the rising edge of clkd that ends a whole window's integration | on the rising edge that starts the next integration, after the dump |
+| eoc | with the strobe | one period later |
+| done | on the falling edge of clkd that ends the check window's hold | when the next search starts |
+| short | when a search starts | with the rise of done |
+
+The system samples vop - von in the half period after eoc rises, before the next dump. The benches take the sample 20 ns after the hold starts. The comparator decides during the hold, and the search reads cmp on the falling edge of clkd that ends it. A window that a range switch cuts short gives neither a strobe nor eoc. eoc also marks the windows of a search, which read the shorted input, so readings taken while done is low carry no information.
+
+### The carrier clock's lead
+
+The rising edges of clk must lead the carrier's rising zero crossings at the pins by 18 ns. The lead is the delay of the line at its middle code plus that of the drivers, less the lag of the signal path at 1 MHz, so the phase trim's null lies near its middle code at tt. The phase trim takes up what process, supply and temperature add. The lead is defined at the pins, so the system must allow for the phase that its own source turns through the electrodes. In the benches clk has 2 ns edges and a 50 Ohm source.
+
+### lf and cal
+
+The logic samples lf and cal on the falling edges of clkd, which follow those of clk by the delay of the phase-trim line. The system should change them away from these edges. Shortly after a rising edge of clk is a good place, about half a period from the next sampling edge. The logic bench changes them 1 ns after a rising edge of its (already delayed) clock, and the offset bench changes lf while the clock is low. The flow's constraints take them as changing within 4 ns after a rising edge, and the routed logic meets those with 3.03 ns of setup slack at the slow corner and 0.091 ns of hold slack at the fast one (flow bench at a5ebdb9), so any time in the first 4 ns after a rising edge of clkd is safe.
+
+lf acts on the analog at once. It switches R2 into the transconductor's degeneration, scales the DAC's full scale by a fifth and selects the other code register. The logic sees the change at the next falling edge of clkd. If that edge falls inside a window, the window is cut short and the first window of the new range starts one clock period later. The system must change the carrier clock's frequency together with lf.
+
+A rise of cal is seen when cal is low at one falling edge of clkd and high at the next. cal high at the first falling edge after reset also counts, and that is how the start-up search is requested. The search starts with the next window, or in the window that this edge starts. A pulse one clock period long is enough, and cal held high starts no further search.
+
+## Operating conditions
+
+| Quantity | Value |
+|---|---|
+| Supply | 1.7 to 1.9 V, 1.8 V typical |
+| Temperature | 0 to 70 C |
+| Input common mode | 1.30 V typical, 1.25 to 1.35 V, set outside the IP |
+| Input full scale | ±20 mV in-phase amplitude (peak) at the pins |
+| Carrier | 1 MHz (16 periods a window) or 50 kHz (4 periods a window) |
+| Output common mode | vxref, which the bias sets to 0.52 vdd |
+| Output load | 2 pF inside the OTA on each of vop and von, and the comparator |
+
+The sign-off runs every transistor bench at the four corners below. Rows with samples run fixed-seed mismatch at tt (20 samples for the offset and the comparator, 3 for the search from a dead supply).
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_hot | ss | 1.7 V | 70 C | high |
+| ss_cold | ss | 1.7 V | 0 C | high |
+| ff_cold | ff | 1.9 V | 0 C | low |
+
+Every whole-circuit bench drives the pins through a tetrapolar tissue-and-electrode model (`benches/fixtures/tissue.spice`). It has four electrodes of 200 Ohm in series with 20 kOhm in parallel with 20 nF, a 10 MOhm bias resistor from each sense pin to the input common mode, 2 pF on each pin, and a bench current source with 1 MOhm of output resistance and 10 pF of cable on each side. No bench loads vop and von outside the IP, so the sampling capacitance of an outside converter has not been simulated.
+
+The blocks' shortest benches were also run once outside CI, on the design of commit 0d0429c and partly again after the core was drawn, at four crossings that the specification's ranges allow (`doc/crossings.rst`). Two cases are open and stand on the pending list. At ff, 1.7 V and 70 C a device of the transconductor or the OTA leaves saturation by 15 mV when the input common mode is at 1.35 V. At ss, 1.7 V and 0 C with typical passives the bias start-up bench gives no 1% settling time after its 1 us supply ramp.
+
+## Conversion and trims
+
+| Quantity | Value |
+|---|---|
+| Design conversion gain | 40 V/V in both ranges (0.8 V differential at full scale) |
+| Gain relation | G = (4/pi) Gm n / (fc C_int) |
+| C_int | 16.1 pF per side at gain code 4 (cap_mim_m3_1) |
+| Gm | 31.8 uS at tt in the 1 MHz range, about a fifth of that in the 50 kHz range |
+| Gain trim | 8 codes on g2..g0, one code for both ranges |
+| Phase trim | 16 codes on ph3..ph0, trimmed at 1 MHz, one code for both ranges |
+| Offset trim | 6-bit DAC, one code register per range, both at 100000 after reset |
+
+The specification asks for about 14 pF of C_int. At 40 V/V that would need Gm of 27.5 uS, and the larger 1/Gm would raise the input-referred noise of the tails, loads and DAC by about 15%, so C_int stays at 16.1 pF.
+
+## Results
+
+The figures of the transistor rows come from the clean-clone CI run of commit 7cb93f6 (2026-12-25), as in the README's Results table. In that run the core (gm, commutator and intcap) was simulated from its capacitance-only extraction, with parallel fingers merged, and the other blocks from their schematics with estimated wire loads. That is "extracted core" in the Source column. The comparator's bench holds the comparator alone, which is a schematic. Where a row holds at every corner, the Measured column gives the range over the four corners, or the worst figure alone where that is all the CI table kept, and the Corner column names the worst corner. The rows of the behavioural model come from `make sweeps` at commit b34d018, which runs the model bench at every corner through `signoff sim` on the extracted core (`doc/records/`), and the model_ref figures from `benches/model_ref.py` at the same commit. The logic and flow rows come from one run of `benches/logic.sh` and one of `benches/flow.sh` on the tree of commit a5ebdb9.
+
+| Row | Limit | Measured | Corner | Source | Run | Status |
+|---|---|---|---|---|---|---|
+| Conversion gain, 1 MHz, after trim (`gain_1mhz`) | 32 to 48 V/V | 38.75 to 41.21 V/V | ff_cold worst, every corner | extracted core | CI of 7cb93f6 | met |
+| Conversion gain, 1 MHz, at gain code 4 before trim (`gain.gain_untrimmed_1mhz`) | printed, no limit | figure from the next CI run | every corner | extracted core | | printed |
+| Conversion gain, 50 kHz, same code (`gain_50khz`) | 32 to 48 V/V | 38.70 to 41.38 V/V | ss_cold worst, every corner | extracted core | CI of 7cb93f6 | met |
+| Range ratio (`range_ratio`) | 0.985 to 1.0149 | 0.9988 to 1.0072 | ss_hot worst, every corner | extracted core | CI of 7cb93f6 | met |
+| Range ratio, typical (`range_ratio_typical`) | 0.995 to 1.005 | 0.9989 | tt | extracted core | CI of 7cb93f6 | met |
+| Quadrature response at 1 MHz after phase trim (`quadrature`) | at most 2% | 0.05 to 0.59% | ss_hot worst, every corner | extracted core | CI of 7cb93f6 | met |
+| Offset after the search, worse range (`offset_trimmed`) | at most 500 uV | 35 to 266 uV | tt, 20 samples | extracted core | CI of 7cb93f6 | met |
+| Input-referred noise of one 1 MHz reading, estimated from .noise (`noise`) | at most 15 uV | 10.75 to 14.23 uV | ss_hot worst, every corner | extracted core | CI of 7cb93f6 | met |
+| Supply current, 1 MHz (`supply_current`) | at most 170 uA | 93.8 uA | tt | extracted core | CI of 7cb93f6 | met |
+| Comparator offset sigma (`comparator_offset_sigma`) | at most 3 mV | 2.09 mV | tt, 20 samples | schematic | CI of 7cb93f6 | met |
+| Offset DAC span, input-referred (`dac_span`) | at least 5 mV | 5.54 to 7.00 mV | ff_cold worst, every corner | extracted core | CI of 7cb93f6 | met |
+| Reading error of the tissue model, typical (`main_function_typical`) | at most 3% | 0.006% | tt | extracted core | CI of 7cb93f6 | met |
+| Reading error of the tissue model (`main_function`) | at most 10% | 0.001 to 0.043% | ss_hot worst, every corner | extracted core | CI of 7cb93f6 | met |
+| OTA differential phase margin (`ota_phase_margin`) | at least 60 deg | 85.5 deg | ss_cold worst, every corner | extracted core | CI of 7cb93f6 | met |
+| OTA CMFB phase margin (`ota_cmfb_phase_margin`) | at least 45 deg | 88.7 deg | ff_cold worst, every corner | extracted core | CI of 7cb93f6 | met |
+| gm CMFB phase margin, worse state (`gm_cmfb_phase_margin`) | at least 45 deg | 86.4 deg | ff_cold worst, every corner | extracted core | CI of 7cb93f6 | met |
+| Bias start-up from a dead supply (`bias_startup`) | at most 20 us | 4.23 us | ff_cold worst, every corner | extracted core | CI of 7cb93f6 | met |
+| Nonlinearity from 1 to 20 mV (`nonlinearity`) | at most 0.5% of full scale | 0.0008 to 0.0035% | ss_hot worst, every corner | model | make sweeps at b34d018 | met |
+| Model against transistors, 1 MHz gain (`model_agreement`) | at most 2% | 0.06 to 1.49% | ss_hot worst, every corner | model and extracted core | make sweeps at b34d018 | met |
+| Published error at 4 MHz, 10 ns, n = 8 (`model_error_4mhz_10ns`) | 0.02975 to 0.04025 | 0.03534 | no corner | model | model_ref at b34d018 | met |
+| Published error at 4 MHz, 20 ns, n = 8 (`model_error_4mhz_20ns`) | 0.119 to 0.161 | 0.1392 | no corner | model | model_ref at b34d018 | met |
+| Error at 3 MHz over error at 4 MHz (`model_lower_at_3mhz`) | at most 0.99 | 0.568 | no corner | model | model_ref at b34d018 | met |
+| Offset search, failed cases of either sign (`logic_bench`) | 0 | 0 of 41 | no corner | RTL in Icarus through cocotb, with the model of tt | logic bench at a5ebdb9 | met |
+| Unknown outputs after reset (`logic_reset`) | 0 | 0 | no corner | RTL in Icarus through cocotb | logic bench at a5ebdb9 | met |
+| Setup slack of the routed logic (`logic_setup_slack`) | at least 0 ns | 3.03 ns at a 20 ns clock | the flow's slow corner, 5% derate | routed logic | flow bench at a5ebdb9 | met |
+| Hold slack of the routed logic (`logic_hold_slack`) | at least 0 ns | 0.091 ns | the flow's fast corner, 5% derate | routed logic | flow bench at a5ebdb9 | met |
+| Routing violations (`logic_route`) | 0 | 0 | no corner | routed logic | flow bench at a5ebdb9 | met |
+| Windows to a settled output after a range switch, stretch (`range_switch`) | at most 2 | 1 | tt | extracted core | CI of 7cb93f6 | met |
+| Offset after the search, stretch (`offset_trimmed_stretch`) | at most 200 uV | 35 to 266 uV | tt, 20 samples | extracted core | CI of 7cb93f6 | missed |
+| Offset before trim, sigma (`offset_untrimmed_sigma`) | printed, no limit | 0.18 mV | tt, 20 samples | extracted core | CI of 7cb93f6 | printed |
+| Offset after a search from a dead supply, project row (`search_from_discharged_cmfb`) | at most 500 uV | 53 to 184 uV | tt, 3 samples | extracted core | CI of 7cb93f6 | met |
+
+The stretch rows gate nothing. The gain and quadrature benches also print the codes that they pick at each corner (gain_code, phase_code).
+
+The flow also reports the routed sequencer's size and power, which carry no limit. The flow times the logic at a 20 ns clock, fifty times the 1 MHz carrier, so its own power report is repeated with the clock at the carrier's period. Both use the flow's default switching activity.
+
+| Figure | Measured | Source |
+|---|---|---|
+| Standard cells | 325, of which 99 are tap cells and 39 flip-flops (fillers not counted) | routed logic, flow bench at a5ebdb9 |
+| Core area | 7137 um2 (die 7928 um2) | routed logic, flow bench at a5ebdb9 |
+| Power at the 1 MHz carrier | 14.6 uW, higher of the slow and fast corners (about 8 uA at 1.8 V) | routed logic, flow bench at a5ebdb9 |
+| Power at the 20 ns constraint clock | 305 uW (fast corner) | routed logic, flow bench at a5ebdb9 |
+
+The flow's Liberty corners are the kit's nearest views outside the IP's ranges: ss at 1.60 V and 100 C, ff at 1.95 V and -40 C. Its constraints take rst_n, lf, cal and cmp as changing within 4 ns after a rising edge of the clock. The flow stops at its finish step, because its `make lvs` fails as installed.
+
+Each drawn cell also has a configuration of its own with one row on that cell alone, simulated on Magic's extraction as it is. These figures come from the same CI run of 7cb93f6.
+
+| Cell | Row | Limit | Measured |
+|---|---|---|---|
+| gm | DC ratio of Gm between the ranges (`gm_ratio`) | 4.95 to 5.10 | 5.008 to 5.067 |
+| commutator | difference of the window charges into the two virtual grounds (`q_window_diff`) | ±2 fC | 0.08 to 0.09 fC |
+| intcap | mismatch of the two sides' C_int (`cint_mismatch`) | ±0.5% | -0.0008% |
+
+### Noise contributions
+
+ngspice has no periodic noise analysis, so the noise row is an estimate from two .noise runs, one with the commutator held in phase 1 and one in the dump state (`radsync/noise.py`). One run of the noise bench at tt on commit f29e751, whose design and noise bench are those of 7cb93f6, with the core extracted by `make extract` (`signoff sim signoff/radsyncdemod.toml noise --corner tt`), printed these contributions. They add in power to the total.
+
+| Contribution | Blocks | Input-referred |
+|---|---|---|
+| Chopped, summed over the carrier and its odd harmonics | gm, bias, commutator | 10.51 uV |
+| Baseband, weighed by the window, DAC at its top code | DAC and its reference from the bias | 5.888 uV |
+| Sampled once by the hold, divided by the reading's gain (43 in this run) | OTA, dump switches and capacitors | 2.087 uV |
+| Total | | 12.22 uV |
+| Source impedance, printed apart | tissue-and-electrode model | 0.9116 uV |
+
+The bias feeds both the transconductor's tails, where its noise is chopped, and the DAC's reference, where it is not. Its devices are counted in both groups, so the estimate errs high.
+
+## Behavioural model
+
+`radsync/model.py` is the IP in equations. Its parameters come from block decks that the model bench runs at each corner (`benches/model.py`), on the same netlists as the transistor rows.
+
+| Term | Equation | Parameters from |
+|---|---|---|
+| Conversion gain | G = (4/pi) Gm n / (fc C_int), and the reading of a sine through the transconductor's DC transfer i(v) | DC sweep of the transconductor with its outputs held at vxref; C_int of each code from an .ac of intcap |
+| Skew error of the in-phase reading | ((n + 1)/n) (1 - cos(2 pi fc delta)), equation 6(18) of the 1988 BPSK modulator thesis | delay from clk to the commutation edges at each phase code, the 18 ns lead, and the transconductor's lag at 1 MHz |
+| Quadrature leakage | sin(2 pi fc delta) | as above |
+| Residual offset after the search | within one DAC step plus the comparator's offset over G | DAC span in both ranges; the comparator's offset bisection |
+| Switch charge | 2 n edges a window, each leaving its differential charge on C_int | charge per edge from the commutator's block deck |
+| kT/C | sqrt(2kT/C_int + 2kT/C_cmfb) at the output, over G | C_int; the CMFB capacitors of the OTA (0.3 pF a side) |
+
+Note that the nonlinearity comes from the transconductor's DC transfer alone. The OTA's swing at full scale is not in the model, so the nonlinearity row does not cover it.
+
+The model bench compares the model with one transistor reading of the 1 MHz gain at gain code 4 and 10 mV: two windows, excited in phase and then reversed, with the window timing from bench sources through kit buffers. These are its figures at each corner (`make sweeps` at b34d018, `doc/records/terms.csv`).
+
+| Corner | Gm (uS) | C_int, code 4 (pF) | Model (V/V) | Transistors (V/V) | Error | DAC step (uV) | Residual bound (uV) | Switch charge (uV) | kT/C (uV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 31.94 | 16.37 | 39.76 | 39.67 | +0.24% | 195.3 | 195.3 | 0.92 | 4.22 |
+| ss_hot | 27.31 | 18.33 | 30.35 | 29.90 | +1.49% | 225.8 | 229.5 | 1.03 | 5.90 |
+| ss_cold | 28.42 | 18.33 | 31.59 | 31.36 | +0.72% | 179.9 | 181.4 | 0.98 | 5.06 |
+| ff_cold | 37.67 | 14.50 | 52.91 | 52.94 | -0.06% | 178.9 | 178.9 | 0.84 | 3.03 |
+
+The model reads higher than the transistors, most at ss_hot. What it leaves out is the OTA's finite gain, the switches' resistance and the transconductor's output conductance in the commutated loop. The kT/C column counts the CMFB capacitors' share as if all of it were differential, so it errs high.
+
+## Plots
+
+![Conversion gain at 1 MHz against gain code, from the model at each corner](plots/gain_codes.png)
+
+Conversion gain at 1 MHz against the gain code, from the model with each corner's block parameters (`make sweeps` at b34d018). The band is the gain row's 32 to 48 V/V. The trim picks the code whose gain lies nearest 40 V/V, so every corner has a code inside the band.
+
+![Quadrature response against phase code, from the model at each corner](plots/phase_codes.png)
+
+Quadrature response at 1 MHz against the phase code, sin(2 pi fc delta) with the delay of each code from the model bench (`make sweeps` at b34d018). The band is the 2% row. The null moves from code 3 (ss_cold) to code 8 (ff_cold). The signed bisection finds it from the transistors' own readings.
+
+![Deviation of the reading from its best straight line, 1 to 20 mV, from the model at each corner](plots/linearity.png)
+
+Linearity from 1 to 20 mV, from the model's reading of a sine through the transconductor's DC transfer at each corner (`make sweeps` at b34d018, `doc/records/linearity.csv`). The deviation from the best straight line stays within 0.004% of full scale.
+
+![Input-referred noise contributions at tt](plots/noise.png)
+
+Noise contributions at tt, from the noise bench in the same `make sweeps` run (`doc/records/noise_tt.csv`).
+
+![Integrator outputs, pins and timing of three windows of the main bench at tt](main_tt.png)
+
+The main bench at tt in the clean-clone CI of commit 0d0429c, before the core was drawn, with the 18 ns lead. It shows the last window of the start-up search, the calibration window on the reference resistor and the first tissue window.
+
+![The drawn core: gm, commutator and intcap](core_layout.png)
+
+The layout of the core, drawn by `layout/core.py` and pictured by `make picture`.
+

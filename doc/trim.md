@@ -1,0 +1,113 @@
+# Trim procedure
+
+radsyncdemod has three trims. The offset is set by a 6-bit current DAC that feeds the integrator's virtual grounds, with a code of its own for each range, and the on-chip logic finds both codes by successive approximation on the comparator's decisions. The gain is set by the 3-bit trim of C_int on pins g2..g0, and the phase by the 4-bit delay line on pins ph3..ph0. The system picks these two codes from readings of a reference resistor and holds them on the pins. One gain code and one phase code serve both ranges.
+
+The trims run in the order offset, gain, phase. We trim the offset first so that the gain and phase readings start from a centred output, and the gain before the phase because the phase search runs at the gain code that the system will use. The rules that pick the gain and phase codes are in `radsync/trim.py`, and the benches (`benches/gain.py`, `benches/quadrature.py`, `benches/main.py`) use the same rules.
+
+| Step | Range | The system supplies | Windows | Time |
+|---|---|---|---|---|
+| Offset, 1 MHz | 1 MHz | 1 MHz clock, lf low, cal high at reset, no excitation | 11 | 187 us |
+| Offset, 50 kHz | 50 kHz | 50 kHz clock, lf high, a rise of cal, no excitation | 8 | 800 us |
+| Gain | 1 MHz | reference resistor excited in phase, then reversed, at gain code 4 and phase code 8 | 2 | 34 us |
+| Phase | 1 MHz | reference resistor excited at 90, 270 and 0 degrees for each trial code | 12, at most 15 | 204 us, at most 255 us |
+
+The times count whole windows only. A request waits for the next window to start, and a range switch adds one or two periods of the new clock.
+
+## Taking a reading
+
+A window lasts n + 1 periods of the carrier clock. It starts with half a period of dump, integrates for n periods (n = 16 at 1 MHz, 4 at 50 kHz) and ends with half a period of hold. eoc rises when the integration ends and stays high through the hold and the next dump, so the system samples vop - von in the half period after eoc rises. The benches take the sample 20 ns after the hold starts. The datasheet (`doc/datasheet.md`) gives every edge of the window.
+
+The carrier clock sets the in-phase axis. Its rising edges must lead the carrier's rising zero crossings at the pins by 18 ns, and the read-out measures the part of the input that is in phase with that carrier. Note that the lead is defined at the pins, not at the source. In the benches the source's phase turns by a few degrees through the electrodes, so every bench measures the in-phase and quadrature amplitudes of its input at the pins over the window's own periods (`radsync/readout.py`). The 18 ns lead puts the phase trim's null near the middle of its 16 codes at tt.
+
+A reading is the difference between the held outputs of two windows, one excited and one not. The system either turns its excitation off for one window or reverses it, and in the second case the difference is twice the response. The offset left after trim (within 0.5 mV at the input, so within 20 mV at the output at 40 V/V) is the same in both windows and drops out of the difference. The gain bench takes each reading in both polarities of the excitation. The phase trial uses three windows and solves for the offset along with the two gains.
+
+The excitation switches at a carrier zero crossing between two windows. The benches switch it at the rising zero crossing that ends the previous window's integration, so that it is steady through the next window's dump and its whole integration. A reference resistor needs no settling, and its first window after a switch is already good. A tissue load needs one window for its membrane capacitance, so the main bench reads the second.
+
+For example, with 15 mV in phase at the pins and a gain of 40 V/V, the held output is 0.6 V above the offset, and 0.6 V below it when the excitation is reversed. The difference of 1.2 V over the 30 mV between the two inputs gives 40 V/V.
+
+## Offset
+
+The search is run by the logic (`rtl/radsync_logic.sv`) on the delayed carrier clock, so its window edges are the commutation edges. These are the signals that take part.
+
+| Signal | Width | Reset value | Function |
+|---|---|---|---|
+| code_1mhz | 6 | 100000 | offset code of the 1 MHz range, written only by a search in that range |
+| code_50khz | 6 | 100000 | offset code of the 50 kHz range, written only by a search in that range |
+| code[5:0] | 6 | 100000 | DAC code, the register of the range that lf selects |
+| short | 1 | 0 | shorts inp to inn inside the transconductor while a search runs |
+| strobe | 1 | 0 | fires the comparator when an integration ends |
+| cmp | 1 | | comparator decision, high when vop - von is positive |
+| done | 1 | 0 | high once a search has ended, low while one runs |
+| eoc | 1 | 0 | high for one period at the end of every whole window |
+
+A search runs in the range that lf selects when it starts. In its first window the logic asserts short, lowers done and sets that range's register to midscale. It then runs warm-up windows with no decision, so that the loops can settle. There are four when the search starts within four windows of reset, since the analog may still be coming up from power-up, and one for any later search. Six decision windows follow, one bit each from the MSB down. The comparator is strobed when each integration ends, and the logic reads cmp at the falling clock edge that ends the hold. A high cmp means the output is still positive and needs more code, so the trial bit stays. The next lower bit is then set for the next window's trial. The last window runs at the final code with the input still shorted. It is the check window, and the logic takes no decision in it. At the end of its hold short falls and done rises, and the window that starts there is an ordinary one with the input connected.
+
+A search from reset therefore takes 11 windows, and a later one takes 8.
+
+The system runs both searches like this:
+
+1. Bring up the supply and the input common mode (1.30 V), with the carrier clock at 1 MHz, lf low, cal high and the excitation off. rst_n need not wait for the bias. The search_powerup bench releases it 1.25 us after the supply ramp, before the bias has settled, and the warm-up windows cover the rest.
+2. The first window starts on the first falling edge of the delayed clock after rst_n rises. The logic sees cal high there and starts the 1 MHz search in that window. done rises 11 windows (187 us) later.
+3. Lower cal. It must be seen low at one falling clock edge before a new rise counts.
+4. Switch the carrier clock to 50 kHz and raise lf together. The offset bench does both while the clock is low. The window in progress is cut short and gives no eoc, and the first 50 kHz window starts one clock period later.
+5. Raise cal. The 50 kHz search starts with the next window, runs one warm-up window, and raises done 8 windows (800 us) later. In the offset bench's schedule done rises about 0.84 ms after the switch to 50 kHz.
+6. Return to 1 MHz (1 MHz clock, lf low) for the gain and phase trims. The 1 MHz register has kept its code.
+
+done says that the last search has ended and that its range's code is in place, but not which range it was. eoc marks the end of every whole window, the search windows included. Those windows read the shorted input at a trial code, so the system ignores every reading while done is low.
+
+A successive approximation on signs leaves the offset within one DAC step (about 0.2 mV at the input) on one side of zero. In the clean-clone CI of commit 7cb93f6 the offset bench found 0.035 to 0.266 mV after trim, in the worse of the two ranges, over 20 mismatch samples at tt. That meets the 0.5 mV limit but not the 0.2 mV stretch bound. The untrimmed sigma was 0.18 mV.
+
+The logic handles the special cases as follows. The logic bench (`benches/logic/`) has cases for the first two and the fourth, and for a range switch during a search, in which it checks the new range's code. The rest is read from the RTL.
+
+- cal held high starts no second search, and a pulse one clock period long starts one.
+- A change of lf during a search cuts the present window, and the search restarts in the new range at the next window, with one warm-up window.
+- The range that was being searched when lf changed is left with a partly decided code and must be searched again. done rises only at the end of the new search, so the system must keep track of which ranges are trimmed.
+- A new rise of cal during a search restarts it from midscale in the same range.
+- A reset with cal low starts no search. Both registers stay at midscale and done stays low.
+
+## Gain
+
+The gain code is picked once, from one reading in the 1 MHz range, and serves both ranges. Both ranges integrate on the same capacitors, so one code leaves the ratio of the range gains as it is. Trimming each range on its own could pick codes one apart and move that ratio by several percent.
+
+1. Set lf low and the 1 MHz clock, with both offset searches done. Set the gain code to 4 (g2..g0 = 100) and the phase code to 8 (ph3..ph0 = 1000), the middle codes.
+2. Connect the reference resistor and excite it in phase with the carrier for one window, then reversed for the next. The benches drive 60 uA peak through a 250 Ohm resistor in a tetrapolar set-up, which gives 15 mV at the pins.
+3. The untrimmed gain is the difference of the two held outputs over the difference of the two in-phase amplitudes at the pins.
+4. Pick the code by the rule of `radsync/trim.py` and set it on g2..g0.
+
+The rule predicts the gain at every code from the one reading. The gain goes as 1/C_int, and C_int at code k is the main array (4.331 trim units) plus k units, so a reading G4 at code 4 predicts G4 x 8.331 / (4.331 + k) at code k. The code whose prediction lies nearest 40 V/V is picked, and a tie goes to the lower code. One step changes C_int by about 12% of its value at code 4. The rule comes down to these bands of the reading at code 4:
+
+| Reading at code 4 (V/V) | Code |
+|---|---|
+| below 22.95 | 0 |
+| 22.95 to 27.79 | 1 |
+| 27.79 to 32.62 | 2 |
+| 32.62 to 37.45 | 3 |
+| 37.45 to 42.26 | 4 |
+| 42.26 to 47.08 | 5 |
+| 47.08 to 51.89 | 6 |
+| above 51.89 | 7 |
+
+For example, a reading of 46.0 V/V at code 4 predicts 41.07 V/V at code 5 and 37.10 V/V at code 6, so code 5 is picked.
+
+The phase is not trimmed yet when the gain is read, but the in-phase error from a skew delta between the commutation and the carrier is only ((n+1)/n)(1 - cos 2 pi fc delta). Ten nanoseconds of skew at 1 MHz cost 0.2%.
+
+## Phase
+
+The phase code is picked at 1 MHz only, by a signed bisection over its 16 codes (`phase_bisection` in `radsync/trim.py`), at the gain code just picked. The delay line adds the same time in both ranges, and at 50 kHz that time is a twentieth of the phase, so the code found at 1 MHz serves both.
+
+Each trial sets one phase code and takes three windows, with the reference resistor excited 90, 270 and 0 degrees from the carrier. For each window the system knows the in-phase and quadrature amplitudes at the pins (I and Q) and holds the output. Three windows solve out = G_I I + G_Q Q + offset for the in-phase gain G_I, the quadrature gain G_Q and the offset. A commutation that lags the carrier answers an input that leads it (a positive Q) with a negative output. The trial's signed reading is therefore -G_Q / G_I, which is the lag of the commutation in radians and rises with the code.
+
+1. Keep lf low and the 1 MHz clock, and set the gain code just picked.
+2. Start from code 0. For each bit 8, 4, 2 and 1, run a trial at the code with that bit added, and keep the bit if the reading is negative.
+3. After the four trials, compare the final code with its upper neighbour where that one was read, and keep whichever reading lies nearer zero. The final code has already been read unless every trial was positive, and then code 0 takes a fifth trial.
+4. Set the code on ph3..ph0.
+
+For example, suppose that trial 8 reads +0.010, trial 4 reads -0.012 (kept), trial 6 reads +0.003 and trial 5 reads -0.004 (kept). The final code is 5. Its upper neighbour, 6, was read at +0.003, which is nearer zero, so the system sets code 6.
+
+The figure of merit is the quadrature response |G_Q / G_I| at the chosen code, which must stay within 2% at every corner. One step of about 2 ns is 1.3% at 1 MHz, so the check against the upper neighbour matters. In the clean-clone CI of commit 7cb93f6 the quadrature bench found 0.05% to 0.59% (ss_hot).
+
+## What the benches cover
+
+The benches take the gain and phase readings in runs of their own. Each run starts from the operating point with the DAC at midscale and runs no search, and the difference readings remove the offset. The main bench then runs its offset search at reset with both codes already set, while the offset bench searches at the middle codes. So the order offset, gain, phase has not been simulated in one run, and neither has a code found at the middle codes after the gain and phase codes change. A system that wants the offset bench's accuracy at its final codes can run each range's search once more, by a rise of cal, after the phase trim.
+
+The benches set g2..g0 and ph3..ph0 before a run and keep them through it, so a change while windows run has not been simulated either. A phase code change moves the clock edges that the logic runs on. A system should change either code after a hold has been sampled and discard the window that follows.
