@@ -70,7 +70,8 @@ sweeps: $(SWEEP_CORNERS:%=$(SWEEPS)/%/model_parameters.json) $(SWEEPS)/noise.txt
 
 $(SWEEPS)/%/model_parameters.json: deps extract
 	signoff sim $(CONFIG) model --corner $* --out $(SWEEPS)/sim_$*
-	mkdir -p $(@D) && cp $(SWEEPS)/sim_$*/spec/model/$*/model_parameters.json $@
+	mkdir -p $(@D) && cp $(SWEEPS)/sim_$*/spec/model/$*/command.log $(@D)/model_figures.txt
+	cp $(SWEEPS)/sim_$*/spec/model/$*/model_parameters.json $@
 
 $(SWEEPS)/noise.txt: deps extract
 	signoff sim $(CONFIG) noise --corner tt --out $(SWEEPS)/sim_noise

@@ -1,8 +1,8 @@
 """The model's full sweeps and the datasheet's plots, from model bench runs at each corner.
 
 Usage: python3 -m radsync.sweeps RUNS RECORDS PLOTS --run TEXT, where RUNS holds
-CORNER/model_parameters.json for each corner and noise.txt (the printed figures
-of a noise bench run). RECORDS gets the CSV tables, PLOTS the PNG plots; every
+CORNER/model_parameters.json and CORNER/model_figures.txt (the model bench's
+printed figures) for each corner, and noise.txt (those of a noise bench run). RECORDS gets the CSV tables, PLOTS the PNG plots; every
 table's first line names the run that made it.
 """
 
@@ -18,6 +18,7 @@ import numpy as np
 from radsync import model, system
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+MODEL_FIGURES = ["model_gain", "transistor_gain", "gain_error_signed_pct"]
 NOISE_FIGURES = ["noise_chopped_uv", "noise_dac_uv", "noise_sampled_uv", "input_noise_uv", "source_noise_uv"]
 
 
@@ -33,7 +34,7 @@ def write_table(path: Path, run: str, header: list, rows: list) -> None:
         writer.writerows(rows)
 
 
-def sweeps(parameters: dict) -> dict:
+def sweeps(parameters: dict, figures: dict) -> dict:
     """Every table of the sweeps, keyed by file name."""
     tables = {}
 
@@ -63,22 +64,24 @@ def sweeps(parameters: dict) -> dict:
 
     rows = []
     for corner, corner_parameters in parameters.items():
-        rows.append((corner, f"{corner_parameters.gm * 1e6:.4f}", f"{corner_parameters.gm_50khz * 1e6:.4f}",
+        printed = figures[corner]
+        rows.append((corner, f"{printed['model_gain']:.5g}", f"{printed['transistor_gain']:.5g}",
+                     f"{printed['gain_error_signed_pct']:.4g}", f"{corner_parameters.gm * 1e6:.4f}", f"{corner_parameters.gm_50khz * 1e6:.4f}",
                      f"{corner_parameters.dac_step[0] * 1e6:.2f}", f"{corner_parameters.comparator_offset * 1e3:.4f}",
                      f"{model.residual_offset_bound(corner_parameters, 0) * 1e6:.2f}",
                      f"{model.switch_charge_offset(corner_parameters, 0) * 1e6:.3f}",
                      f"{model.ktc_noise(corner_parameters) * 1e6:.3f}"))
-    tables["terms.csv"] = (["corner", "gm_us", "gm_50khz_us", "dac_step_uv", "comparator_offset_mv",
+    tables["terms.csv"] = (["corner", "model_gain", "transistor_gain", "gain_error_pct", "gm_us", "gm_50khz_us", "dac_step_uv", "comparator_offset_mv",
                             "residual_bound_uv", "switch_charge_offset_uv", "ktc_noise_uv"], rows)
     return tables
 
 
-def noise_figures(path: Path) -> dict:
+def printed_figures(path: Path, names: list) -> dict:
     if not path.is_file():
-        raise SweepError(f"no noise run at {path}")
+        raise SweepError(f"no run at {path}")
     text = path.read_text()
     try:
-        return {name: system.printed(text, name) for name in NOISE_FIGURES}
+        return {name: system.printed(text, name) for name in names}
     except system.RunError as error:
         raise SweepError(f"{path}: {error}") from error
 
@@ -153,11 +156,13 @@ def main(argv=None) -> int:
     arguments = parser.parse_args(argv)
     try:
         parameters = {corner: model.load(arguments.runs / corner / "model_parameters.json") for corner in CORNERS}
-        noise = noise_figures(arguments.runs / "noise.txt")
+        figures = {corner: printed_figures(arguments.runs / corner / "model_figures.txt", MODEL_FIGURES)
+                   for corner in CORNERS}
+        noise = printed_figures(arguments.runs / "noise.txt", NOISE_FIGURES)
     except (model.ModelError, SweepError) as error:
         print(f"sweeps: {error}", file=sys.stderr)
         return 1
-    tables = sweeps(parameters)
+    tables = sweeps(parameters, figures)
     arguments.records.mkdir(parents=True, exist_ok=True)
     for name, (header, body) in tables.items():
         write_table(arguments.records / name, arguments.run, header, body)
