@@ -121,7 +121,7 @@ The specification asks for about 14 pF of C_int. At 40 V/V that would need Gm of
 
 ## Results
 
-The figures of the transistor rows come from the clean-clone CI run of commit 7cb93f6 (2026-12-25), as in the README's Results table. In that run the core (gm, commutator and intcap) was simulated from its capacitance-only extraction, with parallel fingers merged, and the other blocks from their schematics with estimated wire loads. That is "extracted core" in the Source column. The comparator's bench holds the comparator alone, which is a schematic. Where a row holds at every corner, the Measured column gives the range over the four corners, or the worst figure alone where that is all the CI table kept, and the Corner column names the worst corner. The rows of the behavioural model come from `make sweeps` at commit b7443c0, which runs the model bench at every corner through `signoff sim` on the extracted core (`doc/records/`), and the model_ref figures from `benches/model_ref.py` at the same commit. The logic and flow rows come from one run of `benches/logic.sh` and one of `benches/flow.sh` on the tree of commit a5ebdb9.
+The figures of the transistor rows come from the clean-clone CI run of commit 7cb93f6 (2026-12-25), as in the README's Results table. In that run the core (gm, commutator and intcap) was simulated from its capacitance-only extraction, with parallel fingers merged, and the other blocks from their schematics with estimated wire loads. That is "extracted core" in the Source column. The comparator's bench holds the comparator alone, which is a schematic. Where a row holds at every corner, the Measured column gives the range over the four corners, or the worst figure alone where that is all the CI table kept, and the Corner column names the worst corner. The rows of the behavioural model come from `make sweeps` at commit 190ddc6, which runs the model bench at every corner through `signoff sim` on the extracted core (`doc/records/`), and the model_ref figures from `benches/model_ref.py` at the same commit. The logic and flow rows come from one run of `benches/logic.sh` and one of `benches/flow.sh` on the tree of commit a5ebdb9.
 
 | Row | Limit | Measured | Corner | Source | Run | Status |
 |---|---|---|---|---|---|---|
@@ -142,11 +142,11 @@ The figures of the transistor rows come from the clean-clone CI run of commit 7c
 | OTA CMFB phase margin (`ota_cmfb_phase_margin`) | at least 45 deg | 88.7 deg | ff_cold worst, every corner | extracted core | CI of 7cb93f6 | met |
 | gm CMFB phase margin, worse state (`gm_cmfb_phase_margin`) | at least 45 deg | 86.4 deg | ff_cold worst, every corner | extracted core | CI of 7cb93f6 | met |
 | Bias start-up from a dead supply (`bias_startup`) | at most 20 us | 4.23 us | ff_cold worst, every corner | extracted core | CI of 7cb93f6 | met |
-| Nonlinearity from 1 to 20 mV (`nonlinearity`) | at most 0.5% of full scale | 0.0008 to 0.0035% | ss_hot worst, every corner | model | make sweeps at b7443c0 | met |
-| Model against transistors, 1 MHz gain (`model_agreement`) | at most 2% | 0.06 to 1.49% | ss_hot worst, every corner | model and extracted core | make sweeps at b7443c0 | met |
-| Published error at 4 MHz, 10 ns, n = 8 (`model_error_4mhz_10ns`) | 0.02975 to 0.04025 | 0.03534 | no corner | model | model_ref at b7443c0 | met |
-| Published error at 4 MHz, 20 ns, n = 8 (`model_error_4mhz_20ns`) | 0.119 to 0.161 | 0.1392 | no corner | model | model_ref at b7443c0 | met |
-| Error at 3 MHz over error at 4 MHz (`model_lower_at_3mhz`) | at most 0.99 | 0.568 | no corner | model | model_ref at b7443c0 | met |
+| Nonlinearity from 1 to 20 mV (`nonlinearity`) | at most 0.5% of full scale | 0.0008 to 0.0035% | ss_hot worst, every corner | model | make sweeps at 190ddc6 | met |
+| Model against transistors, 1 MHz gain (`model_agreement`) | at most 2% | 0.06 to 1.49% | ss_hot worst, every corner | model and extracted core | make sweeps at 190ddc6 | met |
+| Published error at 4 MHz, 10 ns, n = 8 (`model_error_4mhz_10ns`) | 0.02975 to 0.04025 | 0.03534 | no corner | model | model_ref at 190ddc6 | met |
+| Published error at 4 MHz, 20 ns, n = 8 (`model_error_4mhz_20ns`) | 0.119 to 0.161 | 0.1392 | no corner | model | model_ref at 190ddc6 | met |
+| Error at 3 MHz over error at 4 MHz (`model_lower_at_3mhz`) | at most 0.99 | 0.568 | no corner | model | model_ref at 190ddc6 | met |
 | Offset search, failed cases of either sign (`logic_bench`) | 0 | 0 of 41 | no corner | RTL in Icarus through cocotb, with the model of tt | logic bench at a5ebdb9 | met |
 | Unknown outputs after reset (`logic_reset`) | 0 | 0 | no corner | RTL in Icarus through cocotb | logic bench at a5ebdb9 | met |
 | Setup slack of the routed logic (`logic_setup_slack`) | at least 0 ns | 3.03 ns at a 20 ns clock | the flow's slow corner, 5% derate | routed logic | flow bench at a5ebdb9 | met |
@@ -207,7 +207,7 @@ The bias feeds both the transconductor's tails, where its noise is chopped, and 
 
 Note that the nonlinearity comes from the transconductor's DC transfer alone. The OTA's swing at full scale is not in the model, so the nonlinearity row does not cover it.
 
-The model bench compares the model with one transistor reading of the 1 MHz gain at gain code 4 and 10 mV: two windows, excited in phase and then reversed, with the window timing from bench sources through kit buffers. These are its figures at each corner (`make sweeps` at b7443c0, `doc/records/terms.csv`).
+The model bench compares the model with one transistor reading of the 1 MHz gain at gain code 4 and 10 mV: two windows, excited in phase and then reversed, with the window timing from bench sources through kit buffers. These are its figures at each corner (`make sweeps` at 190ddc6, `doc/records/terms.csv`).
 
 | Corner | Gm (uS) | C_int, code 4 (pF) | Model (V/V) | Transistors (V/V) | Error | DAC step (uV) | Residual bound (uV) | Switch charge (uV) | kT/C (uV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -222,15 +222,15 @@ The model reads higher than the transistors, most at ss_hot. What it leaves out 
 
 ![Conversion gain at 1 MHz against gain code, from the model at each corner](plots/gain_codes.png)
 
-Conversion gain at 1 MHz against the gain code, from the model with each corner's block parameters (`make sweeps` at b7443c0). The band is the gain row's 32 to 48 V/V. The trim picks the code whose gain lies nearest 40 V/V, so every corner has a code inside the band.
+Conversion gain at 1 MHz against the gain code, from the model with each corner's block parameters (`make sweeps` at 190ddc6). The band is the gain row's 32 to 48 V/V. The trim picks the code whose gain lies nearest 40 V/V, so every corner has a code inside the band.
 
 ![Quadrature response against phase code, from the model at each corner](plots/phase_codes.png)
 
-Quadrature response at 1 MHz against the phase code, sin(2 pi fc delta) with the delay of each code from the model bench (`make sweeps` at b7443c0). The band is the 2% row. The null moves from code 3 (ss_cold) to code 8 (ff_cold). The signed bisection finds it from the transistors' own readings.
+Quadrature response at 1 MHz against the phase code, sin(2 pi fc delta) with the delay of each code from the model bench (`make sweeps` at 190ddc6). The band is the 2% row. The null moves from code 3 (ss_cold) to code 8 (ff_cold). The signed bisection finds it from the transistors' own readings.
 
 ![Deviation of the reading from its best straight line, 1 to 20 mV, from the model at each corner](plots/linearity.png)
 
-Linearity from 1 to 20 mV, from the model's reading of a sine through the transconductor's DC transfer at each corner (`make sweeps` at b7443c0, `doc/records/linearity.csv`). The deviation from the best straight line stays within 0.004% of full scale.
+Linearity from 1 to 20 mV, from the model's reading of a sine through the transconductor's DC transfer at each corner (`make sweeps` at 190ddc6, `doc/records/linearity.csv`). The deviation from the best straight line stays within 0.004% of full scale.
 
 ![Input-referred noise contributions at tt](plots/noise.png)
 
