@@ -1,7 +1,8 @@
 """The model's skew bound against the published integration errors with n = 8.
 
-The 1988 BPSK modulator thesis (chapter 6.2, table 6/2) gives a relative error
-of 0.035 at 10 ns and 0.14 at 20 ns for a 4 MHz carrier, and lower at 3 MHz.
+"A modulator realised in NMOS technology for a BPSK demodulator" (master's
+thesis, 1988), section 6.2.1, table 6/2, gives a relative error of 0.035 at
+10 ns and 0.14 at 20 ns for a 4 MHz carrier, and lower at 3 MHz.
 """
 
 import sys

@@ -126,7 +126,8 @@ def nonlinearity_pct_fs(parameters: Parameters, gain_code: int,
     return 100.0 * float(np.max(np.abs(residual))) / full_scale, amplitudes, readings
 
 
-# skew error of the in-phase reading, equation 6(18) of the 1988 BPSK thesis:
+# skew error of the in-phase reading, equation 6(18) of
+# "A modulator realised in NMOS technology for a BPSK demodulator" (1988):
 # ((n + 1) / n) (1 - cos(2 pi fc delta))
 def skew_error(fc: float, periods: int, skew: float) -> float:
     return (periods + 1) / periods * (1.0 - math.cos(2.0 * math.pi * fc * skew))

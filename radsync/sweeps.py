@@ -96,45 +96,29 @@ def plot(tables: dict, noise: dict, folder: Path) -> None:
         header, body = tables[name]
         return [dict(zip(header, row)) for row in body]
 
-    figure, axis = plt.subplots(figsize=(5.5, 3.6))
-    for corner in CORNERS:
-        points = [row for row in rows("gain_codes.csv") if row["corner"] == corner]
-        axis.plot([row["gain_code"] for row in points], [float(row["gain_1mhz"]) for row in points],
-                  marker="o", label=corner)
-    axis.axhspan(32, 48, color="0.92", zorder=0)
-    axis.axhline(40, color="0.5", linewidth=0.8)
-    axis.set_xlabel("gain code")
-    axis.set_ylabel("conversion gain, 1 MHz (V/V)")
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(folder / "gain_codes.png", dpi=90)
-    plt.close(figure)
+    def by_corner(table, name, x, y, xlabel, ylabel, band=None, line=None, marker="o"):
+        figure, axis = plt.subplots(figsize=(5.5, 3.6))
+        for corner in CORNERS:
+            points = [row for row in rows(table) if row["corner"] == corner]
+            axis.plot([float(row[x]) for row in points], [float(row[y]) for row in points],
+                      marker=marker, label=corner)
+        if band is not None:
+            axis.axhspan(*band, color="0.92", zorder=0)
+        if line is not None:
+            axis.axhline(line, color="0.5", linewidth=0.8)
+        axis.set_xlabel(xlabel)
+        axis.set_ylabel(ylabel)
+        axis.legend(fontsize=8)
+        figure.tight_layout()
+        figure.savefig(folder / name, dpi=90)
+        plt.close(figure)
 
-    figure, axis = plt.subplots(figsize=(5.5, 3.6))
-    for corner in CORNERS:
-        points = [row for row in rows("phase.csv") if row["corner"] == corner]
-        axis.plot([row["phase_code"] for row in points], [float(row["quadrature_pct"]) for row in points],
-                  marker="o", label=corner)
-    axis.axhspan(-2, 2, color="0.92", zorder=0)
-    axis.axhline(0, color="0.5", linewidth=0.8)
-    axis.set_xlabel("phase code")
-    axis.set_ylabel("quadrature response (% of in-phase)")
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(folder / "phase_codes.png", dpi=90)
-    plt.close(figure)
-
-    figure, axis = plt.subplots(figsize=(5.5, 3.6))
-    for corner in CORNERS:
-        points = [row for row in rows("linearity.csv") if row["corner"] == corner]
-        axis.plot([float(row["input_mv"]) for row in points], [float(row["deviation_pct_fs"]) for row in points],
-                  label=corner)
-    axis.set_xlabel("in-phase input amplitude (mV)")
-    axis.set_ylabel("deviation from best line (% FS)")
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(folder / "linearity.png", dpi=90)
-    plt.close(figure)
+    by_corner("gain_codes.csv", "gain_codes.png", "gain_code", "gain_1mhz", "gain code",
+              "conversion gain, 1 MHz (V/V)", band=(32, 48), line=40)
+    by_corner("phase.csv", "phase_codes.png", "phase_code", "quadrature_pct", "phase code",
+              "quadrature response (% of in-phase)", band=(-2, 2), line=0)
+    by_corner("linearity.csv", "linearity.png", "input_mv", "deviation_pct_fs",
+              "in-phase input amplitude (mV)", "deviation from best line (% FS)", marker=None)
 
     figure, axis = plt.subplots(figsize=(5.5, 3.2))
     names = ["noise_chopped_uv", "noise_dac_uv", "noise_sampled_uv", "input_noise_uv", "source_noise_uv"]

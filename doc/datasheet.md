@@ -199,7 +199,7 @@ The bias feeds both the transconductor's tails, where its noise is chopped, and 
 | Term | Equation | Parameters from |
 |---|---|---|
 | Conversion gain | G = (4/pi) Gm n / (fc C_int), and the reading of a sine through the transconductor's DC transfer i(v) | DC sweep of the transconductor with its outputs held at vxref; C_int of each code from an .ac of intcap |
-| Skew error of the in-phase reading | ((n + 1)/n) (1 - cos(2 pi fc delta)), equation 6(18) of the 1988 BPSK modulator thesis | delay from clk to the commutation edges at each phase code, the 18 ns lead, and the transconductor's lag at 1 MHz |
+| Skew error of the in-phase reading | ((n + 1)/n) (1 - cos(2 pi fc delta)), equation 6(18) of *A modulator realised in NMOS technology for a BPSK demodulator* (master's thesis, 1988) | delay from clk to the commutation edges at each phase code, the 18 ns lead, and the transconductor's lag at 1 MHz |
 | Quadrature leakage | sin(2 pi fc delta) | as above |
 | Residual offset after the search | within one DAC step plus the comparator's offset over G | DAC span in both ranges; the comparator's offset bisection |
 | Switch charge | 2 n edges a window, each leaving its differential charge on C_int | charge per edge from the commutator's block deck |
