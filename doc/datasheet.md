@@ -216,7 +216,7 @@ The model bench compares the model with one transistor reading of the 1 MHz gain
 | ss_cold | 28.42 | 18.33 | 31.59 | 31.36 | +0.72% | 179.9 | 181.4 | 0.98 | 5.06 |
 | ff_cold | 37.67 | 14.50 | 52.91 | 52.94 | -0.06% | 178.9 | 178.9 | 0.84 | 3.03 |
 
-The model reads higher than the transistors, most at ss_hot. What it leaves out is the OTA's finite gain, the switches' resistance and the transconductor's output conductance in the commutated loop. The kT/C column counts the CMFB capacitors' share as if all of it were differential, so it errs high.
+The model reads higher than the transistors at three corners, most at ss_hot. It leaves out the OTA's finite gain, the switches' resistance and the transconductor's output conductance in the commutated loop, and which of these makes the difference has not been traced. The kT/C column counts the CMFB capacitors' share as if all of it were differential, so it errs high.
 
 ## Plots
 
