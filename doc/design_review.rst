@@ -386,5 +386,10 @@ RV11 came with the behavioural model.
        phase trials and its start-up search) and the delay line, which is
        about half of each 1 MHz time point's device work (a 20 us cut with the
        delay line replaced by one kit buffer took 10.6 s against 20.1 s).
+       The CI of 87ba69e, which adds the model bench at four corners, its
+       fault's four reruns and the logic flow and changes no cost lever, took
+       38.9 minutes (264.5 CPU-minutes): within the ceiling, over the aim.
+       The same benches ran faster than in the CI of 7cb93f6, so the
+       difference is the machine's speed or load, and the row stays open.
      - CI prints each bench's run time; ``signoff/pending`` row
        ``cpu_budget``

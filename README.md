@@ -14,7 +14,7 @@ radsyncdemod is a synchronous-detection bioimpedance read-out IP in SKY130 (sky1
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 7cb93f6 (2026-12-25) with the kit's corners and, where a row has samples, its fixed-seed mismatch at tt. In every row the core (gm, commutator, intcap) is simulated from its capacitance-only extraction and the other blocks from their schematics with estimated wire loads. `signoff/pending` lists everything not yet met or built, with its reason.
+Every figure below comes from the clean-clone `.ci/run` of commit 87ba69e (2026-12-25) with the kit's corners and, where a row has samples, its fixed-seed mismatch at tt. In every row the core (gm, commutator, intcap) is simulated from its capacitance-only extraction and the other blocks from their schematics with estimated wire loads. `signoff/pending` lists everything not yet met or built, with its reason.
 
 | Row | Limit | Measured (worst corner or sample) | Status |
 |---|---|---|---|
@@ -34,16 +34,16 @@ Every figure below comes from the clean-clone `.ci/run` of commit 7cb93f6 (2026-
 | OTA CMFB phase margin | at least 45 deg | 88.7 deg (ff_cold) | met |
 | gm CMFB phase margin | at least 45 deg | 86.4 deg (ff_cold) | met |
 | Bias start-up from a dead supply | at most 20 us | 4.23 us (ff_cold) | met |
-| Logic bench: wrong signs, unknowns after reset | 0, 0 | 0, 0 | met |
+| Logic bench around the model: failed search cases, unknowns after reset | 0, 0 | 0 of 41, 0 | met |
 | Range switch to a settled output (stretch) | at most 2 windows | 1 | met |
 | Project row: offset after a search from a dead supply, 3 samples | at most 0.5 mV | 0.053 to 0.184 mV | met |
 | Drawn cells, own rows: gm's DC range ratio of Gm; commutator's window charge difference; intcap's C_int mismatch | 4.95 to 5.10; ±2 fC; ±0.5% | 5.008 to 5.067; 0.08 to 0.09 fC; -0.0008% | met, on Magic's extraction |
-| Model against transistors, 1 MHz gain | at most 2% | 0.06 (ff_cold) to 1.49% (ss_hot) | met, model and extracted core |
-| Nonlinearity from 1 to 20 mV | at most 0.5% of full scale | 0.0008 to 0.0035% (ss_hot) | met, model |
-| Published skew errors at 4 MHz, n = 8 | 0.035 and 0.14, within 15% | 0.0353 and 0.139; 3 MHz over 4 MHz 0.57 | met, model |
+| Model against transistors, 1 MHz gain | at most 2% | 0.06 (ff_cold) to 1.49% (ss_hot) | met (model and extracted core) |
+| Nonlinearity from 1 to 20 mV | at most 0.5% of full scale | 0.0008 to 0.0035% (ss_hot) | met (model) |
+| Published skew errors at 4 MHz, n = 8 | 0.035 and 0.14, within 15%; lower at 3 MHz | 0.0353 and 0.139; 3 MHz over 4 MHz 0.57 | met (model) |
 | Routed logic: setup slack (slow), hold slack (fast), routing violations | at least 0, at least 0, 0 | 3.03 ns, 0.091 ns, 0 | met |
 
-That run ended SIGNOFF OPEN (19 of 27 rows met; the eight others are the model and the logic flow, not built yet) and SIGNOFF PASS for the three drawn cells and the operating-point configuration. It took 44.6 minutes on 8 cores, over the 40-minute ceiling: the sign-off used 302 CPU-minutes (offset 20 samples, main, quadrature and gain the most) and started the main bench 26 minutes in. CI prints each bench's run time after each run.
+That run ended SIGNOFF PASS for every configuration: all 27 rows of `signoff/radsyncdemod.toml` and its three faults, and the three drawn cells and the operating-point configuration with the layout fault. Its transistor figures are those of the CI of 7cb93f6 to the last digit (same design and benches, fixed seeds). It took 38.9 minutes on 8 cores with 12 runs at a time, under the 40-minute ceiling but over the 30-minute aim (`signoff/pending`, `cpu_budget`). No cost lever changed since the 44.6-minute CI of 7cb93f6 and this run added the model bench, its fault and the flow, so the shorter time is this machine's speed or load on the day, not a fix: 264.5 CPU-minutes, and 360 minutes of run time summed over the benches' runs (offset 209.5, main 58.0, quadrature 31.1, gain 16.1, search_powerup 15.8, model 15.5, flow 2.3). CI prints each bench's run time after each run. The routed logic has 325 cells (99 of them taps) on 7137 um2 of core and draws 14.6 uW at the 1 MHz carrier by the flow's power report.
 
 ![Integrator outputs, pins and timing of three windows of the main bench at tt](doc/main_tt.png)
 
@@ -111,7 +111,7 @@ Every ngspice run is one thread and solves its matrix with KLU (set for all runs
 
 Every whole-circuit bench checks its run against the sequencer's schedule before it reads anything: each window must last n periods and hold n edges of each phase in turn, windows must follow each other every n + 1 periods, and no phase may switch outside a window. A run that fails this check gives no figure.
 
-The sign-off also plants each `[[fault]]` of the configuration in a copy of the project and reruns the row that must catch it. There are four. `tests/faults/ota_cascode_length.patch` types the OTA's output cascodes with L = 5 um for 0.5 um, and the differential phase margin falls to 48 to 59 deg at the four corners against its 60 deg limit (runs of 2026-12-25 outside CI). `tests/faults/intcap_trim_track.patch` puts trim bit 0's top-plate stub on the main array's bus track in `layout/core.py`, which joins the bit's trim node to the virtual ground; the intcap configuration's LVS must fail. `tests/faults/ota_load_return.patch` returns one OTA load capacitor to the virtual ground instead of vss, which the model does not carry, so the model bench's transistor reading falls about 6% below the model. `tests/faults/logic_cmp_rising_edge.patch` retimes cmp on the rising clock edge, before the comparator has decided, and the logic bench's search cases fail.
+The sign-off also plants each `[[fault]]` of the configuration in a copy of the project and reruns the row that must catch it. There are four. `tests/faults/ota_cascode_length.patch` types the OTA's output cascodes with L = 5 um for 0.5 um, and the differential phase margin falls to 54.1 deg at ff_cold against its 60 deg limit (54.1 to 62.6 deg over the four corners, two below, in the CI of 87ba69e). `tests/faults/intcap_trim_track.patch` puts trim bit 0's top-plate stub on the main array's bus track in `layout/core.py`, which joins the bit's trim node to the virtual ground; the intcap configuration's LVS must fail. `tests/faults/ota_load_return.patch` returns one OTA load capacitor to the virtual ground instead of vss, which the model does not carry, so the model bench's transistor reading falls below the model by 6.0 to 7.5% at the four corners (CI of 87ba69e). `tests/faults/logic_cmp_rising_edge.patch` retimes cmp on the rising clock edge, before the comparator has decided, and the logic bench's search cases fail.
 
 Transients start from the operating point. Noise comes from two `.noise` runs (commutator held in phase 1, and the dump state) and is an estimate, since ngspice has no periodic noise analysis; `radsync/noise.py` gives the method.
 

@@ -74,7 +74,7 @@ The rising edges of clk must lead the carrier's rising zero crossings at the pin
 
 ### lf and cal
 
-The logic samples lf and cal on the falling edges of clkd, which follow those of clk by the delay of the phase-trim line. The system should change them away from these edges. Shortly after a rising edge of clk is a good place, about half a period from the next sampling edge. The logic bench changes them 1 ns after a rising edge of its (already delayed) clock, and the offset bench changes lf while the clock is low. The flow's constraints take them as changing within 4 ns after a rising edge, and the routed logic meets those with 3.03 ns of setup slack at the slow corner and 0.091 ns of hold slack at the fast one (flow bench at a5ebdb9), so any time in the first 4 ns after a rising edge of clkd is safe.
+The logic samples lf and cal on the falling edges of clkd, which follow those of clk by the delay of the phase-trim line. The system should change them away from these edges. Shortly after a rising edge of clk is a good place, about half a period from the next sampling edge. The logic bench changes them 1 ns after a rising edge of its (already delayed) clock, and the offset bench changes lf while the clock is low. The flow's constraints take them as changing within 4 ns after a rising edge, and the routed logic meets those with 3.03 ns of setup slack at the slow corner and 0.091 ns of hold slack at the fast one (CI of 87ba69e), so any time in the first 4 ns after a rising edge of clkd is safe.
 
 lf acts on the analog at once. It switches R2 into the transconductor's degeneration, scales the DAC's full scale by a fifth and selects the other code register. The logic sees the change at the next falling edge of clkd. If that edge falls inside a window, the window is cut short and the first window of the new range starts one clock period later. The system must change the carrier clock's frequency together with lf.
 
@@ -121,41 +121,41 @@ The specification asks for about 14 pF of C_int. At 40 V/V that would need Gm of
 
 ## Results
 
-The figures of the transistor rows come from the clean-clone CI run of commit 7cb93f6 (2026-12-25), as in the README's Results table. In that run the core (gm, commutator and intcap) was simulated from its capacitance-only extraction, with parallel fingers merged, and the other blocks from their schematics with estimated wire loads. That is "extracted core" in the Source column. The comparator's bench holds the comparator alone, which is a schematic. Where a row holds at every corner, the Measured column gives the range over the four corners, or the worst figure alone where that is all the CI table kept, and the Corner column names the worst corner. The rows of the behavioural model come from `make sweeps` at commit 190ddc6, which runs the model bench at every corner through `signoff sim` on the extracted core (`doc/records/`), and the model_ref figures from `benches/model_ref.py` at the same commit. The logic and flow rows come from one run of `benches/logic.sh` and one of `benches/flow.sh` on the tree of commit a5ebdb9.
+Every figure in this table comes from the clean-clone CI run of commit 87ba69e (2026-12-25), which ended SIGNOFF PASS. Its transistor figures are the same to the last digit as those of the CI of 7cb93f6, since the design and the benches are the same and every run has fixed seeds. In that run the core (gm, commutator and intcap) was simulated from its capacitance-only extraction, with parallel fingers merged, and the other blocks from their schematics with estimated wire loads. That is "extracted core" in the Source column. The comparator's bench holds the comparator alone, which is a schematic. Where a row holds at every corner, the Measured column gives the range over the four corners, and the Corner column names the worst corner. The model's tables and plots below come from `make sweeps` at commit 190ddc6, which runs the same model bench and gives the same figures.
 
 | Row | Limit | Measured | Corner | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain, 1 MHz, after trim (`gain_1mhz`) | 32 to 48 V/V | 38.75 to 41.21 V/V | ff_cold worst, every corner | extracted core | CI of 7cb93f6 | met |
-| Conversion gain, 1 MHz, at gain code 4 before trim (`gain.gain_untrimmed_1mhz`) | printed, no limit | figure from the next CI run | every corner | extracted core | | printed |
-| Conversion gain, 50 kHz, same code (`gain_50khz`) | 32 to 48 V/V | 38.70 to 41.38 V/V | ss_cold worst, every corner | extracted core | CI of 7cb93f6 | met |
-| Range ratio (`range_ratio`) | 0.985 to 1.0149 | 0.9988 to 1.0072 | ss_hot worst, every corner | extracted core | CI of 7cb93f6 | met |
-| Range ratio, typical (`range_ratio_typical`) | 0.995 to 1.005 | 0.9989 | tt | extracted core | CI of 7cb93f6 | met |
-| Quadrature response at 1 MHz after phase trim (`quadrature`) | at most 2% | 0.05 to 0.59% | ss_hot worst, every corner | extracted core | CI of 7cb93f6 | met |
-| Offset after the search, worse range (`offset_trimmed`) | at most 500 uV | 35 to 266 uV | tt, 20 samples | extracted core | CI of 7cb93f6 | met |
-| Input-referred noise of one 1 MHz reading, estimated from .noise (`noise`) | at most 15 uV | 10.75 to 14.23 uV | ss_hot worst, every corner | extracted core | CI of 7cb93f6 | met |
-| Supply current, 1 MHz (`supply_current`) | at most 170 uA | 93.8 uA | tt | extracted core | CI of 7cb93f6 | met |
-| Comparator offset sigma (`comparator_offset_sigma`) | at most 3 mV | 2.09 mV | tt, 20 samples | schematic | CI of 7cb93f6 | met |
-| Offset DAC span, input-referred (`dac_span`) | at least 5 mV | 5.54 to 7.00 mV | ff_cold worst, every corner | extracted core | CI of 7cb93f6 | met |
-| Reading error of the tissue model, typical (`main_function_typical`) | at most 3% | 0.006% | tt | extracted core | CI of 7cb93f6 | met |
-| Reading error of the tissue model (`main_function`) | at most 10% | 0.001 to 0.043% | ss_hot worst, every corner | extracted core | CI of 7cb93f6 | met |
-| OTA differential phase margin (`ota_phase_margin`) | at least 60 deg | 85.5 deg | ss_cold worst, every corner | extracted core | CI of 7cb93f6 | met |
-| OTA CMFB phase margin (`ota_cmfb_phase_margin`) | at least 45 deg | 88.7 deg | ff_cold worst, every corner | extracted core | CI of 7cb93f6 | met |
-| gm CMFB phase margin, worse state (`gm_cmfb_phase_margin`) | at least 45 deg | 86.4 deg | ff_cold worst, every corner | extracted core | CI of 7cb93f6 | met |
-| Bias start-up from a dead supply (`bias_startup`) | at most 20 us | 4.23 us | ff_cold worst, every corner | extracted core | CI of 7cb93f6 | met |
-| Nonlinearity from 1 to 20 mV (`nonlinearity`) | at most 0.5% of full scale | 0.0008 to 0.0035% | ss_hot worst, every corner | model | make sweeps at 190ddc6 | met |
-| Model against transistors, 1 MHz gain (`model_agreement`) | at most 2% | 0.06 to 1.49% | ss_hot worst, every corner | model and extracted core | make sweeps at 190ddc6 | met |
-| Published error at 4 MHz, 10 ns, n = 8 (`model_error_4mhz_10ns`) | 0.02975 to 0.04025 | 0.03534 | no corner | model | model_ref at 190ddc6 | met |
-| Published error at 4 MHz, 20 ns, n = 8 (`model_error_4mhz_20ns`) | 0.119 to 0.161 | 0.1392 | no corner | model | model_ref at 190ddc6 | met |
-| Error at 3 MHz over error at 4 MHz (`model_lower_at_3mhz`) | at most 0.99 | 0.568 | no corner | model | model_ref at 190ddc6 | met |
-| Offset search, failed cases of either sign (`logic_bench`) | 0 | 0 of 41 | no corner | RTL in Icarus through cocotb, with the model of tt | logic bench at a5ebdb9 | met |
-| Unknown outputs after reset (`logic_reset`) | 0 | 0 | no corner | RTL in Icarus through cocotb | logic bench at a5ebdb9 | met |
-| Setup slack of the routed logic (`logic_setup_slack`) | at least 0 ns | 3.03 ns at a 20 ns clock | the flow's slow corner, 5% derate | routed logic | flow bench at a5ebdb9 | met |
-| Hold slack of the routed logic (`logic_hold_slack`) | at least 0 ns | 0.091 ns | the flow's fast corner, 5% derate | routed logic | flow bench at a5ebdb9 | met |
-| Routing violations (`logic_route`) | 0 | 0 | no corner | routed logic | flow bench at a5ebdb9 | met |
-| Windows to a settled output after a range switch, stretch (`range_switch`) | at most 2 | 1 | tt | extracted core | CI of 7cb93f6 | met |
-| Offset after the search, stretch (`offset_trimmed_stretch`) | at most 200 uV | 35 to 266 uV | tt, 20 samples | extracted core | CI of 7cb93f6 | missed |
-| Offset before trim, sigma (`offset_untrimmed_sigma`) | printed, no limit | 0.18 mV | tt, 20 samples | extracted core | CI of 7cb93f6 | printed |
-| Offset after a search from a dead supply, project row (`search_from_discharged_cmfb`) | at most 500 uV | 53 to 184 uV | tt, 3 samples | extracted core | CI of 7cb93f6 | met |
+| Conversion gain, 1 MHz, after trim (`gain_1mhz`) | 32 to 48 V/V | 38.75 to 41.21 V/V | ff_cold worst, every corner | extracted core | CI of 87ba69e | met |
+| Conversion gain, 1 MHz, at gain code 4 before trim (`gain.gain_untrimmed_1mhz`) | printed, no limit | 29.87 (ss_hot) to 52.48 V/V (ff_cold), 39.57 at tt; codes picked 2 to 7 | every corner | extracted core | CI of 87ba69e | printed |
+| Conversion gain, 50 kHz, same code (`gain_50khz`) | 32 to 48 V/V | 38.70 to 41.38 V/V | ss_cold worst, every corner | extracted core | CI of 87ba69e | met |
+| Range ratio (`range_ratio`) | 0.985 to 1.0149 | 0.9988 to 1.0072 | ss_hot worst, every corner | extracted core | CI of 87ba69e | met |
+| Range ratio, typical (`range_ratio_typical`) | 0.995 to 1.005 | 0.9989 | tt | extracted core | CI of 87ba69e | met |
+| Quadrature response at 1 MHz after phase trim (`quadrature`) | at most 2% | 0.05 to 0.59% | ss_hot worst, every corner | extracted core | CI of 87ba69e | met |
+| Offset after the search, worse range (`offset_trimmed`) | at most 500 uV | 35 to 266 uV | tt, 20 samples | extracted core | CI of 87ba69e | met |
+| Input-referred noise of one 1 MHz reading, estimated from .noise (`noise`) | at most 15 uV | 10.75 to 14.23 uV | ss_hot worst, every corner | extracted core | CI of 87ba69e | met |
+| Supply current, 1 MHz (`supply_current`) | at most 170 uA | 93.8 uA | tt | extracted core | CI of 87ba69e | met |
+| Comparator offset sigma (`comparator_offset_sigma`) | at most 3 mV | 2.09 mV | tt, 20 samples | schematic | CI of 87ba69e | met |
+| Offset DAC span, input-referred (`dac_span`) | at least 5 mV | 5.54 to 7.00 mV | ff_cold worst, every corner | extracted core | CI of 87ba69e | met |
+| Reading error of the tissue model, typical (`main_function_typical`) | at most 3% | 0.006% | tt | extracted core | CI of 87ba69e | met |
+| Reading error of the tissue model (`main_function`) | at most 10% | 0.001 to 0.043% | ss_hot worst, every corner | extracted core | CI of 87ba69e | met |
+| OTA differential phase margin (`ota_phase_margin`) | at least 60 deg | 85.5 deg | ss_cold worst, every corner | extracted core | CI of 87ba69e | met |
+| OTA CMFB phase margin (`ota_cmfb_phase_margin`) | at least 45 deg | 88.7 deg | ff_cold worst, every corner | extracted core | CI of 87ba69e | met |
+| gm CMFB phase margin, worse state (`gm_cmfb_phase_margin`) | at least 45 deg | 86.4 deg | ff_cold worst, every corner | extracted core | CI of 87ba69e | met |
+| Bias start-up from a dead supply (`bias_startup`) | at most 20 us | 4.23 us | ff_cold worst, every corner | extracted core | CI of 87ba69e | met |
+| Nonlinearity from 1 to 20 mV (`nonlinearity`) | at most 0.5% of full scale | 0.0008 to 0.0035% | ss_hot worst, every corner | model | CI of 87ba69e | met |
+| Model against transistors, 1 MHz gain (`model_agreement`) | at most 2% | 0.06 to 1.49% | ss_hot worst, every corner | model and extracted core | CI of 87ba69e | met |
+| Published error at 4 MHz, 10 ns, n = 8 (`model_error_4mhz_10ns`) | 0.02975 to 0.04025 | 0.03534 | no corner | model | CI of 87ba69e | met |
+| Published error at 4 MHz, 20 ns, n = 8 (`model_error_4mhz_20ns`) | 0.119 to 0.161 | 0.1392 | no corner | model | CI of 87ba69e | met |
+| Error at 3 MHz over error at 4 MHz (`model_lower_at_3mhz`) | at most 0.99 | 0.568 | no corner | model | CI of 87ba69e | met |
+| Offset search, failed cases of either sign (`logic_bench`) | 0 | 0 of 41 | no corner | RTL in Icarus through cocotb, with the model of tt | CI of 87ba69e | met |
+| Unknown outputs after reset (`logic_reset`) | 0 | 0 | no corner | RTL in Icarus through cocotb | CI of 87ba69e | met |
+| Setup slack of the routed logic (`logic_setup_slack`) | at least 0 ns | 3.03 ns at a 20 ns clock | the flow's slow corner, 5% derate | routed logic | CI of 87ba69e | met |
+| Hold slack of the routed logic (`logic_hold_slack`) | at least 0 ns | 0.091 ns | the flow's fast corner, 5% derate | routed logic | CI of 87ba69e | met |
+| Routing violations (`logic_route`) | 0 | 0 | no corner | routed logic | CI of 87ba69e | met |
+| Windows to a settled output after a range switch, stretch (`range_switch`) | at most 2 | 1 | tt | extracted core | CI of 87ba69e | met |
+| Offset after the search, stretch (`offset_trimmed_stretch`) | at most 200 uV | 35 to 266 uV | tt, 20 samples | extracted core | CI of 87ba69e | missed |
+| Offset before trim, sigma (`offset_untrimmed_sigma`) | printed, no limit | 0.18 mV | tt, 20 samples | extracted core | CI of 87ba69e | printed |
+| Offset after a search from a dead supply, project row (`search_from_discharged_cmfb`) | at most 500 uV | 53 to 184 uV | tt, 3 samples | extracted core | CI of 87ba69e | met |
 
 The stretch rows gate nothing. The gain and quadrature benches also print the codes that they pick at each corner (gain_code, phase_code).
 
@@ -163,14 +163,14 @@ The flow also reports the routed sequencer's size and power, which carry no limi
 
 | Figure | Measured | Source |
 |---|---|---|
-| Standard cells | 325, of which 99 are tap cells and 39 flip-flops (fillers not counted) | routed logic, flow bench at a5ebdb9 |
-| Core area | 7137 um2 (die 7928 um2) | routed logic, flow bench at a5ebdb9 |
-| Power at the 1 MHz carrier | 14.6 uW, higher of the slow and fast corners (about 8 uA at 1.8 V) | routed logic, flow bench at a5ebdb9 |
-| Power at the 20 ns constraint clock | 305 uW (fast corner) | routed logic, flow bench at a5ebdb9 |
+| Standard cells | 325, of which 99 are tap cells and 39 flip-flops (fillers not counted) | routed logic, CI of 87ba69e |
+| Core area | 7137 um2 (die 7928 um2) | routed logic, CI of 87ba69e |
+| Power at the 1 MHz carrier | 14.6 uW, higher of the slow and fast corners (about 8 uA at 1.8 V) | routed logic, CI of 87ba69e |
+| Power at the 20 ns constraint clock | 305 uW (fast corner) | routed logic, CI of 87ba69e |
 
 The flow's Liberty corners are the kit's nearest views outside the IP's ranges: ss at 1.60 V and 100 C, ff at 1.95 V and -40 C. Its constraints take rst_n, lf, cal and cmp as changing within 4 ns after a rising edge of the clock. The flow stops at its finish step, because its `make lvs` fails as installed.
 
-Each drawn cell also has a configuration of its own with one row on that cell alone, simulated on Magic's extraction as it is. These figures come from the same CI run of 7cb93f6.
+Each drawn cell also has a configuration of its own with one row on that cell alone, simulated on Magic's extraction as it is. These figures come from the same CI run of 87ba69e.
 
 | Cell | Row | Limit | Measured |
 |---|---|---|---|
