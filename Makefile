@@ -36,7 +36,7 @@ extract: layout
 picture: layout
 	$(PYTHON) layout/render.py $(BUILD)/layout doc/core_layout.png
 
-# Python packages that the extractor, post scripts, layout script and tests import
+# Python packages that the extractor, post scripts, layout script, logic bench and tests import
 deps:
 	@$(PYTHON) -c 'import numpy, pytest, matplotlib, klayout.db, cocotb, cocotb_tools' 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib klayout cocotb
@@ -59,7 +59,7 @@ flow:
 	bash flow/run.sh $(BUILD)/flow
 
 # The model's full linearity and phase sweeps and the datasheet's plots, from the
-# model bench at every corner and the noise bench at tt (make -j4 sweeps runs the
+# model bench at every corner and the noise bench at tt (make -j5 sweeps runs the
 # corners side by side); the tables in doc/records and plots in doc/plots are
 # committed, made here.
 SWEEPS := $(BUILD)/sweeps
@@ -82,7 +82,7 @@ $(SWEEPS)/noise.txt: deps extract
 logic-parameters: deps extract
 	signoff sim $(CONFIG) model --corner tt --out $(BUILD)/model_tt
 	$(PYTHON) -m radsync.model $(BUILD)/model_tt/spec/model/tt/model_parameters.json \
-	  benches/logic/model_tt.json --note "make logic-parameters at $$(git rev-parse --short HEAD)"
+	  benches/logic/model_tt.json --note "make logic-parameters at $$(git describe --always --dirty)"
 
 signoff: deps all
 	signoff run -j $(JOBS) $(CONFIG)
