@@ -19,21 +19,7 @@ DECKS = system.ROOT / "benches"
 # CMFB capacitors of one side in design/ota.spice: a 0.2 pF sense and a 0.1 pF reference
 CMFB_CAP = 0.3e-12
 
-READING_AMPLITUDE = 10e-3
 READING_CODE = 4
-
-
-def on_corner(path: Path, header: str, netlist: str, until: str | None = None) -> str:
-    """A deck with the corner's header and netlist included after its title line.
-
-    With `until`, its control block ends at that line.
-    """
-    lines = path.read_text().splitlines()
-    if until is not None:
-        if until not in lines:
-            raise system.RunError(f"{path} has no line '{until}'")
-        lines = lines[:lines.index(until)] + [".endc", ".end"]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 
 def read_transfer(path: Path):
@@ -52,7 +38,7 @@ def main():
     header, netlist = told["SIGNOFF_HEADER"], told["SIGNOFF_NETLIST"]
 
     def run(name, path, until=None):
-        return system.ngspice(folder, name, on_corner(path, header, netlist, until))
+        return system.ngspice(folder, name, system.on_corner(path.read_text(), header, netlist, until))
 
     # transconductor
     output = run("gm_transfer", DECKS / "model" / "gm_transfer.sp")
@@ -90,8 +76,9 @@ def main():
     # transistor reading
     output = run("reading", DECKS / "model" / "reading.sp")
     measured = system.printed(output, "reading_gain")
+    amplitude = system.printed(output, "reading_amplitude")
     reading_skew = system.printed(output, "reading_skew_ns") * 1e-9 - lag
-    predicted = model.gain(parameters, READING_AMPLITUDE, READING_CODE, reading_skew)
+    predicted = model.gain(parameters, amplitude, READING_CODE, reading_skew)
     nonlinearity, _, _ = model.nonlinearity_pct_fs(parameters, READING_CODE)
 
     print(f"gm_us = {parameters.gm * 1e6:.5g}")

@@ -83,8 +83,7 @@ def stability_deck(text, values, header, netlist):
         if len(pattern.findall(text)) != 1:
             raise BenchError(f"benches/stability.sp must set {name} exactly once")
         text = pattern.sub(f"set {name} = {value:.6g}", text)
-    lines = text.splitlines()
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+    return system.on_corner(text, header, netlist)
 
 
 def main():

@@ -180,6 +180,19 @@ def ngspice(folder: Path, name: str, text: str) -> str:
     return output
 
 
+def on_corner(text: str, header: str, netlist: str, until: str | None = None) -> str:
+    """A deck with the corner's header and netlist included after its title line.
+
+    With `until`, its control block ends at that line.
+    """
+    lines = text.splitlines()
+    if until is not None:
+        if until not in lines:
+            raise RunError(f"the deck has no line '{until}'")
+        lines = lines[:lines.index(until)] + [".endc", ".end"]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+
+
 def run(setup: Setup) -> readout.Trace:
     told = environment()
     folder = Path(told["SIGNOFF_DIR"])

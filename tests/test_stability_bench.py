@@ -72,3 +72,14 @@ def test_stability_deck_sets_both_resistors_and_keeps_the_title_first():
     assert "set rbreak_gm = 100" not in lines
     with pytest.raises(bench.BenchError):
         bench.stability_deck(text.replace("set rbreak_gm = 100\n", ""), {"rbreak_gm": 1.0}, "/h", "/n")
+
+
+def test_deck_on_corner_includes_after_the_title_and_can_end_its_control_block():
+    deck = "title line\nV1 a 0 1\n.control\nop\n* second part\ntran 1n 1u\n.endc\n.end\n"
+    lines = system.on_corner(deck, "/h.spice", "/n.spice").splitlines()
+    assert lines[:3] == ["title line", ".include /h.spice", ".include /n.spice"]
+    assert lines[3] == "V1 a 0 1"
+    cut = system.on_corner(deck, "/h.spice", "/n.spice", until="* second part").splitlines()
+    assert cut[-3:] == ["op", ".endc", ".end"]
+    with pytest.raises(system.RunError):
+        system.on_corner(deck, "/h.spice", "/n.spice", until="* no such line")

@@ -71,6 +71,7 @@ meas tran first find vout at=17.9u
 meas tran second find vout at=34.9u
 meas tran amp_pins find vpins at=2.75075u
 let gain = (first - second)/(2*amp_pins)
+echo "reading_amplitude = $&amp_pins"
 echo "reading_gain = $&gain"
 * commutation instant against the input's zero crossing at 2.50075 us
 meas tran p2_off when v(p2)=$&half fall=1 td=2.4u
