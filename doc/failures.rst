@@ -315,3 +315,9 @@ Each failure met while designing, with its cause and its fix. The newest is last
        what it must.
      - The bench judges an offset that the corner's DAC cannot reach by the end code it must
        give, and every other offset by the model's own search and residual bound.
+   * - The model bench failed at ss_hot: ngspice reported "measure tdecide: out of interval"
+       in the comparator deck that it runs for the comparator's offset.
+     - Without mismatch the comparator at vd = 0 does not decide within the deck's window at
+       ss_hot, so the decision-time measure after the offset search finds no edge. The sign-off
+       runs that deck only at tt with mismatch samples, where it always decides.
+     - The model bench runs the comparator deck only up to the end of its offset search.
