@@ -44,11 +44,11 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# the tissue model read at the typical corner, and a plot of the integrator outputs
+# the tissue models read at the typical corner, and a plot of the integrator outputs
 main: deps all
 	signoff sim $(CONFIG) main --corner tt --out $(BUILD)/main_sim
 	$(PYTHON) -m radsync.plot $(BUILD)/main_sim/spec/main/tt/main.txt \
-	  $(BUILD)/main_tt.png --start 205e-6 --stop 257e-6
+	  $(BUILD)/main_tt.png --start 188e-6 --stop 241e-6
 	@echo "plot: $(BUILD)/main_tt.png"
 
 jobs:

@@ -44,7 +44,10 @@ def polarity_gain(result, fc, periods):
 def main():
     untrimmed = polarity_gain(system.run(polarity_setup("gain_mid", 1e6, 0, 4, 16)), 1e6, 16)
     code = pick_gain_code(untrimmed, 4)
-    gain_1mhz = polarity_gain(system.run(polarity_setup("gain_1mhz", 1e6, 0, code, 16)), 1e6, 16)
+    # at the middle code the trimmed run would repeat the first one step for step
+    gain_1mhz = untrimmed
+    if code != 4:
+        gain_1mhz = polarity_gain(system.run(polarity_setup("gain_1mhz", 1e6, 0, code, 16)), 1e6, 16)
     gain_50khz = polarity_gain(system.run(polarity_setup("gain_50khz", 50e3, 1, code, 4)), 50e3, 4)
     print(f"gain_untrimmed_1mhz = {untrimmed:.5g}")
     print(f"gain_code = {code}")
@@ -52,6 +55,7 @@ def main():
     print(f"gain_50khz = {gain_50khz:.5g}")
     print(f"range_ratio = {gain_50khz / gain_1mhz:.5f}")
     print(f"gain_target = {GAIN_TARGET:g}")
+    print(f"gain_trim_error_pct = {100 * (gain_1mhz - GAIN_TARGET) / GAIN_TARGET:.4g}")
     return 0
 
 

@@ -26,31 +26,22 @@ con von vss 20f
 .control
 set num_threads=1
 let worst = 10
-let worst_high = 10
-foreach vcm 1.30 1.25 1.35
+foreach vcm 1.25 1.30 1.35
   alter vip dc = $vcm
   alter vin dc = $vcm
   op
   * signal-path devices; switches and logic are left out
   foreach d m.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt m.xgm.xm2.msky130_fd_pr__nfet_01v8_lvt m.xgm.xmt1.msky130_fd_pr__nfet_01v8 m.xgm.xmt2.msky130_fd_pr__nfet_01v8 m.xgm.xmlp.msky130_fd_pr__pfet_01v8_lvt m.xgm.xmln.msky130_fd_pr__pfet_01v8_lvt m.xgm.xmcp.msky130_fd_pr__pfet_01v8_lvt m.xgm.xmcn.msky130_fd_pr__pfet_01v8_lvt m.xgm.xfa1.msky130_fd_pr__nfet_01v8_lvt m.xgm.xfa2.msky130_fd_pr__nfet_01v8_lvt m.xgm.xfb1.msky130_fd_pr__nfet_01v8_lvt m.xgm.xfb2.msky130_fd_pr__nfet_01v8_lvt m.xgm.xfta.msky130_fd_pr__nfet_01v8 m.xgm.xftb.msky130_fd_pr__nfet_01v8 m.xgm.xmdx.msky130_fd_pr__pfet_01v8_lvt m.xgm.xmdy.msky130_fd_pr__pfet_01v8_lvt m.xota.xm1.msky130_fd_pr__nfet_01v8_lvt m.xota.xm2.msky130_fd_pr__nfet_01v8_lvt m.xota.xmt.msky130_fd_pr__nfet_01v8 m.xota.xm3.msky130_fd_pr__pfet_01v8_lvt m.xota.xm4.msky130_fd_pr__pfet_01v8_lvt m.xota.xm5.msky130_fd_pr__pfet_01v8_lvt m.xota.xm6.msky130_fd_pr__pfet_01v8_lvt m.xota.xm7.msky130_fd_pr__nfet_01v8 m.xota.xm8.msky130_fd_pr__nfet_01v8 m.xota.xm9.msky130_fd_pr__nfet_01v8 m.xota.xm10.msky130_fd_pr__nfet_01v8
     let margin = abs(@{$d}[vds]) - abs(@{$d}[vdsat])
-    if $vcm = 1.35
-      if margin < worst_high
-        let worst_high = margin
-      end
-    else
-      if margin < worst
-        let worst = margin
-        set worst_device = $d
-      end
+    if margin < worst
+      let worst = margin
+      set worst_device = $d
+      set worst_vcm = $vcm
     end
   end
 end
 let headroom_min_mv = worst*1000
 echo "headroom_min_mv = $&headroom_min_mv"
-echo "worst device: $worst_device"
-* the top of the input range, printed apart
-let headroom_1v35_mv = worst_high*1000
-echo "headroom_1v35_mv = $&headroom_1v35_mv"
+echo "worst device: $worst_device at an input common mode of $worst_vcm V"
 .endc
 .end

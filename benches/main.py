@@ -13,10 +13,8 @@ import sys
 from pathlib import Path
 
 from radsync import readout, system
-from radsync.trim import pick_gain_code
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import gain  # noqa: E402
 import main_post  # noqa: E402
 import quadrature  # noqa: E402
 
@@ -46,8 +44,7 @@ def main_deck(text: str, gain_code: int, phase_code: int, header: str, netlist: 
 def main():
     told = system.environment()
     vdd = float(told["SIGNOFF_VDD"])
-    untrimmed = gain.polarity_gain(system.run(gain.polarity_setup("main_gain_mid", 1e6, 0, 4, 16)), 1e6, 16)
-    gain_code = pick_gain_code(untrimmed, 4)
+    gain_code = quadrature.trimmed_gain_code("main_gain_mid")
     phase_code, _ = quadrature.search(lambda code: quadrature.trial(code, gain_code))
 
     folder = Path(told["SIGNOFF_DIR"])

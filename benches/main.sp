@@ -1,12 +1,15 @@
-radsyncdemod main: in-phase reading of the tissue model at 1 MHz, logic acting
+radsyncdemod main: in-phase readings of two tissue models at 1 MHz, logic acting
 
 .include $ROOT/design/radsync_analog.spice
 .include $ROOT/design/logic_if.spice
 .include $ROOT/benches/fixtures/tissue.spice
 
 .param fc=1e6 lead=18n
-.param tw=17u
-.param tcal={189u + lead} tread={223u + lead} tend={257u + lead}
+* Each set-up is read as an excited window minus an unexcited one. The windows start
+* 1.02 us after each multiple of 17 us, so sources turn on 1 us ahead of a window and
+* relays switch in the dump after a hold.
+.param tref_on={206u + lead} trelay1=223.6u t1_on={240u + lead} trelay2=274.6u
++ t2_on={291u + lead} tend=325.6u
 
 * supplies and clock
 Vdd vdd 0 {vdd}
@@ -39,17 +42,23 @@ Rg1 g1_raw g1 1k
 Vg0 g0_raw 0 {vdd * g0}
 Rg0 g0_raw g0 1k
 
-* reference resistor, then tissue, switched onto the pins by bench relays
+* reference resistor, then two tissues, switched onto the pins by bench relays
+* The second tissue's in-phase amplitude at the pins is about half the reference's.
 Xref ref_a ref_b ref_p ref_n vcm tetrapolar_ref rref=250
-Xref_source ref_a ref_b carrier_source amp=60u freq={fc} lead={lead} phase=0 ton={tcal} toff={tread}
-Xtissue tis_a tis_b tis_p tis_n vcm tetrapolar
-Xtissue_source tis_a tis_b carrier_source amp=60u freq={fc} lead={lead} phase=0 ton={tread} toff={tend}
-Vrelay_ref relay_ref 0 pwl(0 1 {tread - 300n} 1 {tread - 299n} 0)
-Vrelay_tis relay_tis 0 pwl(0 0 {tread - 300n} 0 {tread - 299n} 1)
+Xref_source ref_a ref_b carrier_source amp=60u freq={fc} lead={lead} phase=0 ton={tref_on} toff={trelay1}
+Xtissue1 tis1_a tis1_b tis1_p tis1_n vcm tetrapolar
+Xtissue1_source tis1_a tis1_b carrier_source amp=60u freq={fc} lead={lead} phase=0 ton={t1_on} toff={trelay2}
+Xtissue2 tis2_a tis2_b tis2_p tis2_n vcm tetrapolar rextra=300 rintra=200 cmembrane=4n
+Xtissue2_source tis2_a tis2_b carrier_source amp=60u freq={fc} lead={lead} phase=0 ton={t2_on} toff={tend}
+Vrelay_ref relay_ref 0 pwl(0 1 {trelay1} 1 {trelay1 + 1n} 0)
+Vrelay_tis1 relay_tis1 0 pwl(0 0 {trelay1} 0 {trelay1 + 1n} 1 {trelay2} 1 {trelay2 + 1n} 0)
+Vrelay_tis2 relay_tis2 0 pwl(0 0 {trelay2} 0 {trelay2 + 1n} 1)
 Sref_p ref_p inp relay_ref 0 relay
 Sref_n ref_n inn relay_ref 0 relay
-Stis_p tis_p inp relay_tis 0 relay
-Stis_n tis_n inn relay_tis 0 relay
+Stis1_p tis1_p inp relay_tis1 0 relay
+Stis1_n tis1_n inn relay_tis1 0 relay
+Stis2_p tis2_p inp relay_tis2 0 relay
+Stis2_n tis2_n inn relay_tis2 0 relay
 .model relay sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * the read-out and its logic
@@ -61,7 +70,7 @@ Xlogic vdd 0 clkd rst_n lf cal cmp int_en int_en2 dump strobe short
 .control
 save v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(strobe) v(xdut.p1) v(xdut.p2) v(done) v(code5) v(code0)
 set xtrtol=7
-tran 50n 258u
+tran 50n 326u
 set wr_vecnames
 set wr_singlescale
 wrdata main.txt v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(strobe) v(xdut.p1) v(xdut.p2) v(done)

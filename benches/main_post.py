@@ -1,4 +1,8 @@
-"""Reading error of the tissue model, calibrated on the reference resistor."""
+"""Reading error of two tissue models, calibrated on the reference resistor.
+
+Every reading is an excited window minus an unexcited window of the same set-up,
+so the offset left after the search drops out whatever the input's amplitude.
+"""
 
 import os
 import sys
@@ -9,41 +13,56 @@ from radsync import readout
 FC = 1e6
 PERIODS = 16
 LEAD = 18e-9
-CALIBRATE_FROM = 189e-6
-READ_FROM = 223e-6
 RESET_RELEASE = 2.25e-6
-STOP = 258e-6
+STOP = 326e-6
+
+# each set-up: its relay time, and the excited window counted from the unexcited one
+REFERENCE = (189e-6, 1)
+TISSUES = {"tissue1": (223.6e-6, 2), "tissue2": (274.6e-6, 2)}
 
 
 def reading(time, pins, output, found, after, skip):
-    """A window after `after`, `skip` windows on: hold values and in-phase amplitude at the pins."""
-    first = readout.window_near(found, after)
-    window = found[found.index(first) + skip]
-    held = readout.hold_values(time, output, window)
-    return held, readout.pin_inphase(time, pins, window, FC, PERIODS, LEAD)
+    """The set-up connected at `after`: excited minus unexcited hold value and in-phase input."""
+    unexcited = readout.window_near(found, after)
+    index = found.index(unexcited) + skip
+    if index >= len(found):
+        raise readout.ReadoutError(f"no excited window {skip} after the one at {unexcited.start:.6g} s")
+    excited = found[index]
+    held_on, held_end = readout.hold_values(time, output, excited)
+    held_off, _ = readout.hold_values(time, output, unexcited)
+    pins_on = readout.pin_inphase(time, pins, excited, FC, PERIODS, LEAD)
+    pins_off = readout.pin_inphase(time, pins, unexcited, FC, PERIODS, LEAD)
+    return held_on - held_off, pins_on - pins_off, held_off, held_end - held_on
 
 
 def evaluate(table, vdd):
     run = readout.trace(table, vdd, [readout.Segment(RESET_RELEASE, STOP, FC, PERIODS)])
     time, pins, output, found = run.time, run.pins, run.output, run.windows
     done = readout.crossings(time, readout.column(table, "v(done)"), vdd / 2, rising=True)
-    calibration = readout.window_near(found, CALIBRATE_FROM)
-    if done.size == 0 or done[0] > calibration.start:
+    first = readout.window_near(found, REFERENCE[0])
+    if done.size == 0 or done[0] > first.start:
         raise readout.ReadoutError("the offset search had not ended before the calibration reading")
 
-    # the resistor needs no settling; the tissue's membrane needs one window
-    (reference_out, reference_end), reference_pins = reading(time, pins, output, found, CALIBRATE_FROM, 0)
-    (tissue_out, tissue_end), tissue_pins = reading(time, pins, output, found, READ_FROM, 1)
+    # the resistor needs no settling; a tissue's membrane needs one window
+    reference_out, reference_pins, reference_offset, _ = reading(time, pins, output, found, *REFERENCE)
     gain = reference_out / reference_pins
-    return {
+    figures = {
         "search_done_us": done[0] * 1e6,
         "windows_found": len(found),
         "calibration_gain": gain,
-        "tissue_inphase_mv": tissue_pins * 1e3,
-        "tissue_reading_mv": tissue_out / gain * 1e3,
-        "hold_droop_mv": (tissue_end - tissue_out) * 1e3,
-        "reading_error_pct": 100 * abs(tissue_out / gain - tissue_pins) / abs(tissue_pins),
+        "offset_window_uv": reference_offset / gain * 1e6,
     }
+    errors = []
+    for name, (after, skip) in TISSUES.items():
+        tissue_out, tissue_pins, _, droop = reading(time, pins, output, found, after, skip)
+        error = 100 * abs(tissue_out / gain - tissue_pins) / abs(tissue_pins)
+        figures[f"{name}_inphase_mv"] = tissue_pins * 1e3
+        figures[f"{name}_reading_mv"] = tissue_out / gain * 1e3
+        figures[f"{name}_error_pct"] = error
+        figures[f"{name}_hold_droop_mv"] = droop * 1e3
+        errors.append(error)
+    figures["reading_error_pct"] = max(errors)
+    return figures
 
 
 def main():

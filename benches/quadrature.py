@@ -9,13 +9,21 @@ pins. A commutation that lags the carrier answers an input that leads it (a
 positive Q) with a negative output, so -G_Q / G_I, the lag of the commutation
 in radians, rises with the code and is the signed reading of the phase
 bisection. The figure is |G_Q / G_I| at the code that the bisection picks.
+
+The phase is searched at the gain code that the trim procedure picks first from a
+1 MHz reading of the reference resistor at the middle code, as benches/main.py
+does.
 """
 
 import sys
+from pathlib import Path
 
 from radsync import readout, system
 from radsync.system import Setup
-from radsync.trim import phase_bisection
+from radsync.trim import phase_bisection, pick_gain_code
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gain  # noqa: E402
 
 AMPLITUDE = 60e-6
 FC = 1e6
@@ -23,7 +31,13 @@ PERIODS = 16
 PHASES = (90.0, 270.0, 0.0)
 
 
-def trial(code, gain_code=4):
+def trimmed_gain_code(name):
+    """The gain code that the trim picks from one reading at the middle code."""
+    untrimmed = gain.polarity_gain(system.run(gain.polarity_setup(name, FC, 0, 4, 16)), FC, 16)
+    return pick_gain_code(untrimmed, 4)
+
+
+def trial(code, gain_code):
     """One phase trial at this phase code and gain code: (G_I, G_Q, offset)."""
     excitations = [system.excitation_for(FC, PERIODS, index, index, AMPLITUDE, phase)
                    for index, phase in enumerate(PHASES)]
@@ -61,12 +75,14 @@ def search(run_trial):
 
 
 def main():
-    best, gains = search(trial)
+    gain_code = trimmed_gain_code("quadrature_gain_mid")
+    best, gains = search(lambda code: trial(code, gain_code))
     for code in sorted(gains):
         gain_i, gain_q, _ = gains[code]
         print(f"gain_q_code{code} = {gain_q:.4g}")
         print(f"gain_i_code{code} = {gain_i:.4g}")
     gain_i, gain_q, _ = gains[best]
+    print(f"gain_code = {gain_code}")
     print(f"phase_code = {best}")
     print(f"quad_ratio_pct = {100 * abs(gain_q / gain_i):.4g}")
     return 0

@@ -44,8 +44,9 @@ vbn_ von von_o dc 0 ac 0
 ibp 0 vop dc 0 ac 0
 ibn 0 von dc 0 ac 0
 xcap vdd vss vgp vgn vop von dump dump_b g2 g1 g0 intcap
-cop vop vss 20f
-con von vss 20f
+* wire and the comparator's input while integrating (53 fF at tt)
+cop vop vss 75f
+con von vss 75f
 
 * The CM loops are broken across their own kit resistors, XRBK in each block:
 * a current across the resistor stands for a series voltage, a current into

@@ -26,6 +26,12 @@ con von vss 20f
 set num_threads=1
 save vdd vmd#branch
 
+* Gear's rule, because the trapezoidal rule leaves stiff nodes (the devices' internal body
+* nodes among them) ringing from step to step after the fast ramp ends. At ss, 0 C the DAC
+* current alternated by 14% of its value at 2 us and still by 5% at 39 us, while the
+* devices' own currents had settled within 1 us.
+option method=gear
+
 * fast ramp
 tran 10n 40u
 let vfinal = v(vdd)[length(v(vdd))-1]
@@ -33,7 +39,9 @@ let vn = v(vdd)/vfinal
 meas tran t90 when vn=0.9 rise=1
 meas tran ifinal avg vmd#branch from=35u to=40u
 let dev = abs(vmd#branch/ifinal - 1)
-meas tran tset when dev=0.01 cross=last
+* The current has settled after the last time point at which it lies 1% or more off its
+* final value. A current still off at the end of the run reads as the whole run.
+let tset = vecmax(time*(dev ge 0.01))
 let fast = (tset - t90)*1e6
 echo "settle_fast_us = $&fast"
 
@@ -45,7 +53,7 @@ let vn = v(vdd)/$vsupply
 meas tran t90 when vn=0.9 rise=1
 meas tran ifinal avg vmd#branch from=150u to=160u
 let dev = abs(vmd#branch/ifinal - 1)
-meas tran tset when dev=0.01 cross=last
+let tset = vecmax(time*(dev ge 0.01))
 let slow = (tset - t90)*1e6
 echo "settle_slow_us = $&slow"
 let ibdac_ua = ifinal*1e6

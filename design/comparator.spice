@@ -10,18 +10,20 @@ xgate strobe pk vss vss vdd vdd fire sky130_fd_sc_hd__and2_1
 
 * tail
 * The decision is read half a period after the strobe, so the latch need not be fast. A long
-* tail and 100 fF on each latch node set a regeneration time constant of about 3 ns (the
-* decision takes 47 ns at 10 mV and 7.5 ns more for each tenth of that, at tt). The
+* tail and 100 fF on each latch node set a regeneration time constant of about 4 ns (the
+* decision takes 44 ns at 10 mV and 10 ns more for each tenth of that, at tt). The
 * trapezoidal rule flips the sign of a growing mode whose step exceeds twice its time
 * constant, so a latch that regenerated within 0.1 ns took its state from the step that
-* ngspice happened to take at the commutation edges; at 3 ns the steps there resolve it.
+* ngspice happened to take at the commutation edges; at 4 ns the steps there resolve it.
 * The slow edges of xp and xn also kick the integrator's outputs less.
 mtail tail fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long: slow regeneration
 
 * input pair
-* 2 x 8 um2 keeps the pair's share of the offset near 2 mV at A_VT of 5 mV um.
-minp xp vop tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-minn xn von tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The search reads the integrator's output through this pair, so its offset over the
+* integrator's gain (about 39 V/V) adds to the trimmed offset. 2 x 32 um2 keeps the pair's
+* share near 0.9 mV at A_VT of 5 mV um, about 23 uV at the input or a ninth of a DAC step.
+minp xp vop tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+minn xn von tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * cross-coupled latch
 mlnp rp rn xp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for matching

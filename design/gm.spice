@@ -107,10 +107,14 @@ XRC27 rc2_6 rc2_7 vss sky130_fd_pr__res_high_po_1p41 l=66.73
 XRC28 rc2_7 c2 vss sky130_fd_pr__res_high_po_1p41 l=66.73
 
 * CMFB sense pairs against vxref
+* The vxref side is three times as wide, so the loop settles outp and outn 50 to
+* 70 mV above vxref. The input pair's sources follow the input common mode, up to
+* 0.82 V at 1.35 V when hot, while vxref is 0.88 V at 1.7 V. The shift keeps the
+* pair saturated there and leaves the fixed loads about as much margin.
 XFA1 fx outp fa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA, lvt for headroom at 0.9 V
-XFA2 fy vxref fa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFA2 fy vxref fa vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3x XFA1
 XFB1 fx outn fb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XFB2 fy vxref fb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFB2 fy vxref fb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XFTA fa vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA from vbn
 XFTB fb vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -140,8 +144,10 @@ XHN fyw pk_b cg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 XHP fyw pk cg vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCH cg vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.47 pF, to vdd like the source
 * antiparallel diodes across the hold switch
-* They give the operating point cg close to fy even with pk high, and leak
-* well under 1 mV from the held gate in a 10 us park.
+* They give the operating point cg close to fy even with pk high. While parked fy
+* falls 80 to 160 mV below the held gate, which droops by up to 3 mV over the
+* 20 us park of the 50 kHz range at ff, 70 C. That moves a 50 kHz reading by
+* about 0.01% of full scale.
 XHL1 fyw fyw cg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHL2 cg cg fyw vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

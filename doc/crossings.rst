@@ -11,7 +11,10 @@ project's cells and benches (kept outside the repository), nominal devices, no
 mismatch. The locked corners' figures are in the README. Rows marked [2] were run again
 on 2026-12-25 after the lvt commutator and dump switches, the degeneration in units and
 the drawn core: gm, commutator and intcap from their extraction (gm_block and headroom,
-which read device operating points, on the schematics, whose DC is the same).
+which read device operating points, on the schematics, whose DC is the same). Rows marked
+[3] were run on 2026-12-25 on commit 7dddca2 with the changes that followed: the
+transconductor's CMFB holding its outputs above vxref, the start-up bench's Gear
+integration and settling measure, and the comparator bench's current per window.
 
 .. list-table::
    :header-rows: 1
@@ -24,13 +27,11 @@ which read device operating points, on the schematics, whose DC is the same).
      - ss, low RC
      - ff, high RC
    * - bias
-     - startup (1% settling after the supply's 90%, limit 20 us)
-     - **no figure**: after the 1 us ramp the DAC bias reaches 0.918 uA in 2 us and
-       creeps to 0.939 uA by 37.5 us, so it never comes within 1% of its 35 to 40 us
-       average; 4.24 us after the 100 us ramp
-     - 3.03 us
-     - 3.72 us
-     - 3.64 us
+     - startup (1% settling after the supply's 90%, limit 20 us) [3]
+     - 4.23 us (0.68 us after the 1 us ramp)
+     - 2.95 us
+     - 3.73 us
+     - 3.63 us
    * - gm
      - gm_block (Gm at 1 MHz, range ratio of Gm) [2]
      - 32.2 uS, 5.014
@@ -62,11 +63,11 @@ which read device operating points, on the schematics, whose DC is the same).
      - 61.4 dB, 14.37 pF
      - 60.7 dB, 18.19 pF
    * - ota, gm
-     - stability (OTA differential, OTA CM, gm CMFB margins) [2]
-     - 85.3, 94.0, 93.6 deg
-     - 89.1, 91.0, 90.2 deg
-     - 85.6, 92.6, 93.3 deg
-     - 87.1, 88.9, 87.9 deg
+     - stability (OTA differential, OTA CM, gm CMFB margins) [3]
+     - 85.0, 93.8, 96.4 deg
+     - 88.1, 92.5, 92.5 deg
+     - 85.4, 92.4, 94.5 deg
+     - 87.0, 88.7, 87.3 deg
    * - dac
      - dac (smaller span end, input-referred, limit at least 5 mV)
      - 5.66 mV
@@ -74,11 +75,12 @@ which read device operating points, on the schematics, whose DC is the same).
      - 6.32 mV
      - 5.89 mV
    * - comparator
-     - comparator (decision time; charge per decision as uA at a 1 MHz strobe)
-     - 83.9 ns; 0.41 uA
-     - 55.4 ns; 1.88 uA
-     - 74.6 ns; 0.66 uA
-     - 55.6 ns; 1.94 uA
+     - comparator (average current at one strobe a window, limit 1 uA; charge per
+       decision as uA at a 1 MHz strobe) [3]
+     - 0.033 uA; 0.40 uA
+     - 0.113 uA; 1.88 uA
+     - 0.043 uA; 0.66 uA
+     - 0.115 uA; 1.93 uA
    * - whole signal path
      - noise (input-referred, limit 15 uV)
      - 12.09 uV
@@ -86,21 +88,80 @@ which read device operating points, on the schematics, whose DC is the same).
      - 11.47 uV
      - 13.24 uV
    * - gm, ota
-     - headroom (least vds - vdsat; the same at 1.35 V input common mode) [2]
-     - 101.8 mV; 57.8 mV
-     - 25.0 mV; **-15.4 mV**
-     - 104.5 mV; 102.8 mV
-     - 115.5 mV; 71.3 mV
+     - headroom (least vds - vdsat over input common modes of 1.25, 1.30 and 1.35 V) [3]
+     - 106.5 mV
+     - 31.8 mV
+     - 105.1 mV
+     - 118.5 mV
 
-Open cases, on ``signoff/pending``:
+Cases traced
+------------
 
-- bias, slow and cold with typical passives: the start-up bench's fast ramp gives no
-  1% settling time within its 40 us run (above). Not traced yet; the locked ss_cold
-  corner, with high passives, settles in 2.9 to 4.2 us.
-- gm or ota, fast and hot at 1.7 V: at the top of the input common-mode range (1.35 V) a
-  device of the transconductor or the OTA leaves saturation by 15 mV (the headroom bench's margin
-  is negative). Not traced yet.
-- comparator, fast corners: the charge per decision, scaled to a strobe every 1 us,
-  is 1.9 uA, over the architecture's 1 uA budget for the comparator. The logic strobes
-  once a window (every 17 us at 1 MHz), which is 0.11 uA; the budget's basis is not yet
-  settled.
+- bias, slow and cold with typical passives: the start-up bench gave no 1% settling time
+  after its 1 us ramp. The bias was not slow. The current through the bench's sense source
+  alternated from step to step under the trapezoidal rule (14% at 2 us) while the devices'
+  own currents had settled, and the measure took the last crossing of the band in either
+  direction. The bench now integrates with Gear's rule (``doc/failures.rst``).
+- gm, fast and hot at 1.7 V: at 1.35 V input common mode the transconductor's input pair
+  left saturation by 15.4 mV (it had 25.0 mV at 1.25 and 1.30 V). Its sources follow the
+  input to 0.82 V while its drains sat at vxref (0.88 V). The CMFB now holds the outputs 50
+  to 70 mV above vxref, and the least margin there is 31.8 mV.
+- comparator: the charge per decision scaled to a strobe every 1 us read 1.9 uA at ff,
+  over the plan's 1 uA budget. The budget is averaged at one strobe a window, as the logic
+  strobes, and that figure is at most 0.115 uA at these crossings. The comparator bench
+  prints it at every corner (row ``comparator_current``).
+
+Input common mode and the gain
+------------------------------
+
+The gain bench was run once at tt with the pins at each end of the input common-mode
+range, after the CMFB change (``signoff sim`` with a copy of the bench that sets the
+fixture's common mode, kept outside the repository, 2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input common mode
+     - 1 MHz gain
+     - 50 kHz gain
+     - Ratio
+   * - 1.25 V
+     - 39.674 V/V
+     - 39.687 V/V
+     - 1.0003
+   * - 1.30 V
+     - 39.642 V/V
+     - 39.592 V/V
+     - 0.99873
+   * - 1.35 V
+     - 39.565 V/V
+     - 39.520 V/V
+     - 0.99885
+
+The transconductor's CMFB hold in a 50 kHz park
+-----------------------------------------------
+
+While the commutator is parked the transconductor's CMFB gate is held on about 0.47 pF
+behind the hold switch and two lvt diodes. A 50 kHz park lasts 20 us. A deck of bias, gm,
+commutator, OTA and intcap from the extraction, with ideal window timing at 50 kHz and
+typical passives, was run at ff, 70 C after the CMFB change (outside the repository,
+2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.9 V, 70 C
+     - ff, 1.7 V, 70 C
+   * - held gate's droop over one park
+     - 1.88 mV (1.8 to 2.8 mV in three mismatch samples)
+     - 0.82 mV
+   * - transconductor's output common mode at the next window's start, against settled
+     - 36.6 mV low
+     - 17.9 mV low
+
+While parked the sense pair runs open loop and fy falls 80 to 160 mV below the held gate,
+which is what the diodes leak across. An extra 50 pA drawn from the gate during the park
+moved the next 50 kHz reading by at most 46 uV at the output per mV of droop, so the
+droop moves a reading by about 90 uV of the 0.79 V full scale, 0.01%. The hold was left
+as it is.

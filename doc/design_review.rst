@@ -393,3 +393,131 @@ RV11 came with the behavioural model.
        difference is the machine's speed or load, and the row stays open.
      - CI prints each bench's run time; ``signoff/pending`` row
        ``cpu_budget``
+
+Fourth round
+------------
+
+A review of the design as landed with the drawn core: the offset search, the input
+common-mode range at its top, the crossings still open, what the main bench can see of the
+residual offset, and the gain trim's wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV14
+     - The offset bench (CI of f29e751, tt, 20 samples) left 35 to 266 uV after the search,
+       five samples over the 200 uV stretch bound. In samples 6, 8, 10, 14 and 19 the
+       offset at the middle code was -11 to 58 uV, yet the search ended one code below
+       and left 193 to 266 uV.
+     - moderate
+     - Traced with the bench's own decks at those seeds (2026-12-25, comparator nodes
+       saved). Every decision matched the sign of vop - von when the comparator fired,
+       except those within -0.35 to +2.4 mV of zero at the output, which the comparator's
+       own offset (2.09 mV sigma, about 53 uV at the input, mean -0.11 mV) decided at
+       random. There was no systematic bias: the hold droops at most 0.4 mV at the output
+       before the bench reads it, the input short moves the output at most 0.4 mV, and the
+       middle code splits the DAC's units 32 against 32. On top of the comparator, a
+       search on signs leaves up to a whole step (204 to 222 uV at the input) on one side.
+       A half-step cell in the DAC was tried first and dropped, because mismatch widened
+       the step at the 31 to 32 carry (+0.47 LSB in sample 2, which kept 215 uV). The
+       comparator's input pair is now 2 x 32 um2 (sigma 1.11 mV), and the check window
+       integrates half its periods at the code found and half at the next code up, and
+       keeps the nearer code. No window is added. Over the same 20 samples (untrimmed
+       mean -108.3 uV, sigma 183.9 uV, as in CI) the residual is 5.8 to 141.9 uV, and the
+       five samples above leave 5.8 to 68.5 uV (``signoff sim`` on 7dddca2 with the
+       change, before the CMFB change of RV15). The routed logic has 1.375 ns of setup
+       slack.
+     - rows ``offset_trimmed`` and ``offset_trimmed_stretch`` (20 samples); CI prints the
+       untrimmed mean beside the sigma (``radsync/spread.py``); logic bench
+   * - RV15
+     - The input common mode is given as 1.25 to 1.35 V, but the headroom row judged only
+       1.25 and 1.30 V. At ff, 1.7 V, 70 C the transconductor's input pair had
+       vds - vdsat = -15.4 mV at 1.35 V, and at ss_hot 10.3 mV was left.
+     - serious
+     - The pair's drains sat at vxref (0.52 vdd) while its sources follow the input. A
+       larger Vgs took its margin from the tails, and a higher vxref would also lift the
+       OTA's output common mode. The CMFB's vxref-side sense devices are now three fingers
+       against one (drawn again, DRC and LVS clean), so outp and outn settle 50 to 70 mV
+       above vxref. The headroom bench takes the least margin over all three common modes:
+       62.8 mV at ss_hot, 31.8 mV at the worst crossing. At tt the gain reads 39.674,
+       39.642 and 39.565 V/V at 1.25, 1.30 and 1.35 V (``doc/crossings.rst``).
+     - row ``headroom`` (``operating_point.toml``) at every corner; crossings in
+       ``doc/crossings.rst``
+   * - RV16
+     - At ss, 1.7 V, 0 C with typical passives the DAC bias seemed to creep from 0.918 to
+       0.939 uA after the 1 us ramp, so the start-up bench gave no settling time.
+     - moderate
+     - Traced: no node is slow. The devices' currents sit at the operating point
+       (0.9528 uA) from 2 us, while the current through the bench's sense source alternated
+       from step to step under the trapezoidal rule, with a decay of about 38 us. The
+       bench's measure also took the last crossing of the band in either direction, which at
+       ss_cold and ss_hot was the current leaving it (0.42 and 0.45 us printed). The bench
+       integrates with Gear's rule and takes the last time point 1% or more off, and reads
+       2.89 to 4.23 us over the locked corners and the four crossings. The bias is unchanged.
+     - row ``bias_startup``; ``tests/test_startup_bench.py`` (a known settling time, and a
+       current still moving at the end, which must fail)
+   * - RV17
+     - The transconductor's held CMFB gate was checked for a 10 us park, and a 50 kHz park
+       lasts 20 us, with the hold diodes leaking most when fast and hot.
+     - minor
+     - Measured over one 20 us park at ff, 70 C: 1.88 mV of droop at 1.9 V (1.8 to 2.8 mV in
+       three mismatch samples) and 0.82 mV at 1.7 V, with the output common mode starting
+       the next window 36.6 and 17.9 mV low. A droop moves the next 50 kHz reading by at
+       most 46 uV at the output per mV, about 0.01% of full scale against the 0.1% that
+       would need a mend. The hold is unchanged and its comment gives these figures.
+     - park decks outside CI (``doc/crossings.rst``)
+   * - RV18
+     - The quadrature bench searched the phase at gain code 4 whatever the corner, where
+       the trim procedure and the main bench search at the gain code just picked.
+     - minor
+     - The quadrature bench reads the gain at the middle code first and searches at the
+       code that it picks, through the same function as the main bench. At tt it picks
+       code 4 and reads 0.569% (the same codes as before); one more run of about 50 CPU-s a
+       corner at tt (325 CPU-s for the bench at tt).
+     - row ``quadrature`` at every corner
+   * - RV19
+     - The comparator took 1.9 uA at ff when strobed every 1 us, over the plan's 1 uA
+       budget, and the budget's basis was not settled.
+     - minor
+     - The plan gives the budget at one strobe a window, as the logic strobes. The
+       comparator bench integrates the comparator's own supply over one window of each
+       range with the strobe that the sequencer gives (1 us every 17 us at 1 MHz, 20 us every
+       100 us at 50 kHz) and prints the worse: 0.037 to 0.094 uA over the locked corners,
+       0.115 uA at the worst crossing. Most of the charge flows while the latch regenerates
+       from near balance. The decision time is now read in the 1 MHz window run, because at
+       ss_hot the latch at zero input takes 106.6 ns, longer than the short runs' strobe.
+     - project row ``comparator_current`` at every corner
+   * - RV20
+     - The main bench calibrated on the reference and read a tissue of the same in-phase
+       amplitude (15 mV), so the residual offset cancelled in the ratio. With 0.22 mV
+       left, a 7.5 mV input reads about 1.5% off after that calibration.
+     - serious
+     - A reading is the difference between an excited and an unexcited window
+       (``doc/trim.md``). The main bench reads the reference, tissue 1 and a second tissue
+       of 7.3 mV in phase (300 Ohm beside 200 Ohm and 4 nF), each first unexcited for one
+       window, and its rows judge the worse tissue. Four windows more (19 against 15, 326
+       against 258 us); the main deck took 6.2 minutes at tt against 5.0 in the CI of
+       0cc4e2f. At tt (2026-12-25, before the CMFB change) the unexcited windows held
+       204 uV of input-referred offset, and the tissues read 0.010% and 0.127% off.
+     - rows ``main_function_typical`` and ``main_function``; ``tests/test_main_post.py``
+       (an offset that must drop out, the worse tissue picked in both orders, a missing
+       window that must fail)
+   * - RV21
+     - A trim bit wired to the wrong unit, or two bits exchanged, gives a code whose gain
+       misses 40 V/V by up to a whole step, and every row passed that.
+     - serious
+     - The intcap bench measures C_int of both sides at all eight codes and prints the
+       largest deviation of a code's step from the design step that the gain trim assumes.
+       A project row holds it within 5% (a 5% step error moves the trim's prediction by at
+       most 2.4% four codes away). The drawn cell reads -1.81 to -2.21% over its three
+       corners, the schematic 0.16% at tt. A planted fault exchanges bits 1 and 0 in the
+       schematic and the layout alike, which LVS passes, and the row catches it at -202%.
+       The gain bench prints the trimmed gain's distance from 40 V/V (-1.07% at tt).
+     - row ``cint_code_steps`` (``intcap.toml``); [[fault]]
+       ``tests/faults/intcap_trim_bits_exchanged.patch``

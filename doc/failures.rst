@@ -321,3 +321,42 @@ Each failure met while designing, with its cause and its fix. The newest is last
        ss_hot, so the decision-time measure after the offset search finds no edge. The sign-off
        runs that deck only at tt with mismatch samples, where it always decides.
      - The model bench runs the comparator deck only up to the end of its offset search.
+   * - At ss, 1.7 V, 0 C with typical passives the start-up bench gave no 1% settling time
+       after its 1 us ramp: the DAC bias seemed to creep from 0.918 to 0.939 uA between 2 and
+       37.5 us. At ss_cold and ss_hot the same bench printed 0.42 and 0.45 us for the fast ramp.
+     - No node of the bias was slow. The devices' currents matched the operating point
+       (0.9528 uA) from 2 us on, but the current through the bench's sense source alternated
+       from one 10 ns step to the next, by 14% at 2 us and 5% at 39 us: trapezoidal ringing
+       on stiff nodes (the devices' body nodes, the CMFB nodes) set off where the ramp ends.
+       The measure took the last crossing of the 1% band in either direction, which at
+       ss_cold and ss_hot was the current leaving the band.
+     - The bench integrates with Gear's rule and takes the last time point that lies 1% or
+       more off the final current, so a current still off at the end reads as the whole run.
+       The eight corners and crossings settle in 2.89 to 4.23 us; the bias is unchanged.
+   * - The comparator's charge over one window read 1.57 pC at ff_cold with 100 ns steps,
+       where 0.2 ns steps give 0.70 pC.
+     - The same trapezoidal ringing (13 uA from step to step) and steps longer than the
+       latch's regeneration.
+     - Gear's rule and breakpoints every 0.5 ns for 400 ns from each strobe; the figure
+       reads within 2% of a 0.2 ns-step run.
+   * - At ff, 1.7 V, 70 C and a 1.35 V input common mode the transconductor's input pair left
+       saturation by 15.4 mV, and the headroom row judged only 1.25 and 1.30 V.
+     - The pair's drains were held at vxref (0.88 V at 1.7 V) while its sources followed the
+       input up to 0.82 V, with a Vgs of only 0.53 V when fast and hot.
+     - The CMFB's vxref-side sense devices are three fingers against one, so the outputs
+       settle 50 to 70 mV above vxref, and the headroom bench takes the least margin over
+       all three common modes (design review RV15).
+   * - The offset search left up to 266 uV at tt, at a code one below the nearer one.
+     - A search on signs leaves up to a whole DAC step (204 to 222 uV at the input) on one
+       side of zero, and the comparator's 2 mV offset at the output decides cases near
+       zero at random.
+     - A comparator input pair of four times the area, and a check window that integrates
+       the two nearest codes half a window each and keeps the nearer (design review RV14).
+   * - A half-step cell in the DAC, switched in during the search, still left 215 uV in one
+       sample.
+     - Unit mismatch made the step at the 31 to 32 carry 11.0 mV at the output against
+       about 7.3 mV at the other codes, so a fixed half step missed the midpoint there.
+     - Dropped in favour of the check window, which compares the two real codes.
+   * - The first RTL of the check window missed setup by 0.39 ns in the flow.
+     - The code's increment lay in the half-period path from search_lf to the code pins.
+     - The next code is registered on rising edges, and the setup slack is 1.375 ns.

@@ -1152,10 +1152,11 @@ def draw_gm_side(cell, router, vdd, vss):
                          "bottom", ["short_b", "pk"], ["inp", "inn", "fyw", "cg"], "vdd", gap=2.0)
     vdd["side"].append(rail_to(cell, switches_p.rail, SIDE_VDD_X))
 
-    # CMFB sense pairs XFA1, XFA2, XFB2, XFB1 on one strip; the hold diodes beside them
+    # CMFB sense pairs XFA1, XFA2 (three fingers), XFB2 (three), XFB1 on one strip; the hold diodes beside them
     dummy = Island(["vss", "vss"], ["vss"])
     sense = mos_row(cell, router, "cmn", "nfet_01v8_lvt", SIDE_X - 4.0, switches_p.bottom - ROW_GAP, 4, 2,
-                    [dummy, Island(["fx", "fa", "fy", "fb", "fx"], ["outp", "vxref", "vxref", "outn"]), dummy,
+                    [dummy, Island(["fx", "fa", "fy", "fa", "fy", "fb", "fy", "fb", "fx"],
+                                   ["outp"] + ["vxref"] * 6 + ["outn"]), dummy,
                      Island(["fyw", "cg", "fyw"], ["fyw", "cg"], w=1, l=0.35)],
                     "top", ["outp", "vxref", "outn", "fyw", "cg"], ["fx", "fa", "fy", "fb", "fyw", "cg"], "vss", gap=1.5)
     vss["side"].append(rail_to(cell, sense.rail, SIDE_VSS_X))

@@ -162,17 +162,24 @@ def dac_offset(parameters: Parameters, code: int, lf: int) -> float:
     return (code - MIDSCALE) * parameters.dac_step[lf]
 
 
-def comparator_decision(parameters: Parameters, offset: float, code: int, lf: int,
-                        gain_code: int = 4) -> int:
-    """cmp after a window with the input shorted: 1 while the output is still positive.
+def window_decision(parameters: Parameters, offset: float, dac: float, lf: int,
+                    gain_code: int = 4) -> int:
+    """cmp after a window with the input shorted and the DAC at `dac` (V at the pins).
 
     The output is G (offset - DAC), and the comparator adds its own offset.
     """
-    residual = offset - dac_offset(parameters, code, lf)
-    return int(linear_gain(parameters, gain_code, lf) * residual + parameters.comparator_offset > 0.0)
+    return int(linear_gain(parameters, gain_code, lf) * (offset - dac) + parameters.comparator_offset > 0.0)
 
 
-# start-up search: one bit a window from the MSB down, then a check window
+def comparator_decision(parameters: Parameters, offset: float, code: int, lf: int,
+                        gain_code: int = 4) -> int:
+    """cmp after a window at one code: 1 while the output is still positive."""
+    return window_decision(parameters, offset, dac_offset(parameters, code, lf), lf, gain_code)
+
+
+# start-up search: one bit a window from the MSB down, then a last window with half
+# its periods at the code found and half at the next code up, whose sign picks the
+# nearer of the two
 def search(parameters: Parameters, offset: float, lf: int, gain_code: int = 4) -> tuple[int, float]:
     code = MIDSCALE
     for index in reversed(range(6)):
@@ -181,12 +188,15 @@ def search(parameters: Parameters, offset: float, lf: int, gain_code: int = 4) -
             code &= ~(1 << index)
         if index:
             code |= 1 << (index - 1)
+    if code < 63:
+        middle = (dac_offset(parameters, code, lf) + dac_offset(parameters, code + 1, lf)) / 2
+        code += window_decision(parameters, offset, middle, lf, gain_code)
     return code, offset - dac_offset(parameters, code, lf)
 
 
 def residual_offset_bound(parameters: Parameters, lf: int, gain_code: int = 4) -> float:
-    """Largest residual that a plain search on signs leaves: one step and the comparator's offset."""
-    return parameters.dac_step[lf] + abs(parameters.comparator_offset) / linear_gain(parameters, gain_code, lf)
+    """Largest residual that the search leaves: half a step and the comparator's offset."""
+    return parameters.dac_step[lf] / 2 + abs(parameters.comparator_offset) / linear_gain(parameters, gain_code, lf)
 
 
 # switch charge: the differential charge of every commutation edge lands on C_int;

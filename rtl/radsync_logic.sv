@@ -9,8 +9,9 @@
 // period of dump, n periods of integration and half a period of hold, with n = 16
 // in the 1 MHz range and n = 4 in the 50 kHz range. A search (cal rising, or cal
 // high at reset) shorts the input, lets the analog settle, then decides one code bit
-// per window from the MSB down and ends with one check window at the final code.
-// Each range keeps its own code register.
+// per window from the MSB down. Its last window integrates half its periods at the
+// code found and half at the next code up, and the sign of that output picks the
+// nearer of the two. Each range keeps its own code register.
 module radsync_logic (
     input  logic       clk,
     input  logic       rst_n,
@@ -138,6 +139,13 @@ module radsync_logic (
   // while the comparator still holds its sign, so the next trial code is in place
   // half a period before the next window integrates. A range switch during a
   // search restarts it in the new range.
+  // A search on signs alone leaves up to a whole step, more where the DAC's
+  // mismatch widens the step at a carry. So the last window integrates the
+  // code found for the first half of its periods and the next code up for the
+  // second half (check_upper turns on and off with rising edges, as the
+  // integration does), and a positive output means that the next code is the
+  // nearer one. The next code is registered on rising edges to keep the adder
+  // out of the half-period path to the code pins.
   logic       search_request;
   logic [5:0] trial;
   logic [2:0] bit_index;
@@ -145,6 +153,21 @@ module radsync_logic (
   assign search_request = cal_request || cal_rose || (searching && lf != search_lf);
   assign trial          = search_lf ? code_50khz : code_1mhz;
   assign bit_index      = 3'(CHECK_WINDOW - 4'd1 - search_window);
+
+  // Check window's upper half
+  logic       check_upper;
+  logic [5:0] check_code;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      check_upper <= 1'b0;
+      check_code  <= '0;
+    end else begin
+      check_upper <= searching && search_window == CHECK_WINDOW && trial != 6'd63
+                     && window_open && period >= (last_period >> 1);
+      check_code  <= trial + 6'd1;
+    end
+  end
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -183,6 +206,10 @@ module radsync_logic (
           end else begin
             search_window <= search_window + 4'd1;
           end
+          if (search_window == CHECK_WINDOW && strobe && cmp && trial != 6'd63) begin
+            if (search_lf) code_50khz <= check_code;
+            else code_1mhz <= check_code;
+          end
         end
       end else if (search_request) begin
         cal_request <= 1'b1;
@@ -201,6 +228,6 @@ module radsync_logic (
     return next;
   endfunction
 
-  assign code = lf ? code_50khz : code_1mhz;
+  assign code = check_upper && lf == search_lf ? check_code : lf ? code_50khz : code_1mhz;
 
 endmodule

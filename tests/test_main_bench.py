@@ -26,7 +26,7 @@ def test_header_netlist_and_includes_are_read_in():
     assert lines[1:3] == [".include /h.spice", ".include /n.spice"]
     assert "$ROOT" not in deck
     assert ".subckt radsync_analog" in deck and ".subckt logic_if" in deck
-    assert "tran 50n 258u" in deck
+    assert "tran 50n 326u" in deck
 
 
 def test_codes_out_of_range_or_a_deck_without_codes_fail():

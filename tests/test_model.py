@@ -94,14 +94,19 @@ def test_reading_off_the_transfer_curve_fails():
         model.reading(linear(), 40e-3, 4)
 
 
-def test_search_ends_within_one_step_for_either_sign():
+def test_search_ends_within_half_a_step_for_either_sign():
     parameters = linear()
-    for offset in (3.3e-3, -3.3e-3, 0.05e-3, -0.05e-3, 6.0e-3, -6.0e-3):
+    half = parameters.dac_step[0] / 2
+    for offset in (3.35e-3, -3.35e-3, 3.25e-3, 0.05e-3, -0.05e-3, 0.15e-3, 6.0e-3, -6.0e-3):
         code, residual = model.search(parameters, offset, 0)
-        assert 0 <= residual <= parameters.dac_step[0] + 1e-12, offset
+        assert -half - 1e-12 <= residual <= half + 1e-12, offset
         assert (code > 32) == (offset > 0.1e-3) or abs(offset) < 0.3e-3
-    assert model.search(parameters, 3.3e-3, 0)[0] == 32 + 16
-    assert model.search(parameters, -3.3e-3, 0)[0] == 32 - 17
+    assert model.search(parameters, 3.35e-3, 0)[0] == 32 + 17
+    assert model.search(parameters, 3.25e-3, 0)[0] == 32 + 16
+    assert model.search(parameters, -3.35e-3, 0)[0] == 32 - 17
+    assert model.search(parameters, 0.05e-3, 0)[0] == 32
+    assert model.search(parameters, 0.15e-3, 0)[0] == 33
+    assert model.search(parameters, -0.15e-3, 0)[0] == 31
     assert model.search(parameters, 10e-3, 1)[0] == 63
     assert model.search(parameters, -10e-3, 1)[0] == 0
 
@@ -113,7 +118,9 @@ def test_comparator_offset_tips_the_decision_by_its_input_referred_value():
     assert model.comparator_decision(biased, -0.15e-3, 32, 0) == 0
     assert model.comparator_decision(linear(), 0.05e-3, 32, 0) == 1
     assert model.comparator_decision(linear(), -0.05e-3, 32, 0) == 0
-    assert model.residual_offset_bound(biased, 0) == pytest.approx(0.3e-3)
+    assert model.window_decision(biased, -0.05e-3, 0.04e-3, 0) == 1
+    assert model.window_decision(biased, -0.05e-3, 0.06e-3, 0) == 0
+    assert model.residual_offset_bound(biased, 0) == pytest.approx(0.2e-3)
     with pytest.raises(model.ModelError):
         model.dac_offset(biased, 64, 0)
 

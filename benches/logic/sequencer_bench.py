@@ -2,9 +2,10 @@
 
 The bench drives the carrier clock of the present range and plays the analog
 chain: a short moment after each strobe rises, cmp takes the model's comparator
-decision for the offset, the DUT's present code and its range, and holds it to the
-next strobe. Each search case is judged against the model's own search, and the
-reset test lists every output bit that is X or Z.
+decision for the offset, the mean DAC level of the codes that the DUT drove over
+the window's integration and its range, and holds it to the next strobe. Each
+search case is judged against the model's own search, and the reset test lists
+every output bit that is X or Z.
 """
 
 import os
@@ -36,6 +37,7 @@ class Analog:
         self.offset = 0.0
         self.switches = 0
         self.window_faults = []
+        self.window_codes = []
         self.forget_windows()
 
     def forget_windows(self):
@@ -71,13 +73,14 @@ class Analog:
         while True:
             await RisingEdge(self.dut.strobe)
             await Timer(COMPARATOR_NS, "ns")
-            code = self.code()
-            if code is None:
-                self.window_faults.append(("code unknown at a strobe", get_sim_time("ns")))
+            codes = self.window_codes
+            if not codes or None in codes:
+                self.window_faults.append(("code unknown in a window", get_sim_time("ns")))
                 self.dut.cmp.value = "x"
                 continue
             lf = int(self.dut.lf.value)
-            decision = model.comparator_decision(self.parameters, self.offset, code, lf)
+            level = sum(model.dac_offset(self.parameters, code, lf) for code in codes) / len(codes)
+            decision = model.window_decision(self.parameters, self.offset, level, lf)
             if self.unsettled:
                 decision = 1 - decision
             self.dut.cmp.value = decision
@@ -94,6 +97,10 @@ class Analog:
             strobe_now = int(self.dut.strobe.value)
             if integrating_now and not integrating:
                 start = (now, int(self.dut.lf.value), self.switches)
+                self.window_codes = []
+            # the code that the DAC holds until the next rising edge
+            if integrating_now:
+                self.window_codes.append(self.code())
             if strobe_now and not strobe:
                 whole = (start is not None and integrating and not integrating_now
                          and start[2] == self.switches
@@ -180,8 +187,8 @@ class Analog:
         residual = bound = None
 
         # An offset that the DAC can't reach, by this corner's step, ends at an end code.
-        lowest = model.dac_offset(self.parameters, 0, lf)
-        highest = model.dac_offset(self.parameters, 63, lf) + self.parameters.dac_step[lf]
+        lowest = model.dac_offset(self.parameters, 0, lf) - self.parameters.dac_step[lf] / 2
+        highest = model.dac_offset(self.parameters, 63, lf) + self.parameters.dac_step[lf] / 2
         if end_code is None and not lowest <= offset <= highest:
             end_code = 0 if offset < lowest else 63
         if end_code is not None:

@@ -61,7 +61,7 @@ The core is drawn by one klayout.db script, `layout/core.py`, which `make layout
 | commutator | 6.2 x 13.7 um | both halves of the quad mirrored about the park switch on the axis |
 | intcap | 337.8 x 289.8 um | both sides' C_int and trim units in one 4 x 6 common-centroid array, each n unit the p unit turned 180 degrees, in a ring of 24 dummies |
 
-Each drawn cell passes the kit's KLayout DRC deck and Magic's full rules, matches its schematic in LVS and is extracted for capacitance only. Its own configuration (`signoff/gm.toml`, `commutator.toml`, `intcap.toml`) holds one row on that cell alone: the DC ratio of Gm between the ranges (guards the R2 against R1 segmentation), the charge that the two virtual grounds take in a window with no signal, and the mismatch of the two sides' C_int. Every row of `signoff/radsyncdemod.toml` simulates these three cells from their extraction: Magic's netlist with each transistor's parallel fingers merged into one device and the dummies tied to a supply left out (`radsync/netlist.py`, run by `make extract`), as LVS merges them; the transconductor's 100 extracted transistors become its 28. Each cell's own configuration runs its row on Magic's netlist as it is. The design files hold the layout's segmentation exactly (every res_high_po unit carries its own contact resistance, and LVS merges series resistors without comparing their bodies).
+Each drawn cell passes the kit's KLayout DRC deck and Magic's full rules, matches its schematic in LVS and is extracted for capacitance only. Its own configuration (`signoff/gm.toml`, `commutator.toml`, `intcap.toml`) holds one row on that cell alone: the DC ratio of Gm between the ranges (guards the R2 against R1 segmentation), the charge that the two virtual grounds take in a window with no signal, and the mismatch of the two sides' C_int. Every row of `signoff/radsyncdemod.toml` simulates these three cells from their extraction: Magic's netlist with each transistor's parallel fingers merged into one device and the dummies tied to a supply left out (`radsync/netlist.py`, run by `make extract`), as LVS merges them; the transconductor's 104 extracted transistors become its 28. Each cell's own configuration runs its row on Magic's netlist as it is. The design files hold the layout's segmentation exactly (every res_high_po unit carries its own contact resistance, and LVS merges series resistors without comparing their bodies).
 
 ## Using it
 

@@ -40,7 +40,7 @@ The logic and the analog also share signals that stay inside the IP. They are li
 | strobe | logic | comparator | fires the comparator when an integration ends |
 | cmp | comparator | logic | high when vop - von is positive |
 | short | logic | transconductor | shorts inp to inn while a search runs |
-| code[5:0] | logic | DAC | offset code of the range that lf selects |
+| code[5:0] | logic | DAC | offset code of the range that lf selects, one higher in the second half of the check window's integration |
 
 ## Timing
 
@@ -103,7 +103,7 @@ The sign-off runs every transistor bench at the four corners below. Rows with sa
 
 Every whole-circuit bench drives the pins through a tetrapolar tissue-and-electrode model (`benches/fixtures/tissue.spice`). It has four electrodes of 200 Ohm in series with 20 kOhm in parallel with 20 nF, a 10 MOhm bias resistor from each sense pin to the input common mode, 2 pF on each pin, and a bench current source with 1 MOhm of output resistance and 10 pF of cable on each side. No bench loads vop and von outside the IP, so the sampling capacitance of an outside converter has not been simulated.
 
-The blocks' shortest benches were also run once outside CI, on the design of commit 0d0429c and partly again after the core was drawn, at four crossings that the specification's ranges allow (`doc/crossings.rst`). Two cases are open and stand on the pending list. At ff, 1.7 V and 70 C a device of the transconductor or the OTA leaves saturation by 15 mV when the input common mode is at 1.35 V. At ss, 1.7 V and 0 C with typical passives the bias start-up bench gives no 1% settling time after its 1 us supply ramp.
+The blocks' shortest benches were also run once outside CI, on the design of commit 0d0429c and partly again after the core was drawn and after the changes of the fourth design review, at four crossings that the specification's ranges allow (`doc/crossings.rst`). No case is open there. At ff, 1.7 V and 70 C the transconductor's input pair had left saturation by 15 mV at an input common mode of 1.35 V, because its drains sat at vxref while its sources followed the input. The CMFB now holds the transconductor's outputs 50 to 70 mV above vxref, and the headroom bench, which judges all three input common modes, gives at least 31.8 mV at the crossings. The start-up bench's missing settling time at ss, 1.7 V, 0 C with typical passives was the simulator's trapezoidal ringing in the bench's sense source, not the bias (`doc/failures.rst`).
 
 ## Conversion and trims
 
@@ -201,7 +201,7 @@ The bias feeds both the transconductor's tails, where its noise is chopped, and 
 | Conversion gain | G = (4/pi) Gm n / (fc C_int), and the reading of a sine through the transconductor's DC transfer i(v) | DC sweep of the transconductor with its outputs held at vxref; C_int of each code from an .ac of intcap |
 | Skew error of the in-phase reading | ((n + 1)/n) (1 - cos(2 pi fc delta)), equation 6(18) of *A modulator realised in NMOS technology for a BPSK demodulator* (master's thesis, 1988) | delay from clk to the commutation edges at each phase code, the 18 ns lead, and the transconductor's lag at 1 MHz |
 | Quadrature leakage | sin(2 pi fc delta) | as above |
-| Residual offset after the search | within one DAC step plus the comparator's offset over G | DAC span in both ranges; the comparator's offset bisection |
+| Residual offset after the search | within half a DAC step plus the comparator's offset over G, since the check window picks the nearer of two codes | DAC span in both ranges; the comparator's offset bisection |
 | Switch charge | 2 n edges a window, each leaving its differential charge on C_int | charge per edge from the commutator's block deck |
 | kT/C | sqrt(2kT/C_int + 2kT/C_cmfb) at the output, over G | C_int; the CMFB capacitors of the OTA (0.3 pF a side) |
 

@@ -21,7 +21,19 @@ The carrier clock sets the in-phase axis. Its rising edges must lead the carrier
 
 A reading is the difference between the held outputs of two windows, one excited and one not. The system either turns its excitation off for one window or reverses it, and in the second case the difference is twice the response. The offset left after trim (within 0.5 mV at the input, so within 20 mV at the output at 40 V/V) is the same in both windows and drops out of the difference. The gain bench takes each reading in both polarities of the excitation. The phase trial uses three windows and solves for the offset along with the two gains.
 
-The excitation switches at a carrier zero crossing between two windows. The benches switch it at the rising zero crossing that ends the previous window's integration, so that it is steady through the next window's dump and its whole integration. A reference resistor needs no settling, and its first window after a switch is already good. A tissue load needs one window for its membrane capacitance, so the main bench reads the second.
+The difference matters whenever the input's amplitude differs from the calibration's. A reading taken against zero keeps the offset, and the calibration on the reference takes it in as part of the gain. With 0.22 mV left after trim, a calibration at 15 mV and a tissue at 7.5 mV, the tissue would read about 1.5% off, and a 2 mV input about 10% off.
+
+The excitation switches at a carrier zero crossing between two windows. The benches switch it 1 us before a window's integration starts, so that it is steady through the window's dump and its whole integration. A reference resistor needs no settling, and its first window after a switch is already good. A tissue load needs one window for its membrane capacitance, so its excited reading is the second window after the switch.
+
+The main bench reads three set-ups in turn, each switched onto the pins by a relay in the dump after a hold. Each one is first read unexcited for one window.
+
+| Set-up | In phase at the pins | Windows (unexcited, settling, excited) |
+|---|---|---|
+| 250 Ohm reference | 15.0 mV | 1, 0, 1 |
+| tissue 1 (500 Ohm beside 500 Ohm and 3 nF) | 15.0 mV | 1, 1, 1 |
+| tissue 2 (300 Ohm beside 200 Ohm and 4 nF) | 7.3 mV | 1, 1, 1 |
+
+The calibration gain is the reference's difference of held outputs over its difference of in-phase amplitudes at the pins. Each tissue's reading is its own difference over that gain, and the main bench's reading error is the worse of the two tissues.
 
 For example, with 15 mV in phase at the pins and a gain of 40 V/V, the held output is 0.6 V above the offset, and 0.6 V below it when the excitation is reversed. The difference of 1.2 V over the 30 mV between the two inputs gives 40 V/V.
 
@@ -40,7 +52,7 @@ The search is run by the logic (`rtl/radsync_logic.sv`) on the delayed carrier c
 | done | 1 | 0 | high once a search has ended, low while one runs |
 | eoc | 1 | 0 | high for one period at the end of every whole window |
 
-A search runs in the range that lf selects when it starts. In its first window the logic asserts short, lowers done and sets that range's register to midscale. It then runs warm-up windows with no decision, so that the loops can settle. There are four when the search starts within four windows of reset, since the analog may still be coming up from power-up, and one for any later search. Six decision windows follow, one bit each from the MSB down. The comparator is strobed when each integration ends, and the logic reads cmp at the falling clock edge that ends the hold. A high cmp means the output is still positive and needs more code, so the trial bit stays. The next lower bit is then set for the next window's trial. The last window runs at the final code with the input still shorted. It is the check window, and the logic takes no decision in it. At the end of its hold short falls and done rises, and the window that starts there is an ordinary one with the input connected.
+A search runs in the range that lf selects when it starts. In its first window the logic asserts short, lowers done and sets that range's register to midscale. It then runs warm-up windows with no decision, so that the loops can settle. There are four when the search starts within four windows of reset, since the analog may still be coming up from power-up, and one for any later search. Six decision windows follow, one bit each from the MSB down. The comparator is strobed when each integration ends, and the logic reads cmp at the falling clock edge that ends the hold. A high cmp means the output is still positive and needs more code, so the trial bit stays. The next lower bit is then set for the next window's trial. The last window, the check window, still has the input shorted. It integrates the first half of its periods at the code found and the second half at the next code up, so its output is the mean of the outputs at the two codes. A high cmp at the end of its hold means that the offset lies above their midpoint, and the logic takes the next code up. Above code 62 the check window runs at code 63 alone. At the end of its hold short falls and done rises, and the window that starts there is an ordinary one with the input connected.
 
 A search from reset therefore takes 11 windows, and a later one takes 8.
 
@@ -55,7 +67,7 @@ The system runs both searches like this:
 
 done says that the last search has ended and that its range's code is in place, but not which range it was. eoc marks the end of every whole window, the search windows included. Those windows read the shorted input at a trial code, so the system ignores every reading while done is low.
 
-A successive approximation on signs leaves the offset within one DAC step (about 0.2 mV at the input) on one side of zero. In the clean-clone CI of commit 87ba69e the offset bench found 0.035 to 0.266 mV after trim, in the worse of the two ranges, over 20 mismatch samples at tt. That meets the 0.5 mV limit but not the 0.2 mV stretch bound. The untrimmed sigma was 0.18 mV.
+A successive approximation on signs alone leaves the offset within one DAC step (about 0.2 mV at the input) on one side of zero, and more where the DAC's mismatch widens the step at a carry. The check window's choice between the two nearest codes leaves at most half of the actual step on either side, plus the comparator's offset over the integrator's gain. In the clean-clone CI of commit 87ba69e, before the check window chose, the offset bench found 0.035 to 0.266 mV after trim, in the worse of the two ranges, over 20 mismatch samples at tt. That meets the 0.5 mV limit but not the 0.2 mV stretch bound. The untrimmed sigma was 0.18 mV.
 
 The logic handles the special cases as follows. The logic bench (`benches/logic/`) has cases for the first two and the fourth, and for a range switch during a search, in which it checks the new range's code. The rest is read from the RTL.
 
