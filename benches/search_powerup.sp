@@ -18,6 +18,16 @@ radsyncdemod search_powerup: the start-up offset search at 1 MHz from a dead sup
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vcm vcm 0 1.3
 
+* the system's fast settling of the input common mode
+* While vdd is down the short switch's PMOS clamps the pins one junction above it
+* (0.63 V), and through the fixture's 10 MOhm the pins then took about 220 us a time
+* constant to return, so the search ran at 0.69 to 1.03 V. The system shorts its bias
+* through 10 kOhm until it releases reset.
+Vsettle settle 0 pwl(0 1 2.25u 1 2.251u 0)
+Ssettle_p inp vcm settle 0 fastbias
+Ssettle_n inn vcm settle 0 fastbias
+.model fastbias sw vt=0.5 vh=0.1 ron=10k roff=1e12
+
 Xclock clk 0 carrier_clock freq=1e6 level={vdd}
 
 * controls: search at reset, 1 MHz range

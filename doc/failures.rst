@@ -360,3 +360,13 @@ Each failure met while designing, with its cause and its fix. The newest is last
    * - The first RTL of the check window missed setup by 0.39 ns in the flow.
      - The code's increment lay in the half-period path from search_lf to the code pins.
      - The next code is registered on rising edges, and the setup slack is 1.375 ns.
+   * - In the clean-clone CI of 7c6accb the search from a dead supply left 1.06 mV in its third
+       sample (at most 0.5 mV), at code 24 where the other two ended at 31.
+     - The bench's input common mode was not up. While vdd was down the short switch's PMOS
+       clamped the pins to 0.63 V, and through the fixture's 10 MOhm they came back with a
+       time constant of about 220 us, so the search ran at 0.69 to 1.03 V. The output at a
+       fixed code drifted by up to 18 mV a window, and one decision near zero went the wrong
+       way. The search of the same die with the transconductor's earlier CMFB had ended at
+       code 30 by the luck of that decision.
+     - The bench shorts the pins' bias to the input common mode through 10 kOhm until reset
+       is released, as a system must (``doc/trim.md``).

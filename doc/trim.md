@@ -58,7 +58,7 @@ A search from reset therefore takes 11 windows, and a later one takes 8.
 
 The system runs both searches like this:
 
-1. Bring up the supply and the input common mode (1.30 V), with the carrier clock at 1 MHz, lf low, cal high and the excitation off. rst_n need not wait for the bias. The search_powerup bench releases it 1.25 us after the supply ramp, before the bias has settled, and the warm-up windows cover the rest.
+1. Bring up the supply and the input common mode (1.30 V), with the carrier clock at 1 MHz, lf low, cal high and the excitation off. rst_n need not wait for the bias. The search_powerup bench releases it 1.25 us after the supply ramp, before the bias has settled, and the warm-up windows cover the rest. It must wait for the input common mode, though. While vdd is down the short switch's PMOS clamps the pins one junction above it (about 0.6 V), and a bias of 10 MOhm, as in the benches' fixture, then brings them back with a time constant of about 220 us. A search that starts on the way runs at a moving input common mode below its range and can end several codes off (1.06 mV in one sample). The system must therefore either settle the pins through a low resistance until it releases reset (the search_powerup bench shorts the bias through 10 kOhm) or wait about 1 ms.
 2. The first window starts on the first falling edge of the delayed clock after rst_n rises. The logic sees cal high there and starts the 1 MHz search in that window. done rises 11 windows (187 us) later.
 3. Lower cal. It must be seen low at one falling clock edge before a new rise counts.
 4. Switch the carrier clock to 50 kHz and raise lf together. The offset bench does both while the clock is low. The window in progress is cut short and gives no eoc, and the first 50 kHz window starts one clock period later.
