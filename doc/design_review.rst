@@ -391,6 +391,11 @@ RV11 came with the behavioural model.
        38.9 minutes (264.5 CPU-minutes): within the ceiling, over the aim.
        The same benches ran faster than in the CI of 7cb93f6, so the
        difference is the machine's speed or load, and the row stays open.
+       The CI of 221b6c2, with the fourth round's changes (four more main
+       windows, one more gain run in each quadrature search, four nominal
+       comparator runs, and one gain run fewer where the trim keeps code 4),
+       took 36.0 minutes (250.5 CPU-minutes, 336.3 run-minutes). The row
+       stays open.
      - CI prints each bench's run time; ``signoff/pending`` row
        ``cpu_budget``
 
@@ -479,7 +484,8 @@ residual offset, and the gain trim's wiring.
      - The quadrature bench reads the gain at the middle code first and searches at the
        code that it picks, through the same function as the main bench. At tt it picks
        code 4 and reads 0.569% (the same codes as before); one more run of about 50 CPU-s a
-       corner at tt (325 CPU-s for the bench at tt).
+       corner at tt (325 CPU-s for the bench at tt). In the CI of 221b6c2 the bench
+       read 0.11% to 0.63% (tt) at the codes that it picked.
      - row ``quadrature`` at every corner
    * - RV19
      - The comparator took 1.9 uA at ff when strobed every 1 us, over the plan's 1 uA
@@ -504,7 +510,9 @@ residual offset, and the gain trim's wiring.
        window, and its rows judge the worse tissue. Four windows more (19 against 15, 326
        against 258 us); the main deck took 6.2 minutes at tt against 5.0 in the CI of
        0cc4e2f. At tt (2026-12-25, before the CMFB change) the unexcited windows held
-       204 uV of input-referred offset, and the tissues read 0.010% and 0.127% off.
+       204 uV of input-referred offset, and the tissues read 0.010% and 0.127% off. In the CI of 221b6c2 the
+       unexcited windows held 3 to 6 uV, and the worse tissue, always the second,
+       read 0.215% (tt) to 0.488% (ss_hot) off.
      - rows ``main_function_typical`` and ``main_function``; ``tests/test_main_post.py``
        (an offset that must drop out, the worse tissue picked in both orders, a missing
        window that must fail)

@@ -14,40 +14,42 @@ radsyncdemod is a synchronous-detection bioimpedance read-out IP in SKY130 (sky1
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 87ba69e (2026-12-25) with the kit's corners and, where a row has samples, its fixed-seed mismatch at tt. In every row the core (gm, commutator, intcap) is simulated from its capacitance-only extraction and the other blocks from their schematics with estimated wire loads. `signoff/pending` lists everything not yet met or built, with its reason.
+Every figure below comes from the clean-clone `.ci/run` of commit 221b6c2 (2026-12-25) with the kit's corners and, where a row has samples, its fixed-seed mismatch at tt. In every row the core (gm, commutator, intcap) is simulated from its capacitance-only extraction and the other blocks from their schematics with estimated wire loads. `signoff/pending` lists everything not yet met or built, with its reason.
 
 | Row | Limit | Measured (worst corner or sample) | Status |
 |---|---|---|---|
-| Conversion gain, 1 MHz, gain code trimmed | 32 to 48 V/V | 38.75 (ff_cold) to 41.21 | met |
-| Conversion gain, 50 kHz, same code | 32 to 48 V/V | 38.70 to 41.38 (ss_cold) | met |
-| Range ratio, every corner | 0.985 to 1.0149 | 0.9988 to 1.0072 (ss_hot) | met |
-| Range ratio, tt | 0.995 to 1.005 | 0.9989 | met |
-| Quadrature response at 1 MHz after phase trim | at most 2% | 0.05 to 0.59% (ss_hot) | met |
-| Offset after the start-up search, 20 samples, both ranges | at most 0.5 mV | 0.035 to 0.266 mV; untrimmed sigma 0.18 mV | met (stretch 0.2 mV missed) |
-| Input-referred noise | at most 15 uV | 10.75 to 14.23 uV (ss_hot) | met |
-| Supply current, tt | at most 170 uA | 93.8 uA | met |
-| Comparator offset sigma, 20 samples | at most 3 mV | 2.09 mV | met |
+| Conversion gain, 1 MHz, gain code trimmed | 32 to 48 V/V | 39.53 to 41.89 (ff_cold) | met |
+| Conversion gain, 50 kHz, same code | 32 to 48 V/V | 39.46 to 41.83 (ff_cold) | met |
+| Range ratio, every corner | 0.985 to 1.0149 | 0.9984 to 1.0048 (ss_hot) | met |
+| Range ratio, tt | 0.995 to 1.005 | 0.9984 | met |
+| Quadrature response at 1 MHz after phase trim | at most 2% | 0.11 to 0.63% (tt) | met |
+| Offset after the start-up search, 20 samples, both ranges | at most 0.5 mV | 0.005 to 0.153 mV; untrimmed mean -0.094 mV, sigma 0.171 mV | met (stretch 0.2 mV met) |
+| Input-referred noise | at most 15 uV | 10.75 to 13.96 uV (ss_hot) | met |
+| Supply current, tt | at most 170 uA | 94.0 uA | met |
+| Comparator offset sigma, 20 samples | at most 3 mV | 1.11 mV | met |
 | Offset-trim DAC span, input-referred | at least 5 mV | 5.54 (ff_cold) to 7.00 mV | met |
-| Reading error of the tissue model, tt | at most 3% | 0.006% | met |
-| Reading error of the tissue model, every corner | at most 10% | 0.001 to 0.043% (ss_hot) | met |
-| OTA differential phase margin | at least 60 deg | 85.5 deg (ss_cold) | met |
-| OTA CMFB phase margin | at least 45 deg | 88.7 deg (ff_cold) | met |
-| gm CMFB phase margin | at least 45 deg | 86.4 deg (ff_cold) | met |
+| Reading error of two tissue models (15.0 and 7.2 mV in phase), tt | at most 3% | 0.215% | met |
+| Reading error of two tissue models, every corner | at most 10% | 0.215 to 0.488% (ss_hot) | met |
+| OTA differential phase margin | at least 60 deg | 85.3 deg (ss_cold) | met |
+| OTA CMFB phase margin | at least 45 deg | 88.6 deg (ff_cold) | met |
+| gm CMFB phase margin | at least 45 deg | 86.0 deg (ff_cold) | met |
 | Bias start-up from a dead supply | at most 20 us | 4.23 us (ff_cold) | met |
+| Headroom of the transconductor and OTA, input common mode 1.25, 1.30 and 1.35 V | at least 0 mV | 62.8 mV (ss_hot) | met |
 | Logic bench around the model: failed search cases, unknowns after reset | 0, 0 | 0 of 41, 0 | met |
 | Range switch to a settled output (stretch) | at most 2 windows | 1 | met |
-| Project row: offset after a search from a dead supply, 3 samples | at most 0.5 mV | 0.053 to 0.184 mV | met |
-| Drawn cells, own rows: gm's DC range ratio of Gm; commutator's window charge difference; intcap's C_int mismatch | 4.95 to 5.10; ±2 fC; ±0.5% | 5.008 to 5.067; 0.08 to 0.09 fC; -0.0008% | met, on Magic's extraction |
-| Model against transistors, 1 MHz gain | at most 2% | 0.06 (ff_cold) to 1.49% (ss_hot) | met (model and extracted core) |
-| Nonlinearity from 1 to 20 mV | at most 0.5% of full scale | 0.0008 to 0.0035% (ss_hot) | met (model) |
+| Project row: offset after a search from a dead supply, 3 samples | at most 0.5 mV | 0.020 to 0.044 mV | met |
+| Project row: comparator current at one strobe a window | at most 1 uA | 0.048 to 0.114 uA (ff_cold) | met |
+| Drawn cells, own rows: gm's DC range ratio of Gm; commutator's window charge difference; intcap's C_int mismatch and step of each gain code | 4.95 to 5.10; ±2 fC; ±0.5%; ±5% | 5.008 to 5.067; 0.08 to 0.09 fC; -0.0008%; -1.81 to -2.21% | met, on Magic's extraction |
+| Model against transistors, 1 MHz gain | at most 2% | 0.02 (tt) to 0.36% (ss_cold) | met (model and extracted core) |
+| Nonlinearity from 1 to 20 mV | at most 0.5% of full scale | 0.0008 to 0.0034% (ss_hot) | met (model) |
 | Published skew errors at 4 MHz, n = 8 | 0.035 and 0.14, within 15%; lower at 3 MHz | 0.0353 and 0.139; 3 MHz over 4 MHz 0.57 | met (model) |
-| Routed logic: setup slack (slow), hold slack (fast), routing violations | at least 0, at least 0, 0 | 3.03 ns, 0.091 ns, 0 | met |
+| Routed logic: setup slack (slow), hold slack (fast), routing violations | at least 0, at least 0, 0 | 1.38 ns, 0.092 ns, 0 | met |
 
-That run ended SIGNOFF PASS for every configuration: all 27 rows of `signoff/radsyncdemod.toml` and its three faults, and the three drawn cells and the operating-point configuration with the layout fault. Its transistor figures are those of the CI of 7cb93f6 to the last digit (same design and benches, fixed seeds). It took 38.9 minutes on 8 cores with 12 runs at a time, under the 40-minute ceiling but over the 30-minute aim (`signoff/pending`, `cpu_budget`). No cost lever changed since the 44.6-minute CI of 7cb93f6 and this run added the model bench, its fault and the flow, so the shorter time is this machine's speed or load on the day, not a fix: 264.5 CPU-minutes, and 360 minutes of run time summed over the benches' runs (offset 209.5, main 58.0, quadrature 31.1, gain 16.1, search_powerup 15.8, model 15.5, flow 2.3). CI prints each bench's run time after each run. The routed logic has 325 cells (99 of them taps) on 7137 um2 of core and draws 14.6 uW at the 1 MHz carrier by the flow's power report.
+That run ended SIGNOFF PASS for every configuration: all 28 rows of `signoff/radsyncdemod.toml` and its three faults, and the three drawn cells and the operating-point configuration with the two faults of intcap. It took 36.0 minutes on 8 cores with 12 runs at a time, under the 40-minute ceiling but over the 30-minute aim (`signoff/pending`, `cpu_budget`): 250.5 CPU-minutes, and 336.3 minutes of run time summed over the benches' runs (offset 197.6, main 49.9, quadrature 38.3, gain 14.3, search_powerup 11.7, model 10.8, comparator 4.0, flow 2.8). CI prints each bench's run time after each run, and the offset bench's mean and sigma before and after trim. The routed logic has 473 cells on 9328 um2 of core and draws 18.3 uW at the 1 MHz carrier by the flow's power report.
 
 ![Integrator outputs, pins and timing of three windows of the main bench at tt](doc/main_tt.png)
 
-The plot is of the main bench at tt in the clean-clone CI of 0d0429c, before the core was drawn (lead 18 ns): the last window of the start-up search, the calibration window and the first tissue window. Each window dumps for half a period, integrates for 16 periods and holds for half a period; the strobe rises when integration ends and stays up through the dump, and the search reads the comparator in between.
+The plot is of the main bench at tt in the clean-clone CI of 221b6c2 (lead 18 ns): the reference resistor unexcited for one window and then excited, and the first tissue's unexcited window. Each window dumps for half a period, integrates for 16 periods and holds for half a period; the strobe rises when integration ends and stays up through the dump, and the search reads the comparator in between.
 
 ## Layout
 
@@ -61,13 +63,13 @@ The core is drawn by one klayout.db script, `layout/core.py`, which `make layout
 | commutator | 6.2 x 13.7 um | both halves of the quad mirrored about the park switch on the axis |
 | intcap | 337.8 x 289.8 um | both sides' C_int and trim units in one 4 x 6 common-centroid array, each n unit the p unit turned 180 degrees, in a ring of 24 dummies |
 
-Each drawn cell passes the kit's KLayout DRC deck and Magic's full rules, matches its schematic in LVS and is extracted for capacitance only. Its own configuration (`signoff/gm.toml`, `commutator.toml`, `intcap.toml`) holds one row on that cell alone: the DC ratio of Gm between the ranges (guards the R2 against R1 segmentation), the charge that the two virtual grounds take in a window with no signal, and the mismatch of the two sides' C_int. Every row of `signoff/radsyncdemod.toml` simulates these three cells from their extraction: Magic's netlist with each transistor's parallel fingers merged into one device and the dummies tied to a supply left out (`radsync/netlist.py`, run by `make extract`), as LVS merges them; the transconductor's 104 extracted transistors become its 28. Each cell's own configuration runs its row on Magic's netlist as it is. The design files hold the layout's segmentation exactly (every res_high_po unit carries its own contact resistance, and LVS merges series resistors without comparing their bodies).
+Each drawn cell passes the kit's KLayout DRC deck and Magic's full rules, matches its schematic in LVS and is extracted for capacitance only. Its own configuration (`signoff/gm.toml`, `commutator.toml`, `intcap.toml`) holds its rows on that cell alone: the DC ratio of Gm between the ranges (guards the R2 against R1 segmentation), the charge that the two virtual grounds take in a window with no signal, and the mismatch of the two sides' C_int with the step of each gain code against the step that the gain trim assumes. Every row of `signoff/radsyncdemod.toml` simulates these three cells from their extraction: Magic's netlist with each transistor's parallel fingers merged into one device and the dummies tied to a supply left out (`radsync/netlist.py`, run by `make extract`), as LVS merges them; the transconductor's 104 extracted transistors become its 28. Each cell's own configuration runs its row on Magic's netlist as it is. The design files hold the layout's segmentation exactly (every res_high_po unit carries its own contact resistance, and LVS merges series resistors without comparing their bodies).
 
 ## Using it
 
 Two commands set up and run everything on a fresh machine of this project's kind (ngspice, Icarus Verilog, Magic, Netgen, KLayout and the sky130A kit installed). Each installs the Python packages it imports.
 
-    make main     # reads the tissue model at the typical corner and plots the integrator outputs (build/main_tt.png)
+    make main     # reads the tissue models at the typical corner and plots the integrator outputs (build/main_tt.png)
     make test     # the project's own tests (pytest)
 
 `make signoff` runs the whole sign-off, which CI also runs through `.ci/run`. `make sweeps` runs the model bench at every corner and the noise bench at tt, and writes the model's full linearity and phase sweeps to `doc/records/` and the datasheet's plots to `doc/plots/`. `make flow` hardens the logic alone.
@@ -90,9 +92,9 @@ The project needs `signoff`, the sign-off tool of this workplace, which judges t
 | vop, von | output | integrator outputs; sample vop - von during the hold |
 | eoc, done | output | end of each window; end of the offset search |
 
-C_int is 16.1 pF per side at the middle gain code, where the specification says about 14 pF. The conversion gain of about 40 V/V is (4/pi) Gm n / (fc C_int), so 14 pF would need Gm of 27.5 uS instead of 31.8 uS. The tail, load and DAC noise reach the input through 1/Gm, which would grow by 15%, and the noise row (at most 15 uV), at 14.23 uV at ss_hot in the CI of 7cb93f6, would come near 16 uV. The integrator therefore keeps 16.1 pF.
+C_int is 16.1 pF per side at the middle gain code, where the specification says about 14 pF. The conversion gain of about 40 V/V is (4/pi) Gm n / (fc C_int), so 14 pF would need Gm of 27.5 uS instead of 31.8 uS. The tail, load and DAC noise reach the input through 1/Gm, which would grow by 15%, and the noise row (at most 15 uV), at 13.96 uV at ss_hot in the CI of 221b6c2, would come near 16 uV. The integrator therefore keeps 16.1 pF.
 
-A reading is n + 1 carrier periods: half a period of dump, n periods of integration starting on a commutation edge, and half a period of hold, during which the comparator strobes and an outside converter samples the output. The trim procedure runs offset first (the logic's search, in each range), then one gain code from a 1 MHz reading of a reference resistor for both ranges, then the phase code by signed bisection on a quadrature input at 1 MHz. The main bench runs this procedure at each corner before it reads the tissue model (`benches/main.py`): the logic's search at reset, the gain code from one reading at the middle code, and the phase bisection at that gain code.
+A reading is n + 1 carrier periods: half a period of dump, n periods of integration starting on a commutation edge, and half a period of hold, during which the comparator strobes and an outside converter samples the output. The trim procedure runs offset first (the logic's search, in each range), then one gain code from a 1 MHz reading of a reference resistor for both ranges, then the phase code by signed bisection on a quadrature input at 1 MHz. The main bench runs this procedure at each corner before it reads two tissue models (`benches/main.py`): the logic's search at reset, the gain code from one reading at the middle code, and the phase bisection at that gain code. A reading is the difference between an excited window and an unexcited one, so the offset left after the search drops out whatever the input's amplitude (`doc/trim.md`).
 
 ## How the benches run
 
@@ -105,13 +107,13 @@ The behavioural model (`radsync/model.py`) takes its parameters from block decks
 - The gain and phase trials read from the first window after the operating point, which reads within 0.04% of the next ones.
 - The gain bench steps at most 1/80 of a period: with 50 ns steps (20 a period at 1 MHz) the trapezoidal rule integrated the commutated current 0.7% short.
 
-No bench forces small steps at the clock edges any more. Each phase enable changes half a period away from the edges that it gates, so a long step cannot make an enable race its clock, and the comparator regenerates over about 3 ns, longer than the steps that ngspice takes there (`doc/failures.rst`).
+No bench forces small steps at the clock edges any more. Each phase enable changes half a period away from the edges that it gates, so a long step cannot make an enable race its clock, and the comparator regenerates over about 4 ns, longer than the steps that ngspice takes there (`doc/failures.rst`).
 
 Every ngspice run is one thread and solves its matrix with KLU (set for all runs in `signoff/radsyncdemod.toml`), except the noise deck, since ngspice has no noise analysis on KLU. How many runs go side by side is measured on the machine just before the sign-off (`radsync/jobs.py`, through `make jobs`): a 16 us cut of the main deck runs four copies at a time and then one on every core, and every core is used where that does at least 1.15 times the work of four, else four. A whole-circuit transient evaluates about 620 kit transistors at each Newton iteration and is bound by memory, and machines differ: on one, eight side by side each ran 5.7 times slower than four; on this session's machine eight ran 2 to 38% slower than four, so eight finished up to twice the work. CI starts half as many runs again as that count, because the sign-off starts the benches in the order of the locked rows and the main bench, the longest run a corner, would otherwise start last. Only the wall time depends on the count: each run has one thread and fixed seeds.
 
 Every whole-circuit bench checks its run against the sequencer's schedule before it reads anything: each window must last n periods and hold n edges of each phase in turn, windows must follow each other every n + 1 periods, and no phase may switch outside a window. A run that fails this check gives no figure.
 
-The sign-off also plants each `[[fault]]` of the configuration in a copy of the project and reruns the row that must catch it. There are four. `tests/faults/ota_cascode_length.patch` types the OTA's output cascodes with L = 5 um for 0.5 um, and the differential phase margin falls to 54.1 deg at ff_cold against its 60 deg limit (54.1 to 62.6 deg over the four corners, two below, in the CI of 87ba69e). `tests/faults/intcap_trim_track.patch` puts trim bit 0's top-plate stub on the main array's bus track in `layout/core.py`, which joins the bit's trim node to the virtual ground; the intcap configuration's LVS must fail. `tests/faults/ota_load_return.patch` returns one OTA load capacitor to the virtual ground instead of vss, which the model does not carry, so the model bench's transistor reading falls below the model by 6.0 to 7.5% at the four corners (CI of 87ba69e). `tests/faults/logic_cmp_rising_edge.patch` retimes cmp on the rising clock edge, before the comparator has decided, and the logic bench's search cases fail.
+The sign-off also plants each `[[fault]]` of the configuration in a copy of the project and reruns the row that must catch it. There are five, and the figures are those of the CI of 221b6c2. `tests/faults/ota_cascode_length.patch` types the OTA's output cascodes with L = 5 um for 0.5 um, and the differential phase margin falls to 54.3 deg at ff_cold against its 60 deg limit (54.3 to 61.8 deg over the four corners, two below). `tests/faults/intcap_trim_track.patch` puts trim bit 0's top-plate stub on the main array's bus track in `layout/core.py`, which joins the bit's trim node to the virtual ground; the intcap configuration's LVS must fail. `tests/faults/intcap_trim_bits_exchanged.patch` exchanges gain-trim bits 1 and 0 in the schematic and the layout alike, which LVS passes, and the intcap row on each code's C_int step fails at -202%. `tests/faults/ota_load_return.patch` returns one OTA load capacitor to the virtual ground instead of vss, which the model does not carry, so the model bench's transistor reading falls below the model by 5.9 to 6.4% at the four corners. `tests/faults/logic_cmp_rising_edge.patch` retimes cmp on the rising clock edge, before the comparator has decided, and 34 of the logic bench's 41 cases fail.
 
 Transients start from the operating point. Noise comes from two `.noise` runs (commutator held in phase 1, and the dump state) and is an estimate, since ngspice has no periodic noise analysis; `radsync/noise.py` gives the method.
 

@@ -74,7 +74,7 @@ The rising edges of clk must lead the carrier's rising zero crossings at the pin
 
 ### lf and cal
 
-The logic samples lf and cal on the falling edges of clkd, which follow those of clk by the delay of the phase-trim line. The system should change them away from these edges. Shortly after a rising edge of clk is a good place, about half a period from the next sampling edge. The logic bench changes them 1 ns after a rising edge of its (already delayed) clock, and the offset bench changes lf while the clock is low. The flow's constraints take them as changing within 4 ns after a rising edge, and the routed logic meets those with 3.03 ns of setup slack at the slow corner and 0.091 ns of hold slack at the fast one (CI of 87ba69e), so any time in the first 4 ns after a rising edge of clkd is safe.
+The logic samples lf and cal on the falling edges of clkd, which follow those of clk by the delay of the phase-trim line. The system should change them away from these edges. Shortly after a rising edge of clk is a good place, about half a period from the next sampling edge. The logic bench changes them 1 ns after a rising edge of its (already delayed) clock, and the offset bench changes lf while the clock is low. The flow's constraints take them as changing within 4 ns after a rising edge, and the routed logic meets those with 1.38 ns of setup slack at the slow corner and 0.092 ns of hold slack at the fast one (CI of 221b6c2), so any time in the first 4 ns after a rising edge of clkd is safe.
 
 lf acts on the analog at once. It switches R2 into the transconductor's degeneration, scales the DAC's full scale by a fifth and selects the other code register. The logic sees the change at the next falling edge of clkd. If that edge falls inside a window, the window is cut short and the first window of the new range starts one clock period later. The system must change the carrier clock's frequency together with lf.
 
@@ -121,73 +121,77 @@ The specification asks for about 14 pF of C_int. At 40 V/V that would need Gm of
 
 ## Results
 
-Every figure in this table comes from the clean-clone CI run of commit 87ba69e (2026-12-25), which ended SIGNOFF PASS. Its transistor figures are the same to the last digit as those of the CI of 7cb93f6, since the design and the benches are the same and every run has fixed seeds. In that run the core (gm, commutator and intcap) was simulated from its capacitance-only extraction, with parallel fingers merged, and the other blocks from their schematics with estimated wire loads. That is "extracted core" in the Source column. The comparator's bench holds the comparator alone, which is a schematic. Where a row holds at every corner, the Measured column gives the range over the four corners, and the Corner column names the worst corner. The model's tables and plots below come from `make sweeps` at commit 190ddc6, which runs the same model bench and gives the same figures.
+Every figure in this table comes from the clean-clone CI run of commit 221b6c2 (2026-12-25), which ended SIGNOFF PASS. In that run the core (gm, commutator and intcap) was simulated from its capacitance-only extraction, with parallel fingers merged, and the other blocks from their schematics with estimated wire loads. That is "extracted core" in the Source column. The comparator's bench holds the comparator alone, which is a schematic. Where a row holds at every corner, the Measured column gives the range over the four corners, and the Corner column names the worst corner. The model's tables and plots below come from `make sweeps` at commit 77bdf01, which runs the same model bench on the same design and gives the same figures.
 
 | Row | Limit | Measured | Corner | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain, 1 MHz, after trim (`gain_1mhz`) | 32 to 48 V/V | 38.75 to 41.21 V/V | ff_cold worst, every corner | extracted core | CI of 87ba69e | met |
-| Conversion gain, 1 MHz, at gain code 4 before trim (`gain.gain_untrimmed_1mhz`) | printed, no limit | 29.87 (ss_hot) to 52.48 V/V (ff_cold), 39.57 at tt; codes picked 2 to 7 | every corner | extracted core | CI of 87ba69e | printed |
-| Conversion gain, 50 kHz, same code (`gain_50khz`) | 32 to 48 V/V | 38.70 to 41.38 V/V | ss_cold worst, every corner | extracted core | CI of 87ba69e | met |
-| Range ratio (`range_ratio`) | 0.985 to 1.0149 | 0.9988 to 1.0072 | ss_hot worst, every corner | extracted core | CI of 87ba69e | met |
-| Range ratio, typical (`range_ratio_typical`) | 0.995 to 1.005 | 0.9989 | tt | extracted core | CI of 87ba69e | met |
-| Quadrature response at 1 MHz after phase trim (`quadrature`) | at most 2% | 0.05 to 0.59% | ss_hot worst, every corner | extracted core | CI of 87ba69e | met |
-| Offset after the search, worse range (`offset_trimmed`) | at most 500 uV | 35 to 266 uV | tt, 20 samples | extracted core | CI of 87ba69e | met |
-| Input-referred noise of one 1 MHz reading, estimated from .noise (`noise`) | at most 15 uV | 10.75 to 14.23 uV | ss_hot worst, every corner | extracted core | CI of 87ba69e | met |
-| Supply current, 1 MHz (`supply_current`) | at most 170 uA | 93.8 uA | tt | extracted core | CI of 87ba69e | met |
-| Comparator offset sigma (`comparator_offset_sigma`) | at most 3 mV | 2.09 mV | tt, 20 samples | schematic | CI of 87ba69e | met |
-| Offset DAC span, input-referred (`dac_span`) | at least 5 mV | 5.54 to 7.00 mV | ff_cold worst, every corner | extracted core | CI of 87ba69e | met |
-| Reading error of the tissue model, typical (`main_function_typical`) | at most 3% | 0.006% | tt | extracted core | CI of 87ba69e | met |
-| Reading error of the tissue model (`main_function`) | at most 10% | 0.001 to 0.043% | ss_hot worst, every corner | extracted core | CI of 87ba69e | met |
-| OTA differential phase margin (`ota_phase_margin`) | at least 60 deg | 85.5 deg | ss_cold worst, every corner | extracted core | CI of 87ba69e | met |
-| OTA CMFB phase margin (`ota_cmfb_phase_margin`) | at least 45 deg | 88.7 deg | ff_cold worst, every corner | extracted core | CI of 87ba69e | met |
-| gm CMFB phase margin, worse state (`gm_cmfb_phase_margin`) | at least 45 deg | 86.4 deg | ff_cold worst, every corner | extracted core | CI of 87ba69e | met |
-| Bias start-up from a dead supply (`bias_startup`) | at most 20 us | 4.23 us | ff_cold worst, every corner | extracted core | CI of 87ba69e | met |
-| Nonlinearity from 1 to 20 mV (`nonlinearity`) | at most 0.5% of full scale | 0.0008 to 0.0035% | ss_hot worst, every corner | model | CI of 87ba69e | met |
-| Model against transistors, 1 MHz gain (`model_agreement`) | at most 2% | 0.06 to 1.49% | ss_hot worst, every corner | model and extracted core | CI of 87ba69e | met |
-| Published error at 4 MHz, 10 ns, n = 8 (`model_error_4mhz_10ns`) | 0.02975 to 0.04025 | 0.03534 | no corner | model | CI of 87ba69e | met |
-| Published error at 4 MHz, 20 ns, n = 8 (`model_error_4mhz_20ns`) | 0.119 to 0.161 | 0.1392 | no corner | model | CI of 87ba69e | met |
-| Error at 3 MHz over error at 4 MHz (`model_lower_at_3mhz`) | at most 0.99 | 0.568 | no corner | model | CI of 87ba69e | met |
-| Offset search, failed cases of either sign (`logic_bench`) | 0 | 0 of 41 | no corner | RTL in Icarus through cocotb, with the model of tt | CI of 87ba69e | met |
-| Unknown outputs after reset (`logic_reset`) | 0 | 0 | no corner | RTL in Icarus through cocotb | CI of 87ba69e | met |
-| Setup slack of the routed logic (`logic_setup_slack`) | at least 0 ns | 3.03 ns at a 20 ns clock | the flow's slow corner, 5% derate | routed logic | CI of 87ba69e | met |
-| Hold slack of the routed logic (`logic_hold_slack`) | at least 0 ns | 0.091 ns | the flow's fast corner, 5% derate | routed logic | CI of 87ba69e | met |
-| Routing violations (`logic_route`) | 0 | 0 | no corner | routed logic | CI of 87ba69e | met |
-| Windows to a settled output after a range switch, stretch (`range_switch`) | at most 2 | 1 | tt | extracted core | CI of 87ba69e | met |
-| Offset after the search, stretch (`offset_trimmed_stretch`) | at most 200 uV | 35 to 266 uV | tt, 20 samples | extracted core | CI of 87ba69e | missed |
-| Offset before trim, sigma (`offset_untrimmed_sigma`) | printed, no limit | 0.18 mV | tt, 20 samples | extracted core | CI of 87ba69e | printed |
-| Offset after a search from a dead supply, project row (`search_from_discharged_cmfb`) | at most 500 uV | 53 to 184 uV | tt, 3 samples | extracted core | CI of 87ba69e | met |
+| Conversion gain, 1 MHz, after trim (`gain_1mhz`) | 32 to 48 V/V | 39.53 to 41.89 V/V | ff_cold worst, every corner | extracted core | CI of 221b6c2 | met |
+| Conversion gain, 1 MHz, at gain code 4 before trim (`gain.gain_untrimmed_1mhz`) | printed, no limit | 30.13 (ss_hot) to 51.82 V/V (ff_cold), 39.53 at tt; codes picked 2 to 6 | every corner | extracted core | CI of 221b6c2 | printed |
+| Conversion gain, 50 kHz, same code (`gain_50khz`) | 32 to 48 V/V | 39.46 to 41.83 V/V | ff_cold worst, every corner | extracted core | CI of 221b6c2 | met |
+| Range ratio (`range_ratio`) | 0.985 to 1.0149 | 0.9984 to 1.0048 | ss_hot worst, every corner | extracted core | CI of 221b6c2 | met |
+| Range ratio, typical (`range_ratio_typical`) | 0.995 to 1.005 | 0.9984 | tt | extracted core | CI of 221b6c2 | met |
+| Quadrature response at 1 MHz after phase trim (`quadrature`) | at most 2% | 0.11 to 0.63% | tt worst, every corner | extracted core | CI of 221b6c2 | met |
+| Offset after the search, worse range (`offset_trimmed`) | at most 500 uV | 4.9 to 153 uV | tt, 20 samples | extracted core | CI of 221b6c2 | met |
+| Input-referred noise of one 1 MHz reading, estimated from .noise (`noise`) | at most 15 uV | 10.75 to 13.96 uV | ss_hot worst, every corner | extracted core | CI of 221b6c2 | met |
+| Supply current, 1 MHz (`supply_current`) | at most 170 uA | 94.0 uA | tt | extracted core | CI of 221b6c2 | met |
+| Comparator offset sigma (`comparator_offset_sigma`) | at most 3 mV | 1.11 mV | tt, 20 samples | schematic | CI of 221b6c2 | met |
+| Offset DAC span, input-referred (`dac_span`) | at least 5 mV | 5.54 to 7.00 mV | ff_cold worst, every corner | extracted core | CI of 221b6c2 | met |
+| Reading error of two tissue models, typical (`main_function_typical`) | at most 3% | 0.215% | tt | extracted core | CI of 221b6c2 | met |
+| Reading error of two tissue models (`main_function`) | at most 10% | 0.215 to 0.488% | ss_hot worst, every corner | extracted core | CI of 221b6c2 | met |
+| OTA differential phase margin (`ota_phase_margin`) | at least 60 deg | 85.3 deg | ss_cold worst, every corner | extracted core | CI of 221b6c2 | met |
+| OTA CMFB phase margin (`ota_cmfb_phase_margin`) | at least 45 deg | 88.6 deg | ff_cold worst, every corner | extracted core | CI of 221b6c2 | met |
+| gm CMFB phase margin, worse state (`gm_cmfb_phase_margin`) | at least 45 deg | 86.0 deg | ff_cold worst, every corner | extracted core | CI of 221b6c2 | met |
+| Bias start-up from a dead supply (`bias_startup`) | at most 20 us | 4.23 us | ff_cold worst, every corner | extracted core | CI of 221b6c2 | met |
+| Nonlinearity from 1 to 20 mV (`nonlinearity`) | at most 0.5% of full scale | 0.0008 to 0.0034% | ss_hot worst, every corner | model | CI of 221b6c2 | met |
+| Model against transistors, 1 MHz gain (`model_agreement`) | at most 2% | 0.02 to 0.36% | ss_cold worst, every corner | model and extracted core | CI of 221b6c2 | met |
+| Published error at 4 MHz, 10 ns, n = 8 (`model_error_4mhz_10ns`) | 0.02975 to 0.04025 | 0.03534 | no corner | model | CI of 221b6c2 | met |
+| Published error at 4 MHz, 20 ns, n = 8 (`model_error_4mhz_20ns`) | 0.119 to 0.161 | 0.1392 | no corner | model | CI of 221b6c2 | met |
+| Error at 3 MHz over error at 4 MHz (`model_lower_at_3mhz`) | at most 0.99 | 0.568 | no corner | model | CI of 221b6c2 | met |
+| Offset search, failed cases of either sign (`logic_bench`) | 0 | 0 of 41 | no corner | RTL in Icarus through cocotb, with the model of tt | CI of 221b6c2 | met |
+| Unknown outputs after reset (`logic_reset`) | 0 | 0 | no corner | RTL in Icarus through cocotb | CI of 221b6c2 | met |
+| Setup slack of the routed logic (`logic_setup_slack`) | at least 0 ns | 1.38 ns at a 20 ns clock | the flow's slow corner, 5% derate | routed logic | CI of 221b6c2 | met |
+| Hold slack of the routed logic (`logic_hold_slack`) | at least 0 ns | 0.092 ns | the flow's fast corner, 5% derate | routed logic | CI of 221b6c2 | met |
+| Routing violations (`logic_route`) | 0 | 0 | no corner | routed logic | CI of 221b6c2 | met |
+| Windows to a settled output after a range switch, stretch (`range_switch`) | at most 2 | 1 | tt | extracted core | CI of 221b6c2 | met |
+| Offset after the search, stretch (`offset_trimmed_stretch`) | at most 200 uV | 4.9 to 153 uV | tt, 20 samples | extracted core | CI of 221b6c2 | met |
+| Offset before trim, mean and sigma (`offset_untrimmed_sigma`) | printed, no limit | mean -0.094 mV, sigma 0.171 mV | tt, 20 samples | extracted core | CI of 221b6c2 | printed |
+| Offset after a search from a dead supply, project row (`search_from_discharged_cmfb`) | at most 500 uV | 20 to 44 uV | tt, 3 samples | extracted core | CI of 221b6c2 | met |
+| Comparator current at one strobe a window, project row (`comparator_current`) | at most 1 uA | 0.048 to 0.114 uA | ff_cold worst, every corner | schematic | CI of 221b6c2 | met |
+| Headroom over input common modes of 1.25, 1.30 and 1.35 V (`headroom`, operating-point configuration) | at least 0 mV | 62.8 to 149.7 mV | ss_hot worst, every corner | schematic | CI of 221b6c2 | met |
+| C_int step of each gain code against the design step, intcap configuration (`cint_code_steps`) | -5 to 5% | -1.81 to -2.21% | ff_cold worst, tt, ss_cold, ff_cold | extraction of intcap | CI of 221b6c2 | met |
 
-The stretch rows gate nothing. The gain and quadrature benches also print the codes that they pick at each corner (gain_code, phase_code).
+The stretch rows gate nothing. The gain bench also prints the trimmed 1 MHz gain's distance from 40 V/V (gain_trim_error_pct, -1.18% at tt to 4.72% at ff_cold). The gain and quadrature benches also print the codes that they pick at each corner (gain_code, phase_code).
 
 The flow also reports the routed sequencer's size and power, which carry no limit. The flow times the logic at a 20 ns clock, fifty times the 1 MHz carrier, so its own power report is repeated with the clock at the carrier's period. Both use the flow's default switching activity.
 
 | Figure | Measured | Source |
 |---|---|---|
-| Standard cells | 325, of which 99 are tap cells and 39 flip-flops (fillers not counted) | routed logic, CI of 87ba69e |
-| Core area | 7137 um2 (die 7928 um2) | routed logic, CI of 87ba69e |
-| Power at the 1 MHz carrier | 14.6 uW, higher of the slow and fast corners (about 8 uA at 1.8 V) | routed logic, CI of 87ba69e |
-| Power at the 20 ns constraint clock | 305 uW (fast corner) | routed logic, CI of 87ba69e |
+| Standard cells | 473, of which 129 are tap cells, and 46 flip-flops after synthesis (fillers not counted) | routed logic, CI of 221b6c2 |
+| Core area | 9328 um2 | routed logic, CI of 221b6c2 |
+| Power at the 1 MHz carrier | 18.3 uW, higher of the slow and fast corners (about 10 uA at 1.8 V) | routed logic, CI of 221b6c2 |
+| Power at the 20 ns constraint clock | 350 uW (fast corner) | routed logic, CI of 221b6c2 |
 
 The flow's Liberty corners are the kit's nearest views outside the IP's ranges: ss at 1.60 V and 100 C, ff at 1.95 V and -40 C. Its constraints take rst_n, lf, cal and cmp as changing within 4 ns after a rising edge of the clock. The flow stops at its finish step, because its `make lvs` fails as installed.
 
-Each drawn cell also has a configuration of its own with one row on that cell alone, simulated on Magic's extraction as it is. These figures come from the same CI run of 87ba69e.
+Each drawn cell also has a configuration of its own with rows on that cell alone, simulated on Magic's extraction as it is. These figures come from the same CI run of 221b6c2.
 
 | Cell | Row | Limit | Measured |
 |---|---|---|---|
 | gm | DC ratio of Gm between the ranges (`gm_ratio`) | 4.95 to 5.10 | 5.008 to 5.067 |
 | commutator | difference of the window charges into the two virtual grounds (`q_window_diff`) | ±2 fC | 0.08 to 0.09 fC |
 | intcap | mismatch of the two sides' C_int (`cint_mismatch`) | ±0.5% | -0.0008% |
+| intcap | largest deviation of a gain code's C_int step from the design step, either side (`cint_code_steps`) | ±5% | -1.81 to -2.21% |
 
 ### Noise contributions
 
-ngspice has no periodic noise analysis, so the noise row is an estimate from two .noise runs, one with the commutator held in phase 1 and one in the dump state (`radsync/noise.py`). One run of the noise bench at tt on commit f29e751, whose design and noise bench are those of 7cb93f6, with the core extracted by `make extract` (`signoff sim signoff/radsyncdemod.toml noise --corner tt`), printed these contributions. They add in power to the total.
+ngspice has no periodic noise analysis, so the noise row is an estimate from two .noise runs, one with the commutator held in phase 1 and one in the dump state (`radsync/noise.py`). The noise bench at tt in `make sweeps` at commit 77bdf01 (`doc/records/noise_tt.csv`) printed these contributions. They add in power to the total.
 
 | Contribution | Blocks | Input-referred |
 |---|---|---|
-| Chopped, summed over the carrier and its odd harmonics | gm, bias, commutator | 10.51 uV |
-| Baseband, weighed by the window, DAC at its top code | DAC and its reference from the bias | 5.888 uV |
-| Sampled once by the hold, divided by the reading's gain (43 in this run) | OTA, dump switches and capacitors | 2.087 uV |
-| Total | | 12.22 uV |
+| Chopped, summed over the carrier and its odd harmonics | gm, bias, commutator | 10.49 uV |
+| Baseband, weighed by the window, DAC at its top code | DAC and its reference from the bias | 5.865 uV |
+| Sampled once by the hold, divided by the reading's gain | OTA, dump switches and capacitors | 2.076 uV |
+| Total | | 12.19 uV |
 | Source impedance, printed apart | tissue-and-electrode model | 0.9116 uV |
 
 The bias feeds both the transconductor's tails, where its noise is chopped, and the DAC's reference, where it is not. Its devices are counted in both groups, so the estimate errs high.
@@ -207,30 +211,30 @@ The bias feeds both the transconductor's tails, where its noise is chopped, and 
 
 Note that the nonlinearity comes from the transconductor's DC transfer alone. The OTA's swing at full scale is not in the model, so the nonlinearity row does not cover it.
 
-The model bench compares the model with one transistor reading of the 1 MHz gain at gain code 4 and 10 mV: two windows, excited in phase and then reversed, with the window timing from bench sources through kit buffers. These are its figures at each corner (`make sweeps` at 190ddc6, `doc/records/terms.csv`).
+The model bench compares the model with one transistor reading of the 1 MHz gain at gain code 4 and 10 mV: two windows, excited in phase and then reversed, with the window timing from bench sources through kit buffers. These are its figures at each corner (`make sweeps` at 77bdf01, `doc/records/terms.csv`).
 
 | Corner | Gm (uS) | C_int, code 4 (pF) | Model (V/V) | Transistors (V/V) | Error | DAC step (uV) | Residual bound (uV) | Switch charge (uV) | kT/C (uV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 31.94 | 16.37 | 39.76 | 39.67 | +0.24% | 195.3 | 195.3 | 0.92 | 4.22 |
-| ss_hot | 27.31 | 18.33 | 30.35 | 29.90 | +1.49% | 225.8 | 229.5 | 1.03 | 5.90 |
-| ss_cold | 28.42 | 18.33 | 31.59 | 31.36 | +0.72% | 179.9 | 181.4 | 0.98 | 5.06 |
-| ff_cold | 37.67 | 14.50 | 52.91 | 52.94 | -0.06% | 178.9 | 178.9 | 0.84 | 3.03 |
+| tt | 31.94 | 16.37 | 39.76 | 39.75 | +0.02% | 195.3 | 97.7 | 0.92 | 4.22 |
+| ss_hot | 27.31 | 18.33 | 30.35 | 30.33 | +0.06% | 225.7 | 152.1 | 1.03 | 5.90 |
+| ss_cold | 28.42 | 18.33 | 31.59 | 31.47 | +0.36% | 179.9 | 103.7 | 0.98 | 5.06 |
+| ff_cold | 37.67 | 14.50 | 52.91 | 52.96 | -0.09% | 178.9 | 89.5 | 0.84 | 3.03 |
 
-The model reads higher than the transistors at three corners, most at ss_hot. It leaves out the OTA's finite gain, the switches' resistance and the transconductor's output conductance in the commutated loop, and which of these makes the difference has not been traced. The kT/C column counts the CMFB capacitors' share as if all of it were differential, so it errs high.
+The model reads within 0.4% of the transistors at every corner. It leaves out the OTA's finite gain, the switches' resistance and the transconductor's output conductance in the commutated loop. The difference at ss_hot fell from 1.49% to 0.06% when the transconductor's CMFB moved its outputs 50 to 70 mV above vxref, which points at the input pair's drain voltage, but this has not been traced further. The residual bound is half a DAC step plus the comparator's offset over the gain, and it is largest at ss_hot, where the comparator's offset without mismatch is largest (1.19 mV). The kT/C column counts the CMFB capacitors' share as if all of it were differential, so it errs high.
 
 ## Plots
 
 ![Conversion gain at 1 MHz against gain code, from the model at each corner](plots/gain_codes.png)
 
-Conversion gain at 1 MHz against the gain code, from the model with each corner's block parameters (`make sweeps` at 190ddc6). The band is the gain row's 32 to 48 V/V. The trim picks the code whose gain lies nearest 40 V/V, so every corner has a code inside the band.
+Conversion gain at 1 MHz against the gain code, from the model with each corner's block parameters (`make sweeps` at 77bdf01). The band is the gain row's 32 to 48 V/V. The trim picks the code whose gain lies nearest 40 V/V, so every corner has a code inside the band.
 
 ![Quadrature response against phase code, from the model at each corner](plots/phase_codes.png)
 
-Quadrature response at 1 MHz against the phase code, sin(2 pi fc delta) with the delay of each code from the model bench (`make sweeps` at 190ddc6). The band is the 2% row. The null moves from code 3 (ss_cold) to code 8 (ff_cold). The signed bisection finds it from the transistors' own readings.
+Quadrature response at 1 MHz against the phase code, sin(2 pi fc delta) with the delay of each code from the model bench (`make sweeps` at 77bdf01). The band is the 2% row. The null moves from code 3 (ss_cold) to code 8 (ff_cold), with code 6 at tt and 5 at ss_hot. The signed bisection finds it from the transistors' own readings.
 
 ![Deviation of the reading from its best straight line, 1 to 20 mV, from the model at each corner](plots/linearity.png)
 
-Linearity from 1 to 20 mV, from the model's reading of a sine through the transconductor's DC transfer at each corner (`make sweeps` at 190ddc6, `doc/records/linearity.csv`). The deviation from the best straight line stays within 0.004% of full scale.
+Linearity from 1 to 20 mV, from the model's reading of a sine through the transconductor's DC transfer at each corner (`make sweeps` at 77bdf01, `doc/records/linearity.csv`). The deviation from the best straight line stays within 0.004% of full scale.
 
 ![Input-referred noise contributions at tt](plots/noise.png)
 
@@ -238,7 +242,7 @@ Noise contributions at tt, from the noise bench in the same `make sweeps` run (`
 
 ![Integrator outputs, pins and timing of three windows of the main bench at tt](main_tt.png)
 
-The main bench at tt in the clean-clone CI of commit 0d0429c, before the core was drawn, with the 18 ns lead. It shows the last window of the start-up search, the calibration window on the reference resistor and the first tissue window.
+The main bench at tt in the clean-clone CI of commit 221b6c2, with the 18 ns lead. It shows the reference resistor unexcited for one window and then excited, and the first tissue's unexcited window.
 
 ![The drawn core: gm, commutator and intcap](core_layout.png)
 
