@@ -13,6 +13,7 @@ from radsync.system import Setup
 from radsync.trim import GAIN_TARGET, pick_gain_code
 
 AMPLITUDE = 60e-6   # A peak through 250 ohm: 15 mV at the pins
+MIDDLE_CODE = 4
 
 # The trapezoidal rule integrates the commutated current with a relative error of
 # about (pi / 2N)^2 / 3 for N steps a half period: 50 ns steps read the 1 MHz gain
@@ -41,12 +42,17 @@ def polarity_gain(result, fc, periods):
     return readout.polarity_gain(result, result.windows[0], result.windows[1], fc, periods, system.LEAD)[0]
 
 
+def trimmed_code(name):
+    """One 1 MHz reading at the middle gain code, and the code that the trim picks from it."""
+    untrimmed = polarity_gain(system.run(polarity_setup(name, 1e6, 0, MIDDLE_CODE, 16)), 1e6, 16)
+    return untrimmed, pick_gain_code(untrimmed, MIDDLE_CODE)
+
+
 def main():
-    untrimmed = polarity_gain(system.run(polarity_setup("gain_mid", 1e6, 0, 4, 16)), 1e6, 16)
-    code = pick_gain_code(untrimmed, 4)
+    untrimmed, code = trimmed_code("gain_mid")
     # at the middle code the trimmed run would repeat the first one step for step
     gain_1mhz = untrimmed
-    if code != 4:
+    if code != MIDDLE_CODE:
         gain_1mhz = polarity_gain(system.run(polarity_setup("gain_1mhz", 1e6, 0, code, 16)), 1e6, 16)
     gain_50khz = polarity_gain(system.run(polarity_setup("gain_50khz", 50e3, 1, code, 4)), 50e3, 4)
     print(f"gain_untrimmed_1mhz = {untrimmed:.5g}")

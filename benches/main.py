@@ -15,6 +15,7 @@ from pathlib import Path
 from radsync import readout, system
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gain  # noqa: E402
 import main_post  # noqa: E402
 import quadrature  # noqa: E402
 
@@ -44,7 +45,7 @@ def main_deck(text: str, gain_code: int, phase_code: int, header: str, netlist: 
 def main():
     told = system.environment()
     vdd = float(told["SIGNOFF_VDD"])
-    gain_code = quadrature.trimmed_gain_code("main_gain_mid")
+    _, gain_code = gain.trimmed_code("main_gain_mid")
     phase_code, _ = quadrature.search(lambda code: quadrature.trial(code, gain_code))
 
     folder = Path(told["SIGNOFF_DIR"])

@@ -20,7 +20,7 @@ from pathlib import Path
 
 from radsync import readout, system
 from radsync.system import Setup
-from radsync.trim import phase_bisection, pick_gain_code
+from radsync.trim import phase_bisection
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gain  # noqa: E402
@@ -29,12 +29,6 @@ AMPLITUDE = 60e-6
 FC = 1e6
 PERIODS = 16
 PHASES = (90.0, 270.0, 0.0)
-
-
-def trimmed_gain_code(name):
-    """The gain code that the trim picks from one reading at the middle code."""
-    untrimmed = gain.polarity_gain(system.run(gain.polarity_setup(name, FC, 0, 4, 16)), FC, 16)
-    return pick_gain_code(untrimmed, 4)
 
 
 def trial(code, gain_code):
@@ -75,7 +69,7 @@ def search(run_trial):
 
 
 def main():
-    gain_code = trimmed_gain_code("quadrature_gain_mid")
+    _, gain_code = gain.trimmed_code("quadrature_gain_mid")
     best, gains = search(lambda code: trial(code, gain_code))
     for code in sorted(gains):
         gain_i, gain_q, _ = gains[code]

@@ -7,13 +7,13 @@ is taken here from the logs that the runs left.
 
 from __future__ import annotations
 
-import re
 import statistics
 import sys
 from pathlib import Path
 
+from radsync.system import FIGURE
+
 LOGS = ("run.log", "post.log", "command.log")
-PRINTED = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
 
 
 class SpreadError(ValueError):
@@ -27,7 +27,8 @@ def printed(folder: Path) -> dict:
         raise SpreadError(f"{folder} holds no log")
     values = {}
     for log in logs:
-        for name, text in PRINTED.findall(log.read_text(errors="replace")):
+        matches = map(FIGURE.match, (line.rstrip() for line in log.read_text(errors="replace").splitlines()))
+        for name, text in (match.groups() for match in matches if match):
             try:
                 values[name] = float(text)
             except ValueError:
