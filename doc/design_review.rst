@@ -394,8 +394,9 @@ RV11 came with the behavioural model.
        The CI of 221b6c2, with the fourth round's changes (four more main
        windows, one more gain run in each quadrature search, four nominal
        comparator runs, and one gain run fewer where the trim keeps code 4),
-       took 36.0 minutes (250.5 CPU-minutes, 336.3 run-minutes). The row
-       stays open.
+       took 36.0 minutes (250.5 CPU-minutes, 336.3 run-minutes), and the CI of
+       6b99aa9, with the same benches, 34.9 minutes (242.3 CPU-minutes). The
+       row stays open.
      - CI prints each bench's run time; ``signoff/pending`` row
        ``cpu_budget``
 
