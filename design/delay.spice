@@ -65,8 +65,8 @@ mbpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 xcbn ibdly vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, keeps the bias quiet under switching
 xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* input inverter and the code's complements
-xin clk vss vss vdd vdd clkin sky130_fd_sc_hd__inv_1
+* input buffer and the code's complements
+xin clk vss vss vdd vdd clkin sky130_fd_sc_hd__buf_1
 xsel3 ph3 vss vss vdd vdd ph3b sky130_fd_sc_hd__inv_1
 xsel2 ph2 vss vss vdd vdd ph2b sky130_fd_sc_hd__inv_1
 xsel1 ph1 vss vss vdd vdd ph1b sky130_fd_sc_hd__inv_1
@@ -101,8 +101,9 @@ mprb fastb slowb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd
 mnrb fastb slowb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnodeb vdd vss slowb ph3 ph2 ph1 ph0 ph3b ph2b ph1b ph0b delay_node
 
-* output driver, as strong as the earlier line's; with the input inverter, clkd keeps the
-* polarity of clk
-xout fastb vss vss vdd vdd clkd sky130_fd_sc_hd__buf_2
+* output driver: one more inversion, so clkd keeps the polarity of clk. A buf_2 here, with
+* an inverter at the input, gave about the same delays but took 23,900 to 28,200 Newton
+* iterations on a 40 us cut of the offset deck against 18,800 to 20,500 (codes 7, 8, 12).
+xout fastb vss vss vdd vdd clkd sky130_fd_sc_hd__inv_2
 
 .ends delay
