@@ -530,3 +530,58 @@ residual offset, and the gain trim's wiring.
        The gain bench prints the trimmed gain's distance from 40 V/V (-1.07% at tt).
      - row ``cint_code_steps`` (``intcap.toml``); [[fault]]
        ``tests/faults/intcap_trim_bits_exchanged.patch``
+
+Fifth round
+-----------
+
+A review of the sign-off's cost, as the architecture's cost section asks: where a 1 MHz
+time point's work goes, and which block sets it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV22
+     - The clean-clone CI of 6b99aa9 took 34.9 minutes on 8 cores, over the 30-minute aim
+       (RV12). On a 40 us cut of the offset deck at tt (the start-up search at 1 MHz,
+       ``rusage all``), the whole circuit took 34,795 Newton iterations and 36.2 s; with the
+       delay line replaced by one kit buffer, 19,291 iterations and 17.6 s. The four
+       binary stages put eight slow ramps and their restoring edges after every clock
+       edge, about 97 iterations an edge; the drivers' hold-off timers and late-fall cells
+       were worth at most 14% (the same cut without them, which breaks the non-overlap).
+     - serious
+     - The delay line is one current-starved stage: two starved inverters as before (4 uA
+       each, one NMOS-starved fall and one PMOS-starved rise an edge), with the code's
+       capacitors on both starved nodes as four banks of 1, 2, 4 and 8 repeated 1 um
+       MIM units, each bank behind a transmission gate whose width scales with it. The
+       delay is linear in the code, and each edge crosses two slow ramps instead of eight.
+       At tt the line gives 5.8 to 35.8 ns over the 16 codes in steps of 1.45 to 2.26 ns
+       (the four stages: 4.5 to 35.2 ns, 1.13 to 2.92 ns), with the middle code 0.6 ns
+       later than before; over the locked corners the steps lie within 1.30 to 2.70 ns
+       (before: 1.13 to 3.22 ns). The same cut took 19,721 iterations and 19.1 s, and one
+       offset sample at tt 214 CPU-s against 293 (two samples, ``signoff sim`` with the
+       line as committed in 1275e35). With an inverter at the input and a buf_2 at the
+       output (f3753b7) the delays were about the same, but the cut took 23,900 to 28,200
+       iterations over codes 7, 8 and 12 against 18,800 to 20,500, so the line keeps a
+       buf_1 in and an inv_2 out.
+     - every row through the transistor benches; ``delay_block`` at the crossings
+       (``doc/crossings.rst``); CI prints each bench's run time
+   * - RV23
+     - A range switch during a search left the abandoned range's register at a
+       half-decided code: 40 where its earlier search had left 53 in the 1 MHz range, and 8
+       for 39 in the 50 kHz range (logic bench), and done does not say which range it was.
+     - moderate
+     - At the start of a search the logic keeps the range's code in one more register
+       (kept_code, six flip-flops); a range switch during the search gives it back to the
+       range left, and a cal that rises again in the same range keeps it. The logic bench
+       checks the code of the range left after each of its two switched searches (43 cases,
+       0 failed; the RTL before this change fails both new cases). The routed logic
+       (``make flow``, 2026-12-25) has 1.17 ns of setup slack, 0.081 ns of hold slack, 555
+       cells and 10,888 um2, against 1.375 ns, 0.092 ns, 473 cells and 9,328 um2 before.
+       ``doc/trim.md`` says that done still names no range.
+     - row ``logic_bench``; rows ``logic_setup_slack``, ``logic_hold_slack``

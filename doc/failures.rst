@@ -370,3 +370,20 @@ Each failure met while designing, with its cause and its fix. The newest is last
        code 30 by the luck of that decision.
      - The bench shorts the pins' bias to the input common mode through 10 kOhm until reset
        is released, as a system must (``doc/trim.md``).
+   * - The one-stage delay line's first banks, with a 0.42 um transmission gate for the unit
+       and gates scaled from it, gave bit 0 only 0.92 ns and 0.92 to 2.13 ns steps at tt.
+     - Mid-ramp, where the restoring inverter trips, both devices of a narrow gate are barely
+       on, so the bank's capacitor lags the ramp and counts for less than its size.
+     - A 0.84 um unit gate, scaled with its bank (design review RV22).
+   * - With one 0.84 um gate for every bank the code was not monotonic: a step of -0.95 ns at
+       tt, the 8-unit bank worth 9.2 ns against 15.
+     - The larger banks' capacitors lag the ramp behind a gate that does not grow with them.
+     - Each bank's gate is as wide as its units' gates together, so its conductance and its
+       junction scale with its capacitors.
+   * - Once the delay line stopped using the kit's buf_2, the gain, phase and main trims
+       failed at once: ``unknown subckt ... sky130_fd_sc_hd__buf_2`` in their first run.
+     - A command bench's netlist carries the kit cells that its listed blocks use. The logic
+       interface that its decks include drives its outputs through buf_2, and the old delay
+       line had brought that cell in by chance.
+     - The command benches list ``sky130_fd_sc_hd__buf_2`` as a cell, with the reason in the
+       configuration.

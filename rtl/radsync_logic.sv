@@ -56,6 +56,7 @@ module radsync_logic (
   logic [2:0] windows_run;
   logic [5:0] code_1mhz;
   logic [5:0] code_50khz;
+  logic [5:0] kept_code;
 
   // Rising-edge state
   logic       dump_rise;
@@ -138,7 +139,9 @@ module radsync_logic (
   // The decision on a window is taken at the falling edge that ends its hold,
   // while the comparator still holds its sign, so the next trial code is in place
   // half a period before the next window integrates. A range switch during a
-  // search restarts it in the new range.
+  // search restarts it in the new range, and the range left gets back the code
+  // that it had before its search (kept_code), never a half-decided one. A cal
+  // that rises again during a search restarts it and keeps the same kept_code.
   // A search on signs alone leaves up to a whole step, more where the DAC's
   // mismatch widens the step at a carry. So the last window integrates the
   // code found for the first half of its periods and the next code up for the
@@ -181,6 +184,7 @@ module radsync_logic (
       done          <= 1'b0;
       code_1mhz     <= MIDSCALE;
       code_50khz    <= MIDSCALE;
+      kept_code     <= MIDSCALE;
     end else begin
       cal_last <= cal;
       if (window_start) begin
@@ -192,6 +196,11 @@ module radsync_logic (
           search_lf     <= lf;
           short         <= 1'b1;
           done          <= 1'b0;
+          if (searching && lf != search_lf) begin
+            if (search_lf) code_50khz <= kept_code;
+            else code_1mhz <= kept_code;
+          end
+          if (!searching || lf != search_lf) kept_code <= lf ? code_50khz : code_1mhz;
           if (lf) code_50khz <= MIDSCALE;
           else code_1mhz <= MIDSCALE;
         end else if (searching) begin

@@ -349,10 +349,13 @@ async def search_cases(dut):
         cases.append(figures.judge(f"{ranged(lf)} code kept over a range switch", analog.code(),
                                    found[lf], problems=problems))
 
-    # a range switch during a search restarts it in the new range
+    # a range switch during a search restarts it in the new range, and the range left
+    # gets back the code that it had before its search
     for lf, offset in ((0, 1.3 * MV), (1, -4.4 * MV)):
         other = 1 - lf
         await analog.set_range(lf)
+        await analog.step()
+        kept = analog.code()
         analog.offset = offset
         faults_before = len(analog.window_faults)
         problems = []
@@ -365,6 +368,12 @@ async def search_cases(dut):
             problems.append("the range switch was never made")
         cases.append(analog.verdict(f"{ranged(lf)} search switched to {ranged(other)}, "
                                     f"{offset / MV:+.2f} mV", offset, other, problems))
+        await analog.set_range(lf)
+        for _ in range(2 * (model.PERIODS[lf] + 1)):
+            await RisingEdge(dut.clk)
+        await ReadOnly()
+        cases.append(figures.judge(f"{ranged(lf)} code back after its search was switched away",
+                                   analog.code(), kept))
 
     # cal raised again during a search, with a new offset
     async def new_offset():

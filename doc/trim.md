@@ -69,11 +69,11 @@ done says that the last search has ended and that its range's code is in place, 
 
 A successive approximation on signs alone leaves the offset within one DAC step (about 0.2 mV at the input) on one side of zero, and more where the DAC's mismatch widens the step at a carry. The check window's choice between the two nearest codes leaves at most half of the actual step on either side, plus the comparator's offset over the integrator's gain. In the clean-clone CI of commit 87ba69e, before the check window chose, the offset bench found 0.035 to 0.266 mV after trim, in the worse of the two ranges, over 20 mismatch samples at tt, over the 0.2 mV stretch bound in five samples. In the clean-clone CI of commit 221b6c2 it found 0.005 to 0.153 mV (mean 0.070 mV), with an untrimmed mean of -0.094 mV and sigma of 0.171 mV.
 
-The logic handles the special cases as follows. The logic bench (`benches/logic/`) has cases for the first two and the fourth, and for a range switch during a search, in which it checks the new range's code. The rest is read from the RTL.
+The logic handles the special cases as follows. The logic bench (`benches/logic/`) has cases for the first two and the fourth, and for a range switch during a search, in which it checks the new range's code and then the code of the range left. The rest is read from the RTL.
 
 - cal held high starts no second search, and a pulse one clock period long starts one.
 - A change of lf during a search cuts the present window, and the search restarts in the new range at the next window, with one warm-up window.
-- The range that was being searched when lf changed is left with a partly decided code and must be searched again. done rises only at the end of the new search, so the system must keep track of which ranges are trimmed.
+- The range that was being searched when lf changed gets back the code that it had before that search: its last whole search's code, or midscale if it has had none since reset. It is not trimmed by the search that was cut, so the system searches it again if it needs it trimmed now. done rises only at the end of the new search and does not say which range it was, so the system keeps track of which ranges it has trimmed.
 - A new rise of cal during a search restarts it from midscale in the same range.
 - A reset with cal low starts no search. Both registers stay at midscale and done stays low.
 
