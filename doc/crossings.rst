@@ -14,10 +14,7 @@ the drawn core: gm, commutator and intcap from their extraction (gm_block and he
 which read device operating points, on the schematics, whose DC is the same). Rows marked
 [3] were run on 2026-12-25 on commit 7dddca2 with the changes that followed: the
 transconductor's CMFB holding its outputs above vxref, the start-up bench's Gear
-integration and settling measure, and the comparator bench's current per window. Rows
-marked [4] were run on 2026-12-25 on commit 1275e35, the one-stage delay line (design review
-RV22); the four binary stages had read 36.4, 32.3, 30.5 and 39.9 ns at code 15 with steps
-of 0.99 to 2.84, 1.41 to 2.15, 0.94 to 2.16 and 1.54 to 3.15 ns.
+integration and settling measure, and the comparator bench's current per window.
 
 .. list-table::
    :header-rows: 1
@@ -54,11 +51,11 @@ of 0.99 to 2.84, 1.41 to 2.15, 0.94 to 2.16 and 1.54 to 3.15 ns.
      - 2.15 to 2.32 ns
      - 2.70 to 2.83 ns
    * - delay
-     - delay_block (code 15 delay; step, least to most) [4]
-     - 37.1 ns; 1.69 to 2.41 ns
-     - 33.4 ns; 1.54 to 2.36 ns
-     - 32.9 ns; 1.56 to 2.07 ns
-     - 39.8 ns; 1.90 to 2.73 ns
+     - delay_block (code 15 delay; step, least to most)
+     - 36.4 ns; 0.99 to 2.84 ns
+     - 32.3 ns; 1.41 to 2.15 ns
+     - 30.5 ns; 0.94 to 2.16 ns
+     - 39.9 ns; 1.54 to 3.15 ns
    * - ota, intcap
      - ota_block (DC gain, C_int) [2]
      - 61.1 dB, 16.23 pF

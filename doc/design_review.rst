@@ -396,7 +396,7 @@ RV11 came with the behavioural model.
        comparator runs, and one gain run fewer where the trim keeps code 4),
        took 36.0 minutes (250.5 CPU-minutes, 336.3 run-minutes), and the CI of
        6b99aa9, with the same benches, 34.9 minutes (242.3 CPU-minutes). The
-       row stays open.
+       row stays open. Fifth attempt, a delay line of one stage, in RV22: not kept.
      - CI prints each bench's run time; ``signoff/pending`` row
        ``cpu_budget``
 
@@ -534,8 +534,9 @@ residual offset, and the gain trim's wiring.
 Fifth round
 -----------
 
-A review of the sign-off's cost, as the architecture's cost section asks: where a 1 MHz
-time point's work goes, and which block sets it.
+A review of the sign-off's cost, as the architecture's cost section asks (where a 1 MHz
+time point's work goes, and which block sets it), and of a range switch during an offset
+search.
 
 .. list-table::
    :header-rows: 1
@@ -552,25 +553,26 @@ time point's work goes, and which block sets it.
        ``rusage all``), the whole circuit took 34,795 Newton iterations and 36.2 s; with the
        delay line replaced by one kit buffer, 19,291 iterations and 17.6 s. The four
        binary stages put eight slow ramps and their restoring edges after every clock
-       edge, about 97 iterations an edge; the drivers' hold-off timers and late-fall cells
-       were worth at most 14% (the same cut without them, which breaks the non-overlap).
+       edge; the drivers' hold-off timers and late-fall cells were worth at most 14% (the
+       same cut without them, which breaks the non-overlap).
      - serious
-     - The delay line is one current-starved stage: two starved inverters as before (4 uA
-       each, one NMOS-starved fall and one PMOS-starved rise an edge), with the code's
-       capacitors on both starved nodes as four banks of 1, 2, 4 and 8 repeated 1 um
-       MIM units, each bank behind a transmission gate whose width scales with it. The
-       delay is linear in the code, and each edge crosses two slow ramps instead of eight.
-       At tt the line gives 5.8 to 35.8 ns over the 16 codes in steps of 1.45 to 2.26 ns
-       (the four stages: 4.5 to 35.2 ns, 1.13 to 2.92 ns), with the middle code 0.6 ns
-       later than before; over the locked corners the steps lie within 1.30 to 2.70 ns
-       (before: 1.13 to 3.22 ns). The same cut took 19,721 iterations and 19.1 s, and one
-       offset sample at tt 214 CPU-s against 293 (two samples, ``signoff sim`` with the
-       line as committed in 1275e35). With an inverter at the input and a buf_2 at the
-       output (f3753b7) the delays were about the same, but the cut took 23,900 to 28,200
-       iterations over codes 7, 8 and 12 against 18,800 to 20,500, so the line keeps a
-       buf_1 in and an inv_2 out.
-     - every row through the transistor benches; ``delay_block`` at the crossings
-       (``doc/crossings.rst``); CI prints each bench's run time
+     - Tried and not kept (fifth attempt of RV12): a delay line of one current-starved
+       stage, with the code's capacitors on both starved nodes as banks of 1, 2, 4 and 8
+       repeated MIM units behind transmission gates scaled with them. As a block it was
+       better (at tt 5.8 to 35.8 ns, steps 1.45 to 2.26 ns against 1.13 to 2.92), the cut
+       took 19,721 iterations and 19.1 s, an offset sample at tt 214 CPU-s against 293,
+       and the clean-clone CI of 531d421 took 23.9 minutes (166.7 CPU-minutes, SIGNOFF
+       PASS). But that CI read quadrature 1.928% at ss_cold, against 0.43% for the four
+       stages, with a jump of 1.69 V/V in G_Q between phase codes 4 and 5 where the clock
+       path gives 2.8 ns. Run again with a 2.5 ns largest step, codes 4 and 5 read G_Q of
+       +0.231 and -0.230 V/V (0.56%) against +0.786 and -0.902 at the benches' 50 ns: the
+       whole-circuit runs stepped over the drivers' edges (p1 rose within one step of 1.8
+       to 9 ns), so the saving came in part from edges that the simulator no longer
+       resolved. The four stages read the same trials within 0.06 V/V at both steps
+       (+0.546 and -0.174 at 50 ns, +0.488 and -0.192 at 2.5 ns, phase codes 5 and 6 at
+       ss_cold), so the line stays as it was, and cpu_budget stays pending.
+     - ``signoff/pending`` row ``cpu_budget``; the trial reruns above (2026-12-25, outside
+       CI, on the decks of the CI of 531d421 and of ``signoff sim`` on 5f9dc21)
    * - RV23
      - A range switch during a search left the abandoned range's register at a
        half-decided code: 40 where its earlier search had left 53 in the 1 MHz range, and 8

@@ -378,12 +378,17 @@ Each failure met while designing, with its cause and its fix. The newest is last
    * - With one 0.84 um gate for every bank the code was not monotonic: a step of -0.95 ns at
        tt, the 8-unit bank worth 9.2 ns against 15.
      - The larger banks' capacitors lag the ramp behind a gate that does not grow with them.
-     - Each bank's gate is as wide as its units' gates together, so its conductance and its
-       junction scale with its capacitors.
-   * - Once the delay line stopped using the kit's buf_2, the gain, phase and main trims
+     - Each bank's gate was made as wide as its units' gates together.
+   * - Once the one-stage line stopped using the kit's buf_2, the gain, phase and main trims
        failed at once: ``unknown subckt ... sky130_fd_sc_hd__buf_2`` in their first run.
      - A command bench's netlist carries the kit cells that its listed blocks use. The logic
-       interface that its decks include drives its outputs through buf_2, and the old delay
-       line had brought that cell in by chance.
-     - The command benches list ``sky130_fd_sc_hd__buf_2`` as a cell, with the reason in the
-       configuration.
+       interface that its decks include drives its outputs through buf_2, which the
+       four-stage line brings in.
+     - The command benches listed buf_2 as a cell while the one-stage line was tried.
+   * - With the one-stage delay line the CI of 531d421 read quadrature 1.928% at ss_cold (at
+       most 2%), and G_Q jumped 1.69 V/V between two adjacent phase codes.
+     - The whole-circuit runs stepped over the drivers' edges with steps of 1.8 to 9 ns, so
+       the commutation instants fell where the steps did. At a 2.5 ns largest step the two
+       codes read 0.56%. With the four stages the same trials moved 0.06 V/V at most
+       between the two steps.
+     - The four-stage line is kept (design review RV22).

@@ -121,7 +121,7 @@ The specification asks for about 14 pF of C_int. At 40 V/V that would need Gm of
 
 ## Results
 
-Every figure in this table comes from the clean-clone CI run of commit 221b6c2 (2026-12-25), which ended SIGNOFF PASS. In that run the core (gm, commutator and intcap) was simulated from its capacitance-only extraction, with parallel fingers merged, and the other blocks from their schematics with estimated wire loads. That is "extracted core" in the Source column. The comparator's bench holds the comparator alone, which is a schematic. Where a row holds at every corner, the Measured column gives the range over the four corners, and the Corner column names the worst corner. The model's tables and plots below come from `make sweeps` at commit 1275e35, which runs the same model bench on the same design and gives the same figures; its records say 1275e35-dirty, because the tree then held the next commit's changes to the logic, the logic bench and the documents, none of which the model bench reads.
+Every figure in this table comes from the clean-clone CI run of commit 221b6c2 (2026-12-25), which ended SIGNOFF PASS. In that run the core (gm, commutator and intcap) was simulated from its capacitance-only extraction, with parallel fingers merged, and the other blocks from their schematics with estimated wire loads. That is "extracted core" in the Source column. The comparator's bench holds the comparator alone, which is a schematic. Where a row holds at every corner, the Measured column gives the range over the four corners, and the Corner column names the worst corner. The model's tables and plots below come from `make sweeps` at commit 77bdf01, which runs the same model bench on the same design and gives the same figures.
 
 | Row | Limit | Measured | Corner | Source | Run | Status |
 |---|---|---|---|---|---|---|
@@ -184,7 +184,7 @@ Each drawn cell also has a configuration of its own with rows on that cell alone
 
 ### Noise contributions
 
-ngspice has no periodic noise analysis, so the noise row is an estimate from two .noise runs, one with the commutator held in phase 1 and one in the dump state (`radsync/noise.py`). The noise bench at tt in `make sweeps` at commit 1275e35 (`doc/records/noise_tt.csv`) printed these contributions. They add in power to the total.
+ngspice has no periodic noise analysis, so the noise row is an estimate from two .noise runs, one with the commutator held in phase 1 and one in the dump state (`radsync/noise.py`). The noise bench at tt in `make sweeps` at commit 77bdf01 (`doc/records/noise_tt.csv`) printed these contributions. They add in power to the total.
 
 | Contribution | Blocks | Input-referred |
 |---|---|---|
@@ -211,7 +211,7 @@ The bias feeds both the transconductor's tails, where its noise is chopped, and 
 
 Note that the nonlinearity comes from the transconductor's DC transfer alone. The OTA's swing at full scale is not in the model, so the nonlinearity row does not cover it.
 
-The model bench compares the model with one transistor reading of the 1 MHz gain at gain code 4 and 10 mV: two windows, excited in phase and then reversed, with the window timing from bench sources through kit buffers. These are its figures at each corner (`make sweeps` at 1275e35, `doc/records/terms.csv`).
+The model bench compares the model with one transistor reading of the 1 MHz gain at gain code 4 and 10 mV: two windows, excited in phase and then reversed, with the window timing from bench sources through kit buffers. These are its figures at each corner (`make sweeps` at 77bdf01, `doc/records/terms.csv`).
 
 | Corner | Gm (uS) | C_int, code 4 (pF) | Model (V/V) | Transistors (V/V) | Error | DAC step (uV) | Residual bound (uV) | Switch charge (uV) | kT/C (uV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -226,15 +226,15 @@ The model reads within 0.4% of the transistors at every corner. It leaves out th
 
 ![Conversion gain at 1 MHz against gain code, from the model at each corner](plots/gain_codes.png)
 
-Conversion gain at 1 MHz against the gain code, from the model with each corner's block parameters (`make sweeps` at 1275e35). The band is the gain row's 32 to 48 V/V. The trim picks the code whose gain lies nearest 40 V/V, so every corner has a code inside the band.
+Conversion gain at 1 MHz against the gain code, from the model with each corner's block parameters (`make sweeps` at 77bdf01). The band is the gain row's 32 to 48 V/V. The trim picks the code whose gain lies nearest 40 V/V, so every corner has a code inside the band.
 
 ![Quadrature response against phase code, from the model at each corner](plots/phase_codes.png)
 
-Quadrature response at 1 MHz against the phase code, sin(2 pi fc delta) with the delay of each code from the model bench (`make sweeps` at 1275e35). The band is the 2% row. The null moves from code 3 (ss_cold) to code 8 (ff_cold), with code 5 at tt and 4 at ss_hot. The signed bisection finds it from the transistors' own readings.
+Quadrature response at 1 MHz against the phase code, sin(2 pi fc delta) with the delay of each code from the model bench (`make sweeps` at 77bdf01). The band is the 2% row. The null moves from code 3 (ss_cold) to code 8 (ff_cold), with code 6 at tt and 5 at ss_hot. The signed bisection finds it from the transistors' own readings.
 
 ![Deviation of the reading from its best straight line, 1 to 20 mV, from the model at each corner](plots/linearity.png)
 
-Linearity from 1 to 20 mV, from the model's reading of a sine through the transconductor's DC transfer at each corner (`make sweeps` at 1275e35, `doc/records/linearity.csv`). The deviation from the best straight line stays within 0.004% of full scale.
+Linearity from 1 to 20 mV, from the model's reading of a sine through the transconductor's DC transfer at each corner (`make sweeps` at 77bdf01, `doc/records/linearity.csv`). The deviation from the best straight line stays within 0.004% of full scale.
 
 ![Input-referred noise contributions at tt](plots/noise.png)
 
