@@ -397,6 +397,8 @@ RV11 came with the behavioural model.
        took 36.0 minutes (250.5 CPU-minutes, 336.3 run-minutes), and the CI of
        6b99aa9, with the same benches, 34.9 minutes (242.3 CPU-minutes). The
        row stays open. Fifth attempt, a delay line of one stage, in RV22: not kept.
+       The CI of df176a8, with the four stages and the logic's change of RV23, took
+       33.5 minutes (230.0 CPU-minutes, 306.8 run-minutes), and the row stays open.
      - CI prints each bench's run time; ``signoff/pending`` row
        ``cpu_budget``
 
@@ -584,6 +586,7 @@ search.
        checks the code of the range left after each of its two switched searches (43 cases,
        0 failed; the RTL before this change fails both new cases). The routed logic
        (``make flow``, 2026-12-25) has 1.17 ns of setup slack, 0.081 ns of hold slack, 555
-       cells and 10,888 um2, against 1.375 ns, 0.092 ns, 473 cells and 9,328 um2 before.
+       cells and 10,888 um2, against 1.375 ns, 0.092 ns, 473 cells and 9,328 um2 before,
+       and the same in the CI of df176a8, where the logic bench ran 43 cases with 0 failed.
        ``doc/trim.md`` says that done still names no range.
      - row ``logic_bench``; rows ``logic_setup_slack``, ``logic_hold_slack``

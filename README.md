@@ -14,7 +14,7 @@ radsyncdemod is a synchronous-detection bioimpedance read-out IP in SKY130 (sky1
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 221b6c2 (2026-12-25) with the kit's corners and, where a row has samples, its fixed-seed mismatch at tt. In every row the core (gm, commutator, intcap) is simulated from its capacitance-only extraction and the other blocks from their schematics with estimated wire loads. `signoff/pending` lists everything not yet met or built, with its reason.
+Every figure below comes from the clean-clone `.ci/run` of commit df176a8 (2026-12-25) with the kit's corners and, where a row has samples, its fixed-seed mismatch at tt. In every row the core (gm, commutator, intcap) is simulated from its capacitance-only extraction and the other blocks from their schematics with estimated wire loads. `signoff/pending` lists everything not yet met or built, with its reason.
 
 | Row | Limit | Measured (worst corner or sample) | Status |
 |---|---|---|---|
@@ -35,7 +35,7 @@ Every figure below comes from the clean-clone `.ci/run` of commit 221b6c2 (2026-
 | gm CMFB phase margin | at least 45 deg | 86.0 deg (ff_cold) | met |
 | Bias start-up from a dead supply | at most 20 us | 4.23 us (ff_cold) | met |
 | Headroom of the transconductor and OTA, input common mode 1.25, 1.30 and 1.35 V | at least 0 mV | 62.8 mV (ss_hot) | met |
-| Logic bench around the model: failed search cases, unknowns after reset | 0, 0 | 0 of 41, 0 | met |
+| Logic bench around the model: failed search cases, unknowns after reset | 0, 0 | 0 of 43, 0 | met |
 | Range switch to a settled output (stretch) | at most 2 windows | 1 | met |
 | Project row: offset after a search from a dead supply, 3 samples | at most 0.5 mV | 0.020 to 0.044 mV | met |
 | Project row: comparator current at one strobe a window | at most 1 uA | 0.048 to 0.114 uA (ff_cold) | met |
@@ -43,13 +43,13 @@ Every figure below comes from the clean-clone `.ci/run` of commit 221b6c2 (2026-
 | Model against transistors, 1 MHz gain | at most 2% | 0.02 (tt) to 0.36% (ss_cold) | met (model and extracted core) |
 | Nonlinearity from 1 to 20 mV | at most 0.5% of full scale | 0.0008 to 0.0034% (ss_hot) | met (model) |
 | Published skew errors at 4 MHz, n = 8 | 0.035 and 0.14, within 15%; lower at 3 MHz | 0.0353 and 0.139; 3 MHz over 4 MHz 0.57 | met (model) |
-| Routed logic: setup slack (slow), hold slack (fast), routing violations | at least 0, at least 0, 0 | 1.38 ns, 0.092 ns, 0 | met |
+| Routed logic: setup slack (slow), hold slack (fast), routing violations | at least 0, at least 0, 0 | 1.17 ns, 0.081 ns, 0 | met |
 
-That run ended SIGNOFF PASS for every configuration: all 28 rows of `signoff/radsyncdemod.toml` and its three faults, and the three drawn cells and the operating-point configuration with the two faults of intcap. It took 36.0 minutes on 8 cores with 12 runs at a time, under the 40-minute ceiling but over the 30-minute aim (`signoff/pending`, `cpu_budget`): 250.5 CPU-minutes, and 336.3 minutes of run time summed over the benches' runs (offset 197.6, main 49.9, quadrature 38.3, gain 14.3, search_powerup 11.7, model 10.8, comparator 4.0, flow 2.8). CI prints each bench's run time after each run, and the offset bench's mean and sigma before and after trim. The routed logic has 473 cells on 9328 um2 of core and draws 18.3 uW at the 1 MHz carrier by the flow's power report.
+That run ended SIGNOFF PASS for every configuration: all 28 rows of `signoff/radsyncdemod.toml` and its three faults, and the three drawn cells and the operating-point configuration with the two faults of intcap. It took 33.5 minutes on 8 cores with 12 runs at a time, under the 40-minute ceiling but over the 30-minute aim (`signoff/pending`, `cpu_budget`): 230.0 CPU-minutes, and 306.8 minutes of run time summed over the benches' runs (offset 175.5, main 48.7, quadrature 31.9, gain 12.9, search_powerup 12.8, model 10.9, comparator 4.1, flow 3.7). Its analog and model figures are those of the CI of 221b6c2, to the last digit printed. CI prints each bench's run time after each run, and the offset bench's mean and sigma before and after trim. The routed logic has 555 cells on 10888 um2 of core and draws 27.1 uW at the 1 MHz carrier by the flow's power report.
 
 ![Integrator outputs, pins and timing of three windows of the main bench at tt](doc/main_tt.png)
 
-The plot is of the main bench at tt in the clean-clone CI of 221b6c2 (lead 18 ns): the reference resistor unexcited for one window and then excited, and the first tissue's unexcited window. Each window dumps for half a period, integrates for 16 periods and holds for half a period; the strobe rises when integration ends and stays up through the dump, and the search reads the comparator in between.
+The plot is of the main bench at tt in the clean-clone CI of 221b6c2 (lead 18 ns), whose main bench read the same figures as that of df176a8: the reference resistor unexcited for one window and then excited, and the first tissue's unexcited window. Each window dumps for half a period, integrates for 16 periods and holds for half a period; the strobe rises when integration ends and stays up through the dump, and the search reads the comparator in between.
 
 ## Layout
 
@@ -92,7 +92,7 @@ The project needs `signoff`, the sign-off tool of this workplace, which judges t
 | vop, von | output | integrator outputs; sample vop - von during the hold |
 | eoc, done | output | end of each window; end of the offset search |
 
-C_int is 16.1 pF per side at the middle gain code, where the specification says about 14 pF. The conversion gain of about 40 V/V is (4/pi) Gm n / (fc C_int), so 14 pF would need Gm of 27.5 uS instead of 31.8 uS. The tail, load and DAC noise reach the input through 1/Gm, which would grow by 15%, and the noise row (at most 15 uV), at 13.96 uV at ss_hot in the CI of 221b6c2, would come near 16 uV. The integrator therefore keeps 16.1 pF.
+C_int is 16.1 pF per side at the middle gain code, where the specification says about 14 pF. The conversion gain of about 40 V/V is (4/pi) Gm n / (fc C_int), so 14 pF would need Gm of 27.5 uS instead of 31.8 uS. The tail, load and DAC noise reach the input through 1/Gm, which would grow by 15%, and the noise row (at most 15 uV), at 13.96 uV at ss_hot in the CI of df176a8, would come near 16 uV. The integrator therefore keeps 16.1 pF.
 
 A reading is n + 1 carrier periods: half a period of dump, n periods of integration starting on a commutation edge, and half a period of hold, during which the comparator strobes and an outside converter samples the output. The trim procedure runs offset first (the logic's search, in each range), then one gain code from a 1 MHz reading of a reference resistor for both ranges, then the phase code by signed bisection on a quadrature input at 1 MHz. The main bench runs this procedure at each corner before it reads two tissue models (`benches/main.py`): the logic's search at reset, the gain code from one reading at the middle code, and the phase bisection at that gain code. A reading is the difference between an excited window and an unexcited one, so the offset left after the search drops out whatever the input's amplitude (`doc/trim.md`).
 
@@ -113,7 +113,7 @@ Every ngspice run is one thread and solves its matrix with KLU (set for all runs
 
 Every whole-circuit bench checks its run against the sequencer's schedule before it reads anything: each window must last n periods and hold n edges of each phase in turn, windows must follow each other every n + 1 periods, and no phase may switch outside a window. A run that fails this check gives no figure.
 
-The sign-off also plants each `[[fault]]` of the configuration in a copy of the project and reruns the row that must catch it. There are five, and the figures are those of the CI of 221b6c2. `tests/faults/ota_cascode_length.patch` types the OTA's output cascodes with L = 5 um for 0.5 um, and the differential phase margin falls to 54.3 deg at ff_cold against its 60 deg limit (54.3 to 61.8 deg over the four corners, two below). `tests/faults/intcap_trim_track.patch` puts trim bit 0's top-plate stub on the main array's bus track in `layout/core.py`, which joins the bit's trim node to the virtual ground; the intcap configuration's LVS must fail. `tests/faults/intcap_trim_bits_exchanged.patch` exchanges gain-trim bits 1 and 0 in the schematic and the layout alike, which LVS passes, and the intcap row on each code's C_int step fails at -202%. `tests/faults/ota_load_return.patch` returns one OTA load capacitor to the virtual ground instead of vss, which the model does not carry, so the model bench's transistor reading falls below the model by 5.9 to 6.4% at the four corners. `tests/faults/logic_cmp_rising_edge.patch` retimes cmp on the rising clock edge, before the comparator has decided, and 34 of the logic bench's 41 cases fail.
+The sign-off also plants each `[[fault]]` of the configuration in a copy of the project and reruns the row that must catch it. There are five, and the figures are those of the CI of df176a8. `tests/faults/ota_cascode_length.patch` types the OTA's output cascodes with L = 5 um for 0.5 um, and the differential phase margin falls to 54.3 deg at ff_cold against its 60 deg limit (54.3 to 61.8 deg over the four corners, two below). `tests/faults/intcap_trim_track.patch` puts trim bit 0's top-plate stub on the main array's bus track in `layout/core.py`, which joins the bit's trim node to the virtual ground; the intcap configuration's LVS must fail. `tests/faults/intcap_trim_bits_exchanged.patch` exchanges gain-trim bits 1 and 0 in the schematic and the layout alike, which LVS passes, and the intcap row on each code's C_int step fails at -202%. `tests/faults/ota_load_return.patch` returns one OTA load capacitor to the virtual ground instead of vss, which the model does not carry, so the model bench's transistor reading falls below the model by 5.9 to 6.4% at the four corners. `tests/faults/logic_cmp_rising_edge.patch` retimes cmp on the rising clock edge, before the comparator has decided, and 34 of the logic bench's 43 cases fail.
 
 Transients start from the operating point. Noise comes from two `.noise` runs (commutator held in phase 1, and the dump state) and is an estimate, since ngspice has no periodic noise analysis; `radsync/noise.py` gives the method.
 
