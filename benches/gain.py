@@ -42,9 +42,14 @@ def polarity_gain(result, fc, periods):
     return readout.polarity_gain(result, result.windows[0], result.windows[1], fc, periods, system.LEAD)[0]
 
 
+def polarity_reading(name, fc, lf, gain_code, periods):
+    """One run of polarity_setup, read as polarity_gain."""
+    return polarity_gain(system.run(polarity_setup(name, fc, lf, gain_code, periods)), fc, periods)
+
+
 def trimmed_code(name):
     """One 1 MHz reading at the middle gain code, and the code that the trim picks from it."""
-    untrimmed = polarity_gain(system.run(polarity_setup(name, 1e6, 0, MIDDLE_CODE, 16)), 1e6, 16)
+    untrimmed = polarity_reading(name, 1e6, 0, MIDDLE_CODE, 16)
     return untrimmed, pick_gain_code(untrimmed, MIDDLE_CODE)
 
 
@@ -53,8 +58,8 @@ def main():
     # at the middle code the trimmed run would repeat the first one step for step
     gain_1mhz = untrimmed
     if code != MIDDLE_CODE:
-        gain_1mhz = polarity_gain(system.run(polarity_setup("gain_1mhz", 1e6, 0, code, 16)), 1e6, 16)
-    gain_50khz = polarity_gain(system.run(polarity_setup("gain_50khz", 50e3, 1, code, 4)), 50e3, 4)
+        gain_1mhz = polarity_reading("gain_1mhz", 1e6, 0, code, 16)
+    gain_50khz = polarity_reading("gain_50khz", 50e3, 1, code, 4)
     print(f"gain_untrimmed_1mhz = {untrimmed:.5g}")
     print(f"gain_code = {code}")
     print(f"gain_1mhz = {gain_1mhz:.5g}")

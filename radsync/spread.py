@@ -27,8 +27,11 @@ def printed(folder: Path) -> dict:
         raise SpreadError(f"{folder} holds no log")
     values = {}
     for log in logs:
-        matches = map(FIGURE.match, (line.rstrip() for line in log.read_text(errors="replace").splitlines()))
-        for name, text in (match.groups() for match in matches if match):
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line.rstrip())
+            if not match:
+                continue
+            name, text = match.groups()
             try:
                 values[name] = float(text)
             except ValueError:

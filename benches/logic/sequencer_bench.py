@@ -134,6 +134,17 @@ class Analog:
         self.lf = lf
         self.dut.lf.value = lf
 
+    async def hold_range(self, lf):
+        """Switch to lf with no search asked for and wait two windows; the problems seen."""
+        await self.set_range(lf)
+        problems = []
+        for _ in range(2 * (model.PERIODS[lf] + 1)):
+            await RisingEdge(self.dut.clk)
+            await ReadOnly()
+            if self.state() != (0, 1) and "a search started on a range switch" not in problems:
+                problems.append("a search started on a range switch")
+        return problems
+
     def faults_since(self, first):
         kinds = {}
         for kind, time in self.window_faults[first:]:
@@ -339,13 +350,7 @@ async def search_cases(dut):
         cases.append(case)
         found[lf] = case.code
     for lf in (0, 1):
-        await analog.set_range(lf)
-        problems = []
-        for _ in range(2 * (model.PERIODS[lf] + 1)):
-            await RisingEdge(dut.clk)
-            await ReadOnly()
-            if analog.state() != (0, 1) and "a search started on a range switch" not in problems:
-                problems.append("a search started on a range switch")
+        problems = await analog.hold_range(lf)
         cases.append(figures.judge(f"{ranged(lf)} code kept over a range switch", analog.code(),
                                    found[lf], problems=problems))
 
@@ -368,12 +373,9 @@ async def search_cases(dut):
             problems.append("the range switch was never made")
         cases.append(analog.verdict(f"{ranged(lf)} search switched to {ranged(other)}, "
                                     f"{offset / MV:+.2f} mV", offset, other, problems))
-        await analog.set_range(lf)
-        for _ in range(2 * (model.PERIODS[lf] + 1)):
-            await RisingEdge(dut.clk)
-        await ReadOnly()
+        problems = await analog.hold_range(lf)
         cases.append(figures.judge(f"{ranged(lf)} code back after its search was switched away",
-                                   analog.code(), kept))
+                                   analog.code(), kept, problems=problems))
 
     # cal raised again during a search, with a new offset
     async def new_offset():
