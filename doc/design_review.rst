@@ -398,7 +398,8 @@ RV11 came with the behavioural model.
        6b99aa9, with the same benches, 34.9 minutes (242.3 CPU-minutes). The
        row stays open. Fifth attempt, a delay line of one stage, in RV22: not kept.
        The CI of df176a8, with the four stages and the logic's change of RV23, took
-       33.5 minutes (230.0 CPU-minutes, 306.8 run-minutes), and the row stays open.
+       33.5 minutes (230.0 CPU-minutes, 306.8 run-minutes), and the CI of 0278701,
+       with the same benches, 36.8 minutes (255.2 CPU-minutes); the row stays open.
      - CI prints each bench's run time; ``signoff/pending`` row
        ``cpu_budget``
 

@@ -45,7 +45,7 @@ Every figure below comes from the clean-clone `.ci/run` of commit df176a8 (2026-
 | Published skew errors at 4 MHz, n = 8 | 0.035 and 0.14, within 15%; lower at 3 MHz | 0.0353 and 0.139; 3 MHz over 4 MHz 0.57 | met (model) |
 | Routed logic: setup slack (slow), hold slack (fast), routing violations | at least 0, at least 0, 0 | 1.17 ns, 0.081 ns, 0 | met |
 
-That run ended SIGNOFF PASS for every configuration: all 28 rows of `signoff/radsyncdemod.toml` and its three faults, and the three drawn cells and the operating-point configuration with the two faults of intcap. It took 33.5 minutes on 8 cores with 12 runs at a time, under the 40-minute ceiling but over the 30-minute aim (`signoff/pending`, `cpu_budget`): 230.0 CPU-minutes, and 306.8 minutes of run time summed over the benches' runs (offset 175.5, main 48.7, quadrature 31.9, gain 12.9, search_powerup 12.8, model 10.9, comparator 4.1, flow 3.7). Its analog and model figures are those of the CI of 221b6c2, to the last digit printed. CI prints each bench's run time after each run, and the offset bench's mean and sigma before and after trim. The routed logic has 555 cells on 10888 um2 of core and draws 27.1 uW at the 1 MHz carrier by the flow's power report.
+That run ended SIGNOFF PASS for every configuration: all 28 rows of `signoff/radsyncdemod.toml` and its three faults, and the three drawn cells and the operating-point configuration with the two faults of intcap. It took 33.5 minutes on 8 cores with 12 runs at a time, under the 40-minute ceiling but over the 30-minute aim (`signoff/pending`, `cpu_budget`): 230.0 CPU-minutes, and 306.8 minutes of run time summed over the benches' runs (offset 175.5, main 48.7, quadrature 31.9, gain 12.9, search_powerup 12.8, model 10.9, comparator 4.1, flow 3.7). Its analog and model figures are those of the CI of 221b6c2, to the last digit printed. The clean-clone CI of 0278701, whose only changes are to the gain bench's, the logic bench's and the spread report's code, gave every figure the same and took 36.8 minutes (255.2 CPU-minutes, 341.0 run-minutes) on the same machine. CI prints each bench's run time after each run, and the offset bench's mean and sigma before and after trim. The routed logic has 555 cells on 10888 um2 of core and draws 27.1 uW at the 1 MHz carrier by the flow's power report.
 
 ![Integrator outputs, pins and timing of three windows of the main bench at tt](doc/main_tt.png)
 
