@@ -9,7 +9,7 @@ JOBS ?= $(shell $(PYTHON) -m radsync.jobs)
 
 RTL := rtl/radsync_logic.sv
 
-.PHONY: all rtl layout extract picture deps test main signoff clean jobs flow sweeps logic-parameters
+.PHONY: all rtl layout extract picture deps test main signoff clean jobs flow sweeps logic-parameters convergence
 
 all: rtl layout extract
 
@@ -83,6 +83,28 @@ logic-parameters: deps extract
 	signoff sim $(CONFIG) model --corner tt --out $(BUILD)/model_tt
 	$(PYTHON) -m radsync.model $(BUILD)/model_tt/spec/model/tt/model_parameters.json \
 	  benches/logic/model_tt.json --note "make logic-parameters at $$(git describe --always --dirty)"
+
+# Convergence of the transient figures: each bench at tt and ss_hot with its own solver
+# settings (tighten=0) and with reltol ten times tighter and the largest step halved
+# (tighten=1), two mismatch samples of the offset bench, each run timed; doc/convergence.rst is written from
+# the runs (make -j8 convergence runs them side by side).
+CONVERGENCE := $(BUILD)/convergence
+CONVERGENCE_BENCHES := main gain quadrature offset model
+CONVERGENCE_CORNERS := tt ss_hot
+CONVERGENCE_RUNS := $(foreach bench,$(CONVERGENCE_BENCHES),$(foreach corner,$(CONVERGENCE_CORNERS),\
+  $(foreach tighten,0 1,$(CONVERGENCE)/$(bench)-$(corner)-$(tighten)/figures.txt)))
+convergence: $(CONVERGENCE_RUNS)
+	$(PYTHON) -m radsync.convergence $(CONVERGENCE) signoff/radsyncdemod.limits.toml doc/convergence.rst \
+	  --run "make convergence at $$(git describe --always --dirty)"
+
+$(CONVERGENCE)/%/figures.txt: | deps extract
+	mkdir -p $(@D)
+	run=$*; bench=$${run%%-*}; rest=$${run#*-}; corner=$${rest%-*}; tighten=$${run##*-}; \
+	samples=; [ $$bench != offset ] || samples="--samples 2"; \
+	/usr/bin/time -f "cpu_seconds = %U %S" -o $(@D)/time.txt --quiet \
+	  signoff sim $(CONFIG) $$bench --corner $$corner $$samples --at tighten=$$tighten --out $(@D)/sim \
+	  > $(@D)/sim.txt
+	mv $(@D)/sim.txt $@
 
 signoff: deps all
 	signoff run -j $(JOBS) $(CONFIG)

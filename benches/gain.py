@@ -15,11 +15,6 @@ from radsync.trim import GAIN_TARGET, pick_gain_code
 AMPLITUDE = 60e-6   # A peak through 250 ohm: 15 mV at the pins
 MIDDLE_CODE = 4
 
-# The trapezoidal rule integrates the commutated current with a relative error of
-# about (pi / 2N)^2 / 3 for N steps a half period: 50 ns steps read the 1 MHz gain
-# 0.7% low. 80 steps a period leave about 0.05%.
-STEPS_PER_PERIOD = 80
-
 
 def polarity_setup(name, fc, lf, gain_code, periods):
     """Window 0 in one polarity, window 1 in the other.
@@ -29,7 +24,6 @@ def polarity_setup(name, fc, lf, gain_code, periods):
     the second and third.
     """
     return Setup(name=name, fc=fc, lf=lf, gain_code=gain_code,
-                 max_step=min(50e-9, 1.0 / fc / STEPS_PER_PERIOD),
                  stop=system.dump_start(fc, periods, 2) + 0.1 / fc,
                  excitations=[system.excitation_for(fc, periods, 0, 0, AMPLITUDE, 0.0),
                               system.excitation_for(fc, periods, 1, 1, AMPLITUDE, 180.0)])

@@ -22,8 +22,8 @@ import quadrature  # noqa: E402
 CODES = re.compile(r"(?m)^\.param ph3=\S+ ph2=\S+ ph1=\S+ ph0=\S+ g2=\S+ g1=\S+ g0=\S+$")
 
 
-def main_deck(text: str, gain_code: int, phase_code: int, header: str, netlist: str) -> str:
-    """benches/main.sp on the sign-off's header and netlist, with its code parameters set."""
+def main_deck(text: str, gain_code: int, phase_code: int, header: str, netlist: str, tighten: int = 0) -> str:
+    """benches/main.sp on the sign-off's header and netlist, with its code and solver parameters set."""
     if not 0 <= gain_code <= 7 or not 0 <= phase_code <= 15:
         raise ValueError(f"codes out of range: gain {gain_code}, phase {phase_code}")
     if len(CODES.findall(text)) != 1:
@@ -39,7 +39,8 @@ def main_deck(text: str, gain_code: int, phase_code: int, header: str, netlist: 
             body += re.sub(r"\$ROOT\b|\$\{ROOT\}", str(system.ROOT), included).splitlines()
         else:
             body.append(line)
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+    return system.with_tightening(text, tighten)
 
 
 def main():
@@ -50,7 +51,7 @@ def main():
 
     folder = Path(told["SIGNOFF_DIR"])
     deck = main_deck((system.ROOT / "benches" / "main.sp").read_text(), gain_code, phase_code,
-                     told["SIGNOFF_HEADER"], told["SIGNOFF_NETLIST"])
+                     told["SIGNOFF_HEADER"], told["SIGNOFF_NETLIST"], system.tightened())
     system.ngspice(folder, "main", deck)
     print(f"gain_code = {gain_code}")
     print(f"phase_code = {phase_code}")

@@ -67,10 +67,21 @@ Xdut vdd 0 inp inn clk ph3 ph2 ph1 ph0 g2 g1 g0 lf int_en int_en2 dump strobe
 Xlogic vdd 0 clkd rst_n lf cal cmp int_en int_en2 dump strobe short
 + code5 code4 code3 code2 code1 code0 eoc done logic_if
 
+* solver
+* The step is bounded at an 80th of a period: unbounded, the trapezoidal rule integrated
+* the commutated current short and read the reference 0.75% low at tt. tighten=1
+* (signoff sim --at tighten=1) takes reltol tenfold down and halves the bound, for the
+* convergence check of doc/convergence.rst.
+.param tighten=0
+.csparam tightened={tighten}
+
 .control
 save v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(strobe) v(xdut.p1) v(xdut.p2) v(done) v(code5) v(code0)
 set xtrtol=7
-tran 50n 326u
+let largest_step = 12.5n / 2^tightened
+let relative_tolerance = 1e-3 / 10^tightened
+option reltol=$&relative_tolerance
+tran 50n 326u 0 $&largest_step
 set wr_vecnames
 set wr_singlescale
 wrdata main.txt v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(strobe) v(xdut.p1) v(xdut.p2) v(done)

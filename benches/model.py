@@ -37,8 +37,10 @@ def main():
     folder = Path(told["SIGNOFF_DIR"])
     header, netlist = told["SIGNOFF_HEADER"], told["SIGNOFF_NETLIST"]
 
+    tighten = system.tightened()
+
     def run(name, path, until=None):
-        return system.ngspice(folder, name, system.on_corner(path.read_text(), header, netlist, until))
+        return system.ngspice(folder, name, system.on_corner(path.read_text(), header, netlist, until, tighten))
 
     # transconductor
     output = run("gm_transfer", DECKS / "model" / "gm_transfer.sp")

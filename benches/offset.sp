@@ -61,9 +61,14 @@ Xsource ref_a ref_b carrier_source amp=60u freq=1e6 lead={lead} phase=0 ton={tga
 * about every 100 ns bound the steps as a 100 ns maximum step would: without them the
 * reading came out 3.3% low (4 samples at tt, against the same runs with the marks). The
 * read-back windows before it carry no carrier and need none. (A pulse whose width is 0
-* takes the default width and repeats no more, hence the 1 ns widths.)
+* takes the default width and repeats no more, hence the 1 ns widths.) tighten=1 takes
+* reltol tenfold down and halves the largest step and the marks' spacing, for the
+* convergence check.
+.param tighten=0
+.csparam tightened={tighten}
+.param mark={100n / 2**tighten}
 Vmark_50k mark_50k mark_gain pulse(0 1 {20u - 51n} 50n 1n 1n 10u)
-Vmark_gain mark_gain 0 pulse(0 1 {tgain - 1u} 99n 99n 1n 200n 95)
+Vmark_gain mark_gain 0 pulse(0 1 {tgain - 1u} {mark - 1n} {mark - 1n} 1n {2 * mark} {19u / (2 * mark)})
 Rmark mark_50k 0 1meg
 Xdut vdd 0 inp inn clk ph3 ph2 ph1 ph0 g2 g1 g0 lf int_en int_en2 dump strobe
 + short code5 code4 code3 code2 code1 code0 vop von cmp clkd radsync_analog
@@ -73,7 +78,10 @@ Xlogic vdd 0 clkd rst_n lf cal cmp int_en int_en2 dump strobe short
 .control
 save v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(xdut.p1) v(xdut.p2) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 set xtrtol=7
-tran 100n 1184.5u 0 1u
+let largest_step = 1u / 2^tightened
+let relative_tolerance = 1e-3 / 10^tightened
+option reltol=$&relative_tolerance
+tran 100n 1184.5u 0 $&largest_step
 set wr_vecnames
 set wr_singlescale
 wrdata offset.txt v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(xdut.p1) v(xdut.p2) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -28,6 +28,15 @@ LEAD = 18e-9
 # reference resistor of the calibration set-up, ohm
 RREF = 250.0
 
+# Solver settings. The trapezoidal rule integrates the commutated current with a
+# relative error of about (pi / 2N)^2 / 3 for N steps a half period: 50 ns steps
+# read the 1 MHz gain 0.7% low, 80 steps a period leave about 0.05%. The
+# convergence check (signoff sim --at tighten=1) takes reltol tenfold down and
+# halves the largest step.
+RELTOL = 1e-3
+STEPS_PER_PERIOD = 80
+LARGEST_STEP = 50e-9
+
 
 # Reset falls at 100 ns, so the co-simulated logic sees an edge on rst_n (a reset
 # low from time zero never triggers it), and is released at 2.25 us. The logic
@@ -96,7 +105,28 @@ class Setup:
     stop: float = 100e-6
     excitations: list = field(default_factory=list)
     lead: float = LEAD
-    max_step: float | None = None   # s; the transient's step (50 ns at most) when None
+
+
+def tightened() -> int:
+    """1 where the sign-off runs the convergence check (--at tighten=1), else 0."""
+    value = os.environ.get("SIGNOFF_TIGHTEN", "0")
+    try:
+        number = float(value)
+    except ValueError:
+        raise RunError(f"SIGNOFF_TIGHTEN is {value!r}, where 0 or 1 was expected") from None
+    if number not in (0.0, 1.0):
+        raise RunError(f"SIGNOFF_TIGHTEN is {value!r}, where 0 or 1 was expected")
+    return int(number)
+
+
+def with_tightening(text: str, tighten: int) -> str:
+    """The deck with .param tighten set last, just before its .end line."""
+    if tighten not in (0, 1):
+        raise RunError(f"tighten is {tighten}, where 0 or 1 was expected")
+    lines = text.rstrip("\n").splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise RunError("the deck does not end with a .end line")
+    return "\n".join(lines[:-1] + [f".param tighten={tighten}", lines[-1]]) + "\n"
 
 
 def environment():
@@ -112,7 +142,7 @@ def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
 
-def deck(setup: Setup, vdd: float, header: str, netlist: str) -> str:
+def deck(setup: Setup, vdd: float, header: str, netlist: str, tighten: int = 0) -> str:
     period = 1.0 / setup.fc
     lines = [f"radsyncdemod {setup.name}", f".include {header}", f".include {netlist}"]
     for name in DESIGN_FILES:
@@ -152,7 +182,7 @@ def deck(setup: Setup, vdd: float, header: str, netlist: str) -> str:
         "set num_threads=1",
         "save v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(xdut.p1) v(xdut.p2)",
         "set xtrtol=7",
-        transient(setup),
+        *transient(setup, tighten),
         "set wr_vecnames",
         "set wr_singlescale",
         f"wrdata {setup.name}.txt v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(xdut.p1) v(xdut.p2)",
@@ -162,11 +192,14 @@ def deck(setup: Setup, vdd: float, header: str, netlist: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def transient(setup: Setup) -> str:
-    step = min(50e-9, 1.0 / setup.fc / 20)
-    if setup.max_step is None:
-        return f"tran {step:.4g} {setup.stop:.6g}"
-    return f"tran {step:.4g} {setup.stop:.6g} 0 {setup.max_step:.4g}"
+def transient(setup: Setup, tighten: int = 0) -> list[str]:
+    """The control lines that set the tolerance and run the transient."""
+    if tighten not in (0, 1):
+        raise RunError(f"tighten is {tighten}, where 0 or 1 was expected")
+    step = min(LARGEST_STEP, 1.0 / setup.fc / 20)
+    largest = min(LARGEST_STEP, 1.0 / setup.fc / STEPS_PER_PERIOD) / 2 ** tighten
+    return [f"option reltol={RELTOL / 10 ** tighten:.3g}",
+            f"tran {step:.4g} {setup.stop:.6g} 0 {largest:.4g}"]
 
 
 def ngspice(folder: Path, name: str, text: str) -> str:
@@ -180,24 +213,26 @@ def ngspice(folder: Path, name: str, text: str) -> str:
     return output
 
 
-def on_corner(text: str, header: str, netlist: str, until: str | None = None) -> str:
+def on_corner(text: str, header: str, netlist: str, until: str | None = None, tighten: int = 0) -> str:
     """A deck with the corner's header and netlist included after its title line.
 
-    With `until`, its control block ends at that line.
+    With `until`, its control block ends at that line. The deck's tighten
+    parameter is set last, as the sign-off sets it.
     """
     lines = text.splitlines()
     if until is not None:
         if until not in lines:
             raise RunError(f"the deck has no line '{until}'")
         lines = lines[:lines.index(until)] + [".endc", ".end"]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+    return with_tightening(text, tighten)
 
 
 def run(setup: Setup) -> readout.Trace:
     told = environment()
     folder = Path(told["SIGNOFF_DIR"])
     vdd = float(told["SIGNOFF_VDD"])
-    ngspice(folder, setup.name, deck(setup, vdd, told["SIGNOFF_HEADER"], told["SIGNOFF_NETLIST"]))
+    ngspice(folder, setup.name, deck(setup, vdd, told["SIGNOFF_HEADER"], told["SIGNOFF_NETLIST"], tightened()))
     periods = 4 if setup.lf else 16
     segments = [readout.Segment(RESET_RELEASE, setup.stop, setup.fc, periods)]
     return readout.trace(readout.read_table(folder / f"{setup.name}.txt"), vdd, segments)

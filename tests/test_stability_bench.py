@@ -80,6 +80,7 @@ def test_deck_on_corner_includes_after_the_title_and_can_end_its_control_block()
     assert lines[:3] == ["title line", ".include /h.spice", ".include /n.spice"]
     assert lines[3] == "V1 a 0 1"
     cut = system.on_corner(deck, "/h.spice", "/n.spice", until="* second part").splitlines()
-    assert cut[-3:] == ["op", ".endc", ".end"]
+    assert cut[-4:] == ["op", ".endc", ".param tighten=0", ".end"]
+    assert system.on_corner(deck, "/h", "/n", tighten=1).splitlines()[-2:] == [".param tighten=1", ".end"]
     with pytest.raises(system.RunError):
         system.on_corner(deck, "/h.spice", "/n.spice", until="* no such line")

@@ -60,9 +60,16 @@ Cw_clkd clkd 0 10f
 
 .save v(vop) v(von) v(clkd) v(p1) v(p2) v(inp) v(inn) v(vdd)
 
+* solver: tighten=1 takes reltol tenfold down and halves the step, for the convergence check
+.param tighten=0
+.csparam tightened={tighten}
+
 .control
 set num_threads=1
-tran 12.5n 35u 0 12.5n
+let largest_step = 12.5n / 2^tightened
+let relative_tolerance = 1e-3 / 10^tightened
+option reltol=$&relative_tolerance
+tran 12.5n 35u 0 $&largest_step
 meas tran supply find v(vdd) at=1u
 let half = supply/2
 let vout = v(vop) - v(von)
