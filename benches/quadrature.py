@@ -13,6 +13,12 @@ bisection. The figure is |G_Q / G_I| at the code that the bisection picks.
 The phase is searched at the gain code that the trim procedure picks first from a
 1 MHz reading of the reference resistor at the middle code, as benches/main.py
 does.
+
+The phase trials run with a truncation-error factor (trtol) of 1, where the
+other runs keep ngspice's 7. At 7 the commutation edges came out about 2 ns
+early, most of it in the fast edges after the delay line's third stage
+(doc/failures.rst), and at tt G_Q was 0.5 V/V off, 1.3% of G_I against the
+row's 2%. The main bench keeps 7 in its trials and in its deck alike.
 """
 
 import sys
@@ -29,15 +35,16 @@ AMPLITUDE = 60e-6
 FC = 1e6
 PERIODS = 16
 PHASES = (90.0, 270.0, 0.0)
+TRIAL_TRTOL = 1
 
 
-def trial(code, gain_code):
+def trial(code, gain_code, trtol):
     """One phase trial at this phase code and gain code: (G_I, G_Q, offset)."""
     excitations = [system.excitation_for(FC, PERIODS, index, index, AMPLITUDE, phase)
                    for index, phase in enumerate(PHASES)]
     setup = Setup(name=f"quadrature_code{code}", fc=FC, phase_code=code, gain_code=gain_code,
                   stop=system.dump_start(FC, PERIODS, len(PHASES)) + 0.1 / FC,
-                  excitations=excitations)
+                  excitations=excitations, trtol=trtol)
     result = system.run(setup)
     expected = len(PHASES)
     if len(result.windows) < expected:
@@ -70,7 +77,7 @@ def search(run_trial):
 
 def main():
     _, gain_code = gain.trimmed_code("quadrature_gain_mid")
-    best, gains = search(lambda code: trial(code, gain_code))
+    best, gains = search(lambda code: trial(code, gain_code, TRIAL_TRTOL))
     for code in sorted(gains):
         gain_i, gain_q, _ = gains[code]
         print(f"gain_q_code{code} = {gain_q:.4g}")

@@ -36,6 +36,9 @@ RREF = 250.0
 RELTOL = 1e-3
 STEPS_PER_PERIOD = 80
 LARGEST_STEP = 50e-9
+# ngspice's own truncation-error factor, which it lowers to 1 once XSPICE devices
+# are present; every run sets it back unless it needs the edges' timing (below)
+TRTOL = 7
 
 
 # Reset falls at 100 ns, so the co-simulated logic sees an edge on rst_n (a reset
@@ -105,6 +108,7 @@ class Setup:
     stop: float = 100e-6
     excitations: list = field(default_factory=list)
     lead: float = LEAD
+    trtol: int = TRTOL
 
 
 def tightened() -> int:
@@ -181,7 +185,7 @@ def deck(setup: Setup, vdd: float, header: str, netlist: str, tighten: int = 0) 
         ".control",
         "set num_threads=1",
         "save v(inp) v(inn) v(vop) v(von) v(xdut.pk) v(dump) v(xdut.p1) v(xdut.p2)",
-        "set xtrtol=7",
+        f"set xtrtol={setup.trtol}",
         *transient(setup, tighten),
         "set wr_vecnames",
         "set wr_singlescale",

@@ -38,3 +38,11 @@ def test_the_step_is_an_eightieth_of_a_period_and_halves_when_tightened():
     assert system.transient(fifty_khz, 1)[1] == "tran 5e-08 0.0003 0 2.5e-08"
     with pytest.raises(system.RunError):
         system.transient(one_mhz, 3)
+
+
+def test_a_setup_sets_its_own_truncation_factor():
+    lines = system.deck(Setup(name="x"), 1.8, "/h.spice", "/n.spice").splitlines()
+    assert "set xtrtol=7" in lines and "set xtrtol=1" not in lines
+    lines = system.deck(Setup(name="x", trtol=1), 1.8, "/h.spice", "/n.spice", tighten=1).splitlines()
+    assert "set xtrtol=1" in lines
+    assert lines.index("set xtrtol=1") < lines.index("option reltol=0.0001") < lines.index("tran 5e-08 0.0001 0 6.25e-09")

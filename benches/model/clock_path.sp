@@ -44,6 +44,12 @@ Rgn vgn ref 2k
 
 .control
 set num_threads=1
+* The kit cells' small nodes hold less charge than the solver's charge floor, so at
+* ngspice's own tolerances the steps crossed their edges and every code read 0.8 to
+* 1.8 ns short at tt (with a 0.5 ns largest step). With trtol 1 and a floor of 0.1 fC
+* no code moves by more than 0.01 ns at reltol 1e-4 and half the step, and the deck
+* takes the time that it took before.
+option trtol=1 chgtol=1e-16
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let c3 = floor($code/8)
   let c2 = floor($code/4) - 2*c3
@@ -53,9 +59,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vb2 dc = $&c2
   alter vb1 dc = $&c1
   alter vb0 dc = $&c0
-  * One edge of each kind after the operating point reads within 0.4 ns of the
-  * third; a 1 ns largest step moved some codes by 2 ns.
-  tran 0.1n 1.1u 0 0.5n
+  * one edge of each kind after the operating point
+  tran 0.1n 1.1u 0 12.5n
   meas tran supply find v(vdd) at=1u
   let half = supply/2
   * phase 1 begins at the rising clock edge, phase 2 at the falling one; the
