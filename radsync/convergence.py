@@ -212,6 +212,15 @@ def table(lines, cpu, run: str) -> str:
         out += [f"   * - {line.bench}", f"     - {where}", f"     - {line.figure}", f"     - {number(line.own)}",
                 f"     - {number(line.tight)}", f"     - {number(line.move)}", f"     - {allowed}",
                 f"     - {verdict}"]
+    failed = [line for line in lines if line.converged is False]
+    if failed:
+        out += ["", "Figures that moved by a tenth of their limit or more, with the shown figures of the same run:", ""]
+    for line in failed:
+        others = [other for other in lines if (other.bench, other.run) == (line.bench, line.run)
+                  and other.bound is None and other.move > 0]
+        moved = "; ".join(f"{other.figure} {number(other.own)} to {number(other.tight)}" for other in others)
+        out.append(f"- {line.bench}, {line.run.replace('_sample_', ', sample ')}: {line.figure} "
+                   f"{number(line.own)} to {number(line.tight)}" + (f" ({moved})" if moved else ""))
     out += [
         "",
         "CPU time of each ``signoff sim`` (user and system, the bench's ngspice runs included),",

@@ -132,3 +132,16 @@ def test_the_table_is_written_and_a_move_over_the_tenth_fails(tmp_path, monkeypa
         "range_ratio = 1.0\n")
     assert convergence.main([str(tmp_path / "runs"), str(limits), str(out), "--run", "a test"]) == 1
     assert "     - NO" in out.read_text()
+    assert "- gain, tt: range_ratio 0.99837 to 1\n" in out.read_text()
+
+
+def test_a_figure_that_moved_is_listed_with_the_shown_figures_of_its_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(convergence, "BENCHES", ("offset",))
+    monkeypatch.setattr(convergence, "CORNERS", ("ss_hot",))
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "offset_trimmed"\nfigure = "offset.trimmed_uv"\nmax = 500.0\n')
+    write_run(tmp_path / "runs", "offset", "ss_hot", 0, {"trimmed_uv": 155.58, "code_1mhz": 30, "untrimmed_uv": -1}, 1)
+    write_run(tmp_path / "runs", "offset", "ss_hot", 1, {"trimmed_uv": 103.43, "code_1mhz": 31, "untrimmed_uv": -1}, 1)
+    out = tmp_path / "convergence.rst"
+    assert convergence.main([str(tmp_path / "runs"), str(limits), str(out), "--run", "a test"]) == 1
+    assert "- offset, ss_hot: trimmed_uv 155.58 to 103.43 (code_1mhz 30 to 31)\n" in out.read_text()
