@@ -68,10 +68,10 @@ Xlogic vdd 0 clkd rst_n lf cal cmp int_en int_en2 dump strobe short
 + code5 code4 code3 code2 code1 code0 eoc done logic_if
 
 * solver
-* The step is bounded at an 80th of a period: unbounded, the trapezoidal rule integrated
-* the commutated current short and read the reference 0.75% low at tt. tighten=1
-* (signoff sim --at tighten=1) takes reltol tenfold down and halves the bound, for the
-* convergence check of doc/convergence.rst.
+* The step is bounded at an 80th of a period. With the 50 ns print step as its bound the
+* trapezoidal rule integrated the commutated current short, and the reference read
+* 39.21 V/V at tt against 39.49. tighten=1 (signoff sim --at tighten=1) takes reltol
+* tenfold down and halves the bound, for the convergence check of doc/convergence.rst.
 .param tighten=0
 .csparam tightened={tighten}
 

@@ -591,3 +591,55 @@ search.
        and the same in the CI of df176a8, where the logic bench ran 43 cases with 0 failed.
        ``doc/trim.md`` says that done still names no range.
      - row ``logic_bench``; rows ``logic_setup_slack``, ``logic_hold_slack``
+
+Sixth round
+-----------
+
+Runs of the whole-circuit benches at b6a268b, outside CI, with the solver's settings
+changed one at a time. They found that the transient figures moved with those settings
+by about as much as the accuracy that the complex mode's rows (a few tenths of a percent,
+a tenth of a degree) must show. The same round stated the trim order as the benches run
+it: every gain and phase trial is a difference of windows, so the system stores both
+codes, found once at test, and the logic searches the offset at every reset with them
+set, which is what the main bench runs (``doc/trim.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV30
+     - The main deck gave ``tran`` no largest step, so ngspice took the 50 ns print step:
+       at tt its reference read 39.21 V/V where the gain bench (12.5 ns steps) reads
+       39.53, and its tissue errors moved by 0.2% with the solver's settings. The model
+       bench's offset-free 1 mV reading sat 0.65% below its 10 mV reading at reltol 1e-3
+       and 0.15% above it at 1e-5. Runs for the fix then found a larger error: at
+       ngspice's truncation-error factor of 7 the commutation edges of a whole-circuit
+       run came out about 2 ns early. At tt and phase code 7 a phase trial read G_Q of
+       +0.42 V/V with the benches' settings and -0.10 V/V at reltol 1e-4, so the
+       quadrature bench read 0.80% at code 8 where tighter runs read 0.25% at code 7,
+       and the model's clock path deck read every code 0.8 to 1.8 ns short.
+     - serious
+     - A figure counts once reltol ten times tighter and half the largest step move it
+       by less than a tenth of its limit. Every whole-circuit transient bounds its step
+       at an 80th of a 1 MHz period and sets reltol in the deck; ``--at tighten=1``
+       runs the check (``make convergence``). The quadrature bench's phase trials run at
+       trtol 1, 2.5 times the CPU of a trial, and the model's clock path deck at trtol 1
+       with a 0.1 fC charge floor, at the CPU it took before. The main bench keeps
+       trtol 7 in its trials and its deck alike, so the code that it picks nulls the
+       clock path that its deck simulates, and its reading converges. One figure does
+       not converge: at ss_hot, offset sample 1, the check window chose code 30 with the
+       benches' settings and 31 with the tighter ones, in both ranges, while the
+       untrimmed offset moved by 2.4 uV. The figure moved from 155.6 to 103.4 uV. A
+       choice that close is decided by the solver's error, and both codes meet the row;
+       it stays on the pending list. Runs at reltol 1e-5 are not used: the operating
+       point fails there.
+     - ``doc/convergence.rst`` (``make convergence``); rows ``quadrature``,
+       ``main_function``, ``main_function_typical``, ``gain_1mhz``, ``gain_50khz``,
+       ``range_ratio``, ``range_ratio_typical``, ``offset_trimmed``,
+       ``model_agreement``; the clock path deck of c5095aa at tt rerun at reltol 1e-4
+       and half its step, every code within 0.01 ns (outside CI, 2026-12-26)

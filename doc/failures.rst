@@ -392,3 +392,27 @@ Each failure met while designing, with its cause and its fix. The newest is last
        codes read 0.56%. With the four stages the same trials moved 0.06 V/V at most
        between the two steps.
      - The four-stage line is kept (design review RV22).
+   * - The main deck read its reference resistor at 39.21 V/V at tt where the gain bench
+       reads 39.53, and its tissue errors moved by up to 0.2% with the solver's settings.
+     - Its ``tran`` gave no largest step, so ngspice took the print step of 50 ns, 20 a
+       period, and the trapezoidal rule integrated the commutated current short.
+     - Every whole-circuit transient bounds its step at an 80th of a 1 MHz period
+       (12.5 ns), as the gain bench did. The reference reads 39.49 V/V at tt.
+   * - At tt the phase trial at code 7 read G_Q of +0.42 V/V at the benches' settings and
+       -0.10 V/V at reltol 1e-4, so the quadrature bench read 0.80% where the tighter
+       runs read 0.25%, with a different phase code.
+     - At ngspice's own truncation-error factor (trtol 7) the commutation edges came out
+       about 2 ns early. The clock path alone read 17.9 ns at code 7 with a 12.5 ns
+       largest step, against 21.1 ns at reltol 1e-5 and a 0.25 ns step. The error was
+       0.04 ns at the second stage's output, 0.46 ns at the third's, 1.8 ns at clkd and
+       2.2 ns at p1, so most of it built up in the fast edges of the last stage, the
+       output buffer and the drivers. A smaller step alone did not help. Truncation
+       control did: trtol 1 brought the code within 0.1 ns, and with a charge floor
+       (chgtol) of 0.1 fC instead of 10 fC, within 0.01 ns.
+     - The quadrature bench's phase trials run at trtol 1, which costs 2.5 times the CPU
+       of a trial. The model's clock path deck runs at trtol 1 with a charge floor of
+       0.1 fC (design review RV30).
+   * - A phase trial run at reltol 1e-5 read G_I of 44.5 V/V and G_Q of -7.1 V/V.
+     - The operating point failed (gmin and source stepping both failed), so the
+       transient started from a state that was not the circuit's.
+     - The convergence check tightens reltol to 1e-4 only, from the benches' 1e-3.

@@ -223,8 +223,9 @@ def table(lines, cpu, run: str) -> str:
                    f"{number(line.own)} to {number(line.tight)}" + (f" ({moved})" if moved else ""))
     out += [
         "",
-        "CPU time of each ``signoff sim`` (user and system, the bench's ngspice runs included),",
-        "measured with eight runs side by side:",
+        "CPU time of each ``signoff sim`` (user and system, the bench's ngspice runs included; the",
+        "offset bench's two samples together). The runs shared the 8 cores with up to eighteen",
+        "others, so the times compare only roughly:",
         "",
         ".. list-table::",
         "   :header-rows: 1",

@@ -94,18 +94,21 @@ The project needs `signoff`, the sign-off tool of this workplace, which judges t
 
 C_int is 16.1 pF per side at the middle gain code, where the specification says about 14 pF. The conversion gain of about 40 V/V is (4/pi) Gm n / (fc C_int), so 14 pF would need Gm of 27.5 uS instead of 31.8 uS. The tail, load and DAC noise reach the input through 1/Gm, which would grow by 15%, and the noise row (at most 15 uV), at 13.96 uV at ss_hot in the CI of df176a8, would come near 16 uV. The integrator therefore keeps 16.1 pF.
 
-A reading is n + 1 carrier periods: half a period of dump, n periods of integration starting on a commutation edge, and half a period of hold, during which the comparator strobes and an outside converter samples the output. The trim procedure runs offset first (the logic's search, in each range), then one gain code from a 1 MHz reading of a reference resistor for both ranges, then the phase code by signed bisection on a quadrature input at 1 MHz. The main bench runs this procedure at each corner before it reads two tissue models (`benches/main.py`): the logic's search at reset, the gain code from one reading at the middle code, and the phase bisection at that gain code. A reading is the difference between an excited window and an unexcited one, so the offset left after the search drops out whatever the input's amplitude (`doc/trim.md`).
+A reading is n + 1 carrier periods: half a period of dump, n periods of integration starting on a commutation edge, and half a period of hold, during which the comparator strobes and an outside converter samples the output. The gain and phase codes are found once, at test, and stored by the system: one gain code from a 1 MHz reading of a reference resistor for both ranges, then the phase code by signed bisection on a quadrature input at 1 MHz. Both trials are differences of windows, so they are read with the DAC at midscale and need no offset search. The logic then searches the offset at every reset with those codes set. The main bench runs this order at each corner before it reads two tissue models (`benches/main.py`): the gain code from one reading at the middle code, the phase bisection at that gain code, then the whole circuit from reset with both codes set, where the logic searches before any reading. A reading is the difference between an excited window and an unexcited one, so the offset left after the search drops out whatever the input's amplitude (`doc/trim.md`).
 
 ## How the benches run
 
 The benches are plain ngspice decks, except the gain and phase trims, which need one transient per step and so run as Python command benches (`benches/gain.py`, `benches/quadrature.py`, `benches/main.py`) that start ngspice once per run. The stability bench (`benches/stability.py`) breaks each CM loop across a small kit resistor in the cell and reads that resistor's value from the netlist that runs, schematic or extracted. The two benches that read DC operating points by device name (`gm_block`, `headroom`) run on the schematics in `signoff/operating_point.toml`, since an extraction renumbers devices and a capacitance-only extraction leaves the DC as it is. The logic runs inside ngspice through d_cosim and Icarus, with kit buffers between every bridge and the analog.
 
-The behavioural model (`radsync/model.py`) takes its parameters from block decks that the `model` bench runs at each corner (`benches/model.py`): the transconductor's DC transfer, C_int of each gain code, the commutator's charge per edge, the DAC step, the comparator's offset and the clock delay of each phase code. The same bench reads the 1 MHz gain once on transistors, with the window timing from bench sources through kit buffers, and prints the model's error against it. The logic bench (`benches/logic/`) runs the RTL in Icarus through cocotb, with the model answering each strobe, and counts the search cases that fail and the outputs left unknown after reset. The `flow` bench runs the stock OpenROAD flow for sky130hd on the logic (`flow/run.sh`, slow and fast corners, 5% derate, a 20 ns clock against the 1 MHz carrier) and prints its slack and routing violations. The flow's `make lvs` fails as installed, so the flow stops at its finish step. Two things in the transient benches are there for the simulator, not the circuit:
+The behavioural model (`radsync/model.py`) takes its parameters from block decks that the `model` bench runs at each corner (`benches/model.py`): the transconductor's DC transfer, C_int of each gain code, the commutator's charge per edge, the DAC step, the comparator's offset and the clock delay of each phase code. The same bench reads the 1 MHz gain once on transistors, with the window timing from bench sources through kit buffers, and prints the model's error against it. The logic bench (`benches/logic/`) runs the RTL in Icarus through cocotb, with the model answering each strobe, and counts the search cases that fail and the outputs left unknown after reset. The `flow` bench runs the stock OpenROAD flow for sky130hd on the logic (`flow/run.sh`, slow and fast corners, 5% derate, a 20 ns clock against the 1 MHz carrier) and prints its slack and routing violations. The flow's `make lvs` fails as installed, so the flow stops at its finish step. These settings in the transient benches are there for the simulator, not the circuit:
 
 - A reset pulse (rst_n high, low from 100 ns to 2.25 us): a reset held low from time zero never triggers the co-simulated logic's asynchronous reset.
 - `set xtrtol=7`, because ngspice otherwise lowers trtol to 1 for the whole circuit once any XSPICE device is present.
 - The gain and phase trials read from the first window after the operating point, which reads within 0.04% of the next ones.
-- The gain bench steps at most 1/80 of a period: with 50 ns steps (20 a period at 1 MHz) the trapezoidal rule integrated the commutated current 0.7% short.
+- The gain, phase, main and model-reading transients step at most 1/80 of a 1 MHz period (12.5 ns), and at most 50 ns in the 50 kHz range. With 50 ns steps (20 a period at 1 MHz) the trapezoidal rule integrated the commutated current 0.7% short, and the main deck read its reference resistor at 39.21 V/V where the bound gives 39.49. The offset deck bounds its steps over its gain window by breakpoints every 100 ns.
+- The quadrature bench's phase trials run with ngspice's truncation-error factor at 1 (`set xtrtol=1`) instead of 7. At 7 the commutation edges came out about 2 ns early and the bench read 0.80% at tt where tighter runs read 0.25% (`doc/failures.rst`). A trial then takes about 2.5 times the CPU. The main bench keeps 7 in its trials and its deck alike, so the phase code that it picks nulls the clock path that its own deck simulates.
+
+The figures of the whole-circuit and trim benches are checked for convergence by `make convergence`, which runs the main, gain, quadrature, offset and model benches at tt and ss_hot with their own settings and again with reltol ten times tighter and the largest step halved (`signoff sim --at tighten=1`, which each of their decks reads as its `tighten` parameter). A figure counts as converged where it moves by less than a tenth of its row's limit. `doc/convergence.rst` holds the table and the CPU time of each run. The start-up, current, range-switch, search_powerup and block benches are not part of that check.
 
 No bench forces small steps at the clock edges any more. Each phase enable changes half a period away from the edges that it gates, so a long step cannot make an enable race its clock, and the comparator regenerates over about 4 ns, longer than the steps that ngspice takes there (`doc/failures.rst`).
 

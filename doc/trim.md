@@ -2,14 +2,14 @@
 
 radsyncdemod has three trims. The offset is set by a 6-bit current DAC that feeds the integrator's virtual grounds, with a code of its own for each range, and the on-chip logic finds both codes by successive approximation on the comparator's decisions. The gain is set by the 3-bit trim of C_int on pins g2..g0, and the phase by the 4-bit delay line on pins ph3..ph0. The system picks these two codes from readings of a reference resistor and holds them on the pins. One gain code and one phase code serve both ranges.
 
-The trims run in the order offset, gain, phase. We trim the offset first so that the gain and phase readings start from a centred output, and the gain before the phase because the phase search runs at the gain code that the system will use. The rules that pick the gain and phase codes are in `radsync/trim.py`, and the benches (`benches/gain.py`, `benches/quadrature.py`, `benches/main.py`) use the same rules.
+The gain and phase codes are found once, at test, and the system stores them. Every gain and phase trial is a difference of windows (an excited window against a reversed one, or three input phases solved for the offset), so neither depends on the offset code, and both are read with the DAC at midscale as it is after a reset with cal low. The gain is picked before the phase because the phase search runs at the gain code that the system will use. The offset is then searched at every reset, with the stored codes already on the pins. An offset code found at other gain or phase codes is never reused, because the gain code changes C_int and the phase code moves the commutation edges, and both change the offset that the DAC must cancel. The rules that pick the gain and phase codes are in `radsync/trim.py`, and the benches (`benches/gain.py`, `benches/quadrature.py`, `benches/main.py`) use the same rules.
 
-| Step | Range | The system supplies | Windows | Time |
-|---|---|---|---|---|
-| Offset, 1 MHz | 1 MHz | 1 MHz clock, lf low, cal high at reset, no excitation | 11 | 187 us |
-| Offset, 50 kHz | 50 kHz | 50 kHz clock, lf high, a rise of cal, no excitation | 8 | 800 us |
-| Gain | 1 MHz | reference resistor excited in phase, then reversed, at gain code 4 and phase code 8 | 2 | 34 us |
-| Phase | 1 MHz | reference resistor excited at 90, 270 and 0 degrees for each trial code | 12, at most 15 | 204 us, at most 255 us |
+| Step | When | Range | The system supplies | Windows | Time |
+|---|---|---|---|---|---|
+| Gain | once, at test | 1 MHz | reference resistor excited in phase, then reversed, at gain code 4 and phase code 8 | 2 | 34 us |
+| Phase | once, at test | 1 MHz | reference resistor excited at 90, 270 and 0 degrees for each trial code | 12, at most 15 | 204 us, at most 255 us |
+| Offset, 1 MHz | every reset | 1 MHz | stored gain and phase codes, 1 MHz clock, lf low, cal high at reset, no excitation | 11 | 187 us |
+| Offset, 50 kHz | every reset | 50 kHz | stored gain and phase codes, 50 kHz clock, lf high, a rise of cal, no excitation | 8 | 800 us |
 
 The times count whole windows only. A request waits for the next window to start, and a range switch adds one or two periods of the new clock.
 
@@ -58,12 +58,12 @@ A search from reset therefore takes 11 windows, and a later one takes 8.
 
 The system runs both searches like this:
 
-1. Bring up the supply and the input common mode (1.30 V), with the carrier clock at 1 MHz, lf low, cal high and the excitation off. rst_n need not wait for the bias. The search_powerup bench releases it 1.25 us after the supply ramp, before the bias has settled, and the warm-up windows cover the rest. It must wait for the input common mode, though. While vdd is down the short switch's PMOS clamps the pins one junction above it (about 0.6 V), and a bias of 10 MOhm, as in the benches' fixture, then brings them back with a time constant of about 220 us. A search that starts on the way runs at a moving input common mode below its range and can end several codes off (1.06 mV in one sample). The system must therefore either settle the pins through a low resistance until it releases reset (the search_powerup bench shorts the bias through 10 kOhm) or wait about 1 ms.
+1. Bring up the supply and the input common mode (1.30 V), with the stored gain and phase codes on g2..g0 and ph3..ph0, the carrier clock at 1 MHz, lf low, cal high and the excitation off. rst_n need not wait for the bias. The search_powerup bench releases it 1.25 us after the supply ramp, before the bias has settled, and the warm-up windows cover the rest. It must wait for the input common mode, though. While vdd is down the short switch's PMOS clamps the pins one junction above it (about 0.6 V), and a bias of 10 MOhm, as in the benches' fixture, then brings them back with a time constant of about 220 us. A search that starts on the way runs at a moving input common mode below its range and can end several codes off (1.06 mV in one sample). The system must therefore either settle the pins through a low resistance until it releases reset (the search_powerup bench shorts the bias through 10 kOhm) or wait about 1 ms.
 2. The first window starts on the first falling edge of the delayed clock after rst_n rises. The logic sees cal high there and starts the 1 MHz search in that window. done rises 11 windows (187 us) later.
 3. Lower cal. It must be seen low at one falling clock edge before a new rise counts.
 4. Switch the carrier clock to 50 kHz and raise lf together. The offset bench does both while the clock is low. The window in progress is cut short and gives no eoc, and the first 50 kHz window starts one clock period later.
 5. Raise cal. The 50 kHz search starts with the next window, runs one warm-up window, and raises done 8 windows (800 us) later. In the offset bench's schedule done rises about 0.84 ms after the switch to 50 kHz.
-6. Return to 1 MHz (1 MHz clock, lf low) for the gain and phase trims. The 1 MHz register has kept its code.
+6. Return to 1 MHz (1 MHz clock, lf low) for the readings. The 1 MHz register has kept its code.
 
 done says that the last search has ended and that its range's code is in place, but not which range it was. eoc marks the end of every whole window, the search windows included. Those windows read the shorted input at a trial code, so the system ignores every reading while done is low.
 
@@ -81,7 +81,7 @@ The logic handles the special cases as follows. The logic bench (`benches/logic/
 
 The gain code is picked once, from one reading in the 1 MHz range, and serves both ranges. Both ranges integrate on the same capacitors, so one code leaves the ratio of the range gains as it is. Trimming each range on its own could pick codes one apart and move that ratio by several percent.
 
-1. Set lf low and the 1 MHz clock, with both offset searches done. Set the gain code to 4 (g2..g0 = 100) and the phase code to 8 (ph3..ph0 = 1000), the middle codes.
+1. Set lf low and the 1 MHz clock. Set the gain code to 4 (g2..g0 = 100) and the phase code to 8 (ph3..ph0 = 1000), the middle codes. The offset code does not matter, and the DAC can stay at midscale.
 2. Connect the reference resistor and excite it in phase with the carrier for one window, then reversed for the next. The benches drive 60 uA peak through a 250 Ohm resistor in a tetrapolar set-up, which gives 15 mV at the pins.
 3. The untrimmed gain is the difference of the two held outputs over the difference of the two in-phase amplitudes at the pins.
 4. Pick the code by the rule of `radsync/trim.py` and set it on g2..g0.
@@ -120,6 +120,6 @@ The figure of merit is the quadrature response |G_Q / G_I| at the chosen code, w
 
 ## What the benches cover
 
-The benches take the gain and phase readings in runs of their own. Each run starts from the operating point with the DAC at midscale and runs no search, and the difference readings remove the offset. The main bench then runs its offset search at reset with both codes already set, while the offset bench searches at the middle codes. So the order offset, gain, phase has not been simulated in one run, and neither has a code found at the middle codes after the gain and phase codes change. A system that wants the offset bench's accuracy at its final codes can run each range's search once more, by a rise of cal, after the phase trim.
+The benches run the procedure in the order above. The gain and phase trials are runs of their own, each from the operating point with the DAC at midscale and no search, as at test. The main bench takes the codes that those trials pick at its corner and then runs the whole circuit from a reset with both codes on the pins, so the logic searches the 1 MHz offset at the final codes before any reading. The offset bench searches both ranges at the middle gain and phase codes, and its figure is the search's accuracy there. The search runs the same way at any codes, since it nulls whatever offset the output shows, and the gain code scales that offset and the DAC's step at the output alike.
 
 The benches set g2..g0 and ph3..ph0 before a run and keep them through it, so a change while windows run has not been simulated either. A phase code change moves the clock edges that the logic runs on. A system should change either code after a hold has been sampled and discard the window that follows.
