@@ -86,8 +86,8 @@ logic-parameters: deps extract
 
 # Convergence of the transient figures: each bench at tt and ss_hot with its own solver
 # settings (tighten=0) and with reltol ten times tighter and the largest step halved
-# (tighten=1), two mismatch samples of the offset bench, each run timed; doc/convergence.rst is written from
-# the runs (make -j8 convergence runs them side by side).
+# (tighten=1), the offset bench on two mismatch samples. Each run is timed, and
+# doc/convergence.rst is written from them (make -j8 convergence runs them side by side).
 CONVERGENCE := $(BUILD)/convergence
 CONVERGENCE_BENCHES := main gain quadrature offset model
 CONVERGENCE_CORNERS := tt ss_hot

@@ -37,7 +37,8 @@ RELTOL = 1e-3
 STEPS_PER_PERIOD = 80
 LARGEST_STEP = 50e-9
 # ngspice's own truncation-error factor, which it lowers to 1 once XSPICE devices
-# are present; every run sets it back unless it needs the edges' timing (below)
+# are present; every run sets it back but the phase trials of benches/quadrature.py,
+# which need the commutation edges' timing
 TRTOL = 7
 
 
@@ -111,22 +112,25 @@ class Setup:
     trtol: int = TRTOL
 
 
-def tightened() -> int:
-    """1 where the sign-off runs the convergence check (--at tighten=1), else 0."""
-    value = os.environ.get("SIGNOFF_TIGHTEN", "0")
+def checked_tighten(value) -> int:
+    """The convergence check's setting, 0 or 1, from a number or its text."""
     try:
         number = float(value)
-    except ValueError:
-        raise RunError(f"SIGNOFF_TIGHTEN is {value!r}, where 0 or 1 was expected") from None
+    except (TypeError, ValueError):
+        number = None
     if number not in (0.0, 1.0):
-        raise RunError(f"SIGNOFF_TIGHTEN is {value!r}, where 0 or 1 was expected")
+        raise RunError(f"tighten is {value!r}, where 0 or 1 was expected")
     return int(number)
+
+
+def tightened() -> int:
+    """1 where the sign-off runs the convergence check (--at tighten=1), else 0."""
+    return checked_tighten(os.environ.get("SIGNOFF_TIGHTEN", "0"))
 
 
 def with_tightening(text: str, tighten: int) -> str:
     """The deck with .param tighten set last, just before its .end line."""
-    if tighten not in (0, 1):
-        raise RunError(f"tighten is {tighten}, where 0 or 1 was expected")
+    tighten = checked_tighten(tighten)
     lines = text.rstrip("\n").splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
         raise RunError("the deck does not end with a .end line")
@@ -198,8 +202,7 @@ def deck(setup: Setup, vdd: float, header: str, netlist: str, tighten: int = 0) 
 
 def transient(setup: Setup, tighten: int = 0) -> list[str]:
     """The control lines that set the tolerance and run the transient."""
-    if tighten not in (0, 1):
-        raise RunError(f"tighten is {tighten}, where 0 or 1 was expected")
+    tighten = checked_tighten(tighten)
     step = min(LARGEST_STEP, 1.0 / setup.fc / 20)
     largest = min(LARGEST_STEP, 1.0 / setup.fc / STEPS_PER_PERIOD) / 2 ** tighten
     return [f"option reltol={RELTOL / 10 ** tighten:.3g}",
