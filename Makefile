@@ -86,10 +86,11 @@ logic-parameters: deps extract
 
 # Convergence of the transient figures: each bench at tt and ss_hot with its own solver
 # settings (tighten=0) and with reltol ten times tighter and the largest step halved
-# (tighten=1), the offset bench on two mismatch samples. Each run is timed, and
+# (tighten=1), the offset bench on two mismatch samples, and the quadrature bench also
+# with its phase trials at trtol 1 (quadrature_trtol1). Each run is timed, and
 # doc/convergence.rst is written from them (make -j8 convergence runs them side by side).
 CONVERGENCE := $(BUILD)/convergence
-CONVERGENCE_BENCHES := main gain quadrature offset model
+CONVERGENCE_BENCHES := main gain quadrature quadrature_trtol1 offset model
 CONVERGENCE_CORNERS := tt ss_hot
 CONVERGENCE_RUNS := $(foreach bench,$(CONVERGENCE_BENCHES),$(foreach corner,$(CONVERGENCE_CORNERS),\
   $(foreach tighten,0 1,$(CONVERGENCE)/$(bench)-$(corner)-$(tighten)/figures.txt)))
@@ -99,10 +100,11 @@ convergence: $(CONVERGENCE_RUNS)
 
 $(CONVERGENCE)/%/figures.txt: | deps extract
 	mkdir -p $(@D)
-	run=$*; bench=$${run%%-*}; rest=$${run#*-}; corner=$${rest%-*}; tighten=$${run##*-}; \
-	samples=; [ $$bench != offset ] || samples="--samples 2"; \
+	run=$*; label=$${run%%-*}; rest=$${run#*-}; corner=$${rest%-*}; tighten=$${run##*-}; \
+	bench=$${label%_trtol1}; extra=; [ $$bench != offset ] || extra="--samples 2"; \
+	[ $$label = $$bench ] || extra="--at phase_trtol=1"; \
 	/usr/bin/time -f "cpu_seconds = %U %S" -o $(@D)/time.txt --quiet \
-	  signoff sim $(CONFIG) $$bench --corner $$corner $$samples --at tighten=$$tighten --out $(@D)/sim \
+	  signoff sim $(CONFIG) $$bench --corner $$corner $$extra --at tighten=$$tighten --out $(@D)/sim \
 	  > $(@D)/sim.txt
 	mv $(@D)/sim.txt $@
 

@@ -47,8 +47,8 @@ def main():
     told = system.environment()
     vdd = float(told["SIGNOFF_VDD"])
     _, gain_code = gain.trimmed_code("main_gain_mid")
-    # The phase trials keep the main deck's own solver settings, so the code that they
-    # pick nulls the clock path that the main deck simulates.
+    # The phase trials keep the main deck's own solver settings whatever phase_trtol
+    # says, so the code that they pick nulls the clock path that the main deck simulates.
     phase_code, _ = quadrature.search(lambda code: quadrature.trial(code, gain_code, system.TRTOL))
 
     folder = Path(told["SIGNOFF_DIR"])

@@ -14,11 +14,13 @@ The phase is searched at the gain code that the trim procedure picks first from 
 1 MHz reading of the reference resistor at the middle code, as benches/main.py
 does.
 
-The phase trials run with a truncation-error factor (trtol) of 1, where the
-other runs keep ngspice's 7. At 7 the commutation edges came out about 2 ns
-early, most of it in the fast edges after the delay line's third stage
-(doc/failures.rst), and at tt G_Q was 0.5 V/V off, 1.3% of G_I against the
-row's 2%. The main bench keeps 7 in its trials and in its deck alike.
+The phase trials run at ngspice's truncation-error factor (trtol) of 7, as every
+other run does. At 7 the commutation edges come out about 2 ns early, most of
+it in the fast edges after the delay line's third stage (doc/failures.rst):
+at tt the bench reads 0.80% at code 8 where the same bench at reltol 1e-4 and
+half the step reads 0.25% at code 7. With --at phase_trtol=1 the trials run at
+1 and the figure converges, but each trial takes 2.5 times the CPU, and a CI
+run with that setting took 43.3 minutes, over its 40-minute ceiling.
 """
 
 import sys
@@ -35,7 +37,6 @@ AMPLITUDE = 60e-6
 FC = 1e6
 PERIODS = 16
 PHASES = (90.0, 270.0, 0.0)
-TRIAL_TRTOL = 1
 
 
 def trial(code, gain_code, trtol):
@@ -77,13 +78,15 @@ def search(run_trial):
 
 def main():
     _, gain_code = gain.trimmed_code("quadrature_gain_mid")
-    best, gains = search(lambda code: trial(code, gain_code, TRIAL_TRTOL))
+    trtol = system.phase_trial_trtol()
+    best, gains = search(lambda code: trial(code, gain_code, trtol))
     for code in sorted(gains):
         gain_i, gain_q, _ = gains[code]
         print(f"gain_q_code{code} = {gain_q:.4g}")
         print(f"gain_i_code{code} = {gain_i:.4g}")
     gain_i, gain_q, _ = gains[best]
     print(f"gain_code = {gain_code}")
+    print(f"phase_trial_trtol = {trtol}")
     print(f"phase_code = {best}")
     print(f"quad_ratio_pct = {100 * abs(gain_q / gain_i):.4g}")
     return 0

@@ -18,7 +18,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-BENCHES = ("main", "gain", "quadrature", "offset", "model")
+# each run's label and bench: the quadrature bench also runs with its phase trials at
+# trtol 1 (--at phase_trtol=1), the setting that converges its figure
+RUNS = (("main", "main"), ("gain", "gain"), ("quadrature", "quadrature"), ("quadrature_trtol1", "quadrature"),
+        ("offset", "offset"), ("model", "model"))
 CORNERS = ("tt", "ss_hot")
 SETTINGS = {0: "own settings", 1: "reltol / 10, largest step / 2"}
 
@@ -80,7 +83,7 @@ def read_figures(folder: Path, bench: str) -> dict:
         raise ConvergenceError(f"no runs of {bench} under {folder}")
     runs = {}
     for run in sorted(path for path in runs_folder.iterdir() if path.is_dir()):
-        name = re.sub(r"_tighten_[0-9.]+", "", run.name)
+        name = re.sub(r"_(tighten|phase_trtol)_[0-9.]+", "", run.name)
         runs[name] = run_figures(run)
     if not runs:
         raise ConvergenceError(f"{runs_folder} holds no run")
@@ -160,18 +163,18 @@ def compare(own: dict, tight: dict, judged: dict, shown=()) -> list:
 def collect(folder: Path, limits: dict):
     """Every line and the CPU seconds of every run under folder (BENCH-CORNER-TIGHTEN)."""
     lines, cpu = [], {}
-    for bench in BENCHES:
+    for label, bench in RUNS:
         for corner in CORNERS:
             runs = {}
             for tighten in SETTINGS:
-                run = folder / f"{bench}-{corner}-{tighten}"
+                run = folder / f"{label}-{corner}-{tighten}"
                 runs[tighten] = read_figures(run / "sim", bench)
-                cpu[bench, corner, tighten] = read_cpu(run / "time.txt")
+                cpu[label, corner, tighten] = read_cpu(run / "time.txt")
             judged = bounds(limits, bench, corner)
             if not judged:
                 raise ConvergenceError(f"no row judges a figure of {bench} at {corner}")
             for line in compare(runs[0], runs[1], judged, SHOWN.get(bench, ())):
-                lines.append(Line(bench, corner, line.run, line.figure, line.own, line.tight, line.bound))
+                lines.append(Line(label, corner, line.run, line.figure, line.own, line.tight, line.bound))
     return lines, cpu
 
 
@@ -191,7 +194,9 @@ def table(lines, cpu, run: str) -> str:
         "(``signoff sim --at tighten=1``). A figure that a locked row judges is converged where",
         "the move is under a tenth of that row's limit (of half the width of a two-sided limit),",
         "taking the tightest row at the corner. The other figures are shown for reference.",
-        "The offset bench ran two mismatch samples, the other benches none.",
+        "The offset bench ran two mismatch samples, the other benches none. quadrature_trtol1",
+        "is the quadrature bench with its phase trials at trtol 1 (``--at phase_trtol=1``);",
+        "the sign-off runs them at 7.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -235,10 +240,10 @@ def table(lines, cpu, run: str) -> str:
         "     - Own settings (min)",
         "     - Tightened (min)",
     ]
-    for bench in BENCHES:
+    for label, _ in RUNS:
         for corner in CORNERS:
-            out += [f"   * - {bench}", f"     - {corner}", f"     - {cpu[bench, corner, 0] / 60:.1f}",
-                    f"     - {cpu[bench, corner, 1] / 60:.1f}"]
+            out += [f"   * - {label}", f"     - {corner}", f"     - {cpu[label, corner, 0] / 60:.1f}",
+                    f"     - {cpu[label, corner, 1] / 60:.1f}"]
     return "\n".join(out) + "\n"
 
 

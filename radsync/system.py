@@ -37,8 +37,7 @@ RELTOL = 1e-3
 STEPS_PER_PERIOD = 80
 LARGEST_STEP = 50e-9
 # ngspice's own truncation-error factor, which it lowers to 1 once XSPICE devices
-# are present; every run sets it back but the phase trials of benches/quadrature.py,
-# which need the commutation edges' timing
+# are present; every run sets it back
 TRTOL = 7
 
 
@@ -120,6 +119,18 @@ def checked_tighten(value) -> int:
         number = None
     if number not in (0.0, 1.0):
         raise RunError(f"tighten is {value!r}, where 0 or 1 was expected")
+    return int(number)
+
+
+def phase_trial_trtol() -> int:
+    """The phase trials' truncation-error factor: TRTOL, or 1 to 7 from --at phase_trtol=N."""
+    value = os.environ.get("SIGNOFF_PHASE_TRTOL", str(TRTOL))
+    try:
+        number = float(value)
+    except ValueError:
+        number = None
+    if number is None or number != int(number) or not 1 <= number <= TRTOL:
+        raise RunError(f"phase_trtol is {value!r}, where a whole number from 1 to {TRTOL} was expected")
     return int(number)
 
 

@@ -31,6 +31,8 @@ def test_each_run_gives_the_figures_that_it_printed(tmp_path):
     runs = convergence.read_figures(tmp_path, "offset")
     assert runs == {"tt_sample_1": {"trimmed_uv": 40.5, "code_1mhz": 31.0},
                     "tt_sample_2": {"trimmed_uv": 12.25, "code_1mhz": 31.0}}
+    write_log(tmp_path / "spec" / "quadrature" / "ss_hot_phase_trtol_1.0_tighten_1.0", "command.log", "quad_ratio_pct = 0.8\n")
+    assert convergence.read_figures(tmp_path, "quadrature") == {"ss_hot": {"quad_ratio_pct": 0.8}}
 
 
 def test_a_garbled_or_missing_run_fails(tmp_path):
@@ -116,7 +118,7 @@ def write_run(folder, bench, corner, tighten, figures, seconds):
 
 
 def test_the_table_is_written_and_a_move_over_the_tenth_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(convergence, "BENCHES", ("gain",))
+    monkeypatch.setattr(convergence, "RUNS", (("gain", "gain"),))
     limits = tmp_path / "limits.toml"
     limits.write_text('[[spec]]\nname = "range_ratio"\nfigure = "gain.range_ratio"\nmin = 0.985\nmax = 1.0149\n')
     for corner in convergence.CORNERS:
@@ -136,7 +138,7 @@ def test_the_table_is_written_and_a_move_over_the_tenth_fails(tmp_path, monkeypa
 
 
 def test_a_figure_that_moved_is_listed_with_the_shown_figures_of_its_run(tmp_path, monkeypatch):
-    monkeypatch.setattr(convergence, "BENCHES", ("offset",))
+    monkeypatch.setattr(convergence, "RUNS", (("offset", "offset"),))
     monkeypatch.setattr(convergence, "CORNERS", ("ss_hot",))
     limits = tmp_path / "limits.toml"
     limits.write_text('[[spec]]\nname = "offset_trimmed"\nfigure = "offset.trimmed_uv"\nmax = 500.0\n')

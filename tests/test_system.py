@@ -46,3 +46,14 @@ def test_a_setup_sets_its_own_truncation_factor():
     lines = system.deck(Setup(name="x", trtol=1), 1.8, "/h.spice", "/n.spice", tighten=1).splitlines()
     assert "set xtrtol=1" in lines
     assert lines.index("set xtrtol=1") < lines.index("option reltol=0.0001") < lines.index("tran 5e-08 0.0001 0 6.25e-09")
+
+
+def test_the_phase_trials_truncation_factor_is_seven_unless_set(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PHASE_TRTOL", raising=False)
+    assert system.phase_trial_trtol() == 7
+    monkeypatch.setenv("SIGNOFF_PHASE_TRTOL", "1.0")
+    assert system.phase_trial_trtol() == 1
+    for garbled in ("0", "8", "1.5", "one", ""):
+        monkeypatch.setenv("SIGNOFF_PHASE_TRTOL", garbled)
+        with pytest.raises(system.RunError):
+            system.phase_trial_trtol()
