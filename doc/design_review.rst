@@ -627,17 +627,24 @@ set, which is what the main bench runs (``doc/trim.md``).
      - A figure counts once reltol ten times tighter and half the largest step move it
        by less than a tenth of its limit. Every whole-circuit transient bounds its step
        at an 80th of a 1 MHz period and sets reltol in the deck; ``--at tighten=1``
-       runs the check (``make convergence``). The quadrature bench's phase trials run at
-       trtol 1, 2.5 times the CPU of a trial, and the model's clock path deck at trtol 1
-       with a 0.1 fC charge floor, at the CPU it took before. The main bench keeps
-       trtol 7 in its trials and its deck alike, so the code that it picks nulls the
-       clock path that its deck simulates, and its reading converges. One figure does
-       not converge: at ss_hot, offset sample 1, the check window chose code 30 with the
-       benches' settings and 31 with the tighter ones, in both ranges, while the
-       untrimmed offset moved by 2.4 uV. The figure moved from 155.6 to 103.4 uV. A
-       choice that close is decided by the solver's error, and both codes meet the row;
-       it stays on the pending list. Runs at reltol 1e-5 are not used: the operating
-       point fails there.
+       runs the check (``make convergence``). The model's clock path deck runs at trtol
+       1 with a 0.1 fC charge floor, at the CPU that it took before. Of the figures that
+       rows judge, all but two converge at trtol 7. The quadrature bench's does not:
+       its phase trials converge at trtol 1 (0.31% at tt and 0.72% at ss_hot, moving
+       0.01 and 0.11 points), but a trial then takes 2.5 times the CPU, and the
+       clean-clone CI of 82d641f took 43.3 minutes, over the 40-minute ceiling. Three
+       cheaper settings were tried on the trial at code 8 and tt, whose converged G_Q
+       is -0.61 V/V: trtol 2 read -0.43, a step of 25 ns at trtol 1 read -0.57, and a
+       charge floor of 0.01 to 0.1 fC with trtol 2 or 3 read -0.51 to -0.61 at 1.6 to
+       1.7 times the CPU of trtol 1. The bench keeps trtol 7, ``--at phase_trtol=1``
+       gives the converged figure, and both stay on the pending list. The main bench
+       keeps trtol 7 in its trials and its deck alike, so the code that it picks nulls
+       the clock path that its deck simulates, and its reading converges. The offset
+       figure of sample 1 at ss_hot does not converge either: the check window chose
+       code 30 with the benches' settings and 31 with the tighter ones, in both ranges,
+       while the untrimmed offset moved by 2.4 uV, so the figure moved from 155.6 to
+       103.4 uV. A choice that close is decided by the solver's error, and both codes
+       meet the row. Runs at reltol 1e-5 are not used: the operating point fails there.
      - ``doc/convergence.rst`` (``make convergence``); rows ``quadrature``,
        ``main_function``, ``main_function_typical``, ``gain_1mhz``, ``gain_50khz``,
        ``range_ratio``, ``range_ratio_typical``, ``offset_trimmed``,

@@ -409,9 +409,17 @@ Each failure met while designing, with its cause and its fix. The newest is last
        output buffer and the drivers. A smaller step alone did not help. Truncation
        control did: trtol 1 brought the code within 0.1 ns, and with a charge floor
        (chgtol) of 0.1 fC instead of 10 fC, within 0.01 ns.
-     - The quadrature bench's phase trials run at trtol 1, which costs 2.5 times the CPU
-       of a trial. The model's clock path deck runs at trtol 1 with a charge floor of
-       0.1 fC (design review RV30).
+     - The model's clock path deck runs at trtol 1 with a charge floor of 0.1 fC. The
+       quadrature bench's phase trials converge at trtol 1, but see the next note.
+   * - With the quadrature bench's phase trials at trtol 1 the clean-clone CI of 82d641f
+       took 43.3 minutes, over the 40-minute ceiling. The quadrature bench took 94.1
+       run-minutes against 33.9, and the main bench started 24 minutes in.
+     - A trial at trtol 1 takes 2.5 times the CPU. The four quadrature runs held four of
+       the twelve slots for 23.5 minutes, so the offset samples and then the main bench,
+       the last and longest run, started about six minutes later.
+     - The trials run at trtol 7 again. ``--at phase_trtol=1`` gives the converged
+       figure, which stays on the pending list with the settings tried (design review
+       RV30).
    * - A phase trial run at reltol 1e-5 read G_I of 44.5 V/V and G_Q of -7.1 V/V.
      - The operating point failed (gmin and source stepping both failed), so the
        transient started from a state that was not the circuit's.

@@ -103,10 +103,9 @@ The benches are plain ngspice decks, except the gain and phase trims, which need
 The behavioural model (`radsync/model.py`) takes its parameters from block decks that the `model` bench runs at each corner (`benches/model.py`): the transconductor's DC transfer, C_int of each gain code, the commutator's charge per edge, the DAC step, the comparator's offset and the clock delay of each phase code. The same bench reads the 1 MHz gain once on transistors, with the window timing from bench sources through kit buffers, and prints the model's error against it. The logic bench (`benches/logic/`) runs the RTL in Icarus through cocotb, with the model answering each strobe, and counts the search cases that fail and the outputs left unknown after reset. The `flow` bench runs the stock OpenROAD flow for sky130hd on the logic (`flow/run.sh`, slow and fast corners, 5% derate, a 20 ns clock against the 1 MHz carrier) and prints its slack and routing violations. The flow's `make lvs` fails as installed, so the flow stops at its finish step. These settings in the transient benches are there for the simulator, not the circuit:
 
 - A reset pulse (rst_n high, low from 100 ns to 2.25 us): a reset held low from time zero never triggers the co-simulated logic's asynchronous reset.
-- `set xtrtol=7`, because ngspice otherwise lowers trtol to 1 for the whole circuit once any XSPICE device is present.
+- `set xtrtol=7`, because ngspice otherwise lowers trtol to 1 for the whole circuit once any XSPICE device is present. At 7 the commutation edges come out about 2 ns early, so the quadrature bench reads 0.80% at tt where tighter runs read 0.25%, and its figure does not converge (`signoff/pending`). Its phase trials converge at 1 (`--at phase_trtol=1`), but they then take 2.5 times the CPU, and the CI took 43.3 minutes, over its 40-minute ceiling. The main bench's trials and deck share one setting, so the phase code that it picks nulls the clock path that its own deck simulates. The model's clock path deck runs at 1 with a 0.1 fC charge floor.
 - The gain and phase trials read from the first window after the operating point, which reads within 0.04% of the next ones.
 - The gain, phase, main and model-reading transients step at most 1/80 of a 1 MHz period (12.5 ns), and at most 50 ns in the 50 kHz range. With 50 ns steps (20 a period at 1 MHz) the trapezoidal rule integrated the commutated current 0.7% short, and the main deck read its reference resistor at 39.21 V/V where the bound gives 39.49. The offset deck bounds its steps over its gain window by breakpoints every 100 ns.
-- The quadrature bench's phase trials run with ngspice's truncation-error factor at 1 (`set xtrtol=1`) instead of 7. At 7 the commutation edges came out about 2 ns early and the bench read 0.80% at tt where tighter runs read 0.25% (`doc/failures.rst`). A trial then takes about 2.5 times the CPU. The main bench keeps 7 in its trials and its deck alike, so the phase code that it picks nulls the clock path that its own deck simulates.
 
 The figures of the whole-circuit and trim benches are checked for convergence by `make convergence`, which runs the main, gain, quadrature, offset and model benches at tt and ss_hot with their own settings and again with reltol ten times tighter and the largest step halved (`signoff sim --at tighten=1`, which each of their decks reads as its `tighten` parameter). A figure counts as converged where it moves by less than a tenth of its row's limit. `doc/convergence.rst` holds the table and the CPU time of each run. The start-up, current, range-switch, search_powerup and block benches are not part of that check.
 
