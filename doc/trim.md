@@ -116,7 +116,7 @@ Each trial sets one phase code and takes three windows, with the reference resis
 
 For example, suppose that trial 8 reads +0.010, trial 4 reads -0.012 (kept), trial 6 reads +0.003 and trial 5 reads -0.004 (kept). The final code is 5. Its upper neighbour, 6, was read at +0.003, which is nearer zero, so the system sets code 6.
 
-The figure of merit is the quadrature response |G_Q / G_I| at the chosen code, which must stay within 2% at every corner. One step of about 2 ns is 1.3% at 1 MHz, so the check against the upper neighbour matters. In the clean-clone CI of commit 221b6c2 the quadrature bench, searching at the gain code that it had just picked, found 0.11% to 0.63% (tt).
+The figure of merit is the quadrature response |G_Q / G_I| at the chosen code, which must stay within 2% at every corner. One step of about 2 ns is 1.3% at 1 MHz, so the check against the upper neighbour matters. In the clean-clone CI of commit 100bb25 the quadrature bench, searching at the gain code that it had just picked, found 0.30% (ss_cold) to 0.80% (tt). Those trials run at the sign-off's solver settings, at which the commutation edges come out about 2 ns early, and with tighter settings the null at tt sits one code lower and reads 0.25% (`doc/convergence.rst`). On silicon the bisection runs on the chip's own edges, so it finds the null wherever the delay puts it.
 
 ## What the benches cover
 
