@@ -111,27 +111,25 @@ class Setup:
     trtol: int = TRTOL
 
 
-def checked_tighten(value) -> int:
-    """The convergence check's setting, 0 or 1, from a number or its text."""
+def whole_number(value, name: str, low: int, high: int) -> int:
+    """A setting given as a number or its text, which must be a whole number from low to high."""
     try:
         number = float(value)
     except (TypeError, ValueError):
         number = None
-    if number not in (0.0, 1.0):
-        raise RunError(f"tighten is {value!r}, where 0 or 1 was expected")
+    if number is None or number != int(number) or not low <= number <= high:
+        raise RunError(f"{name} is {value!r}, where a whole number from {low} to {high} was expected")
     return int(number)
+
+
+def checked_tighten(value) -> int:
+    """The convergence check's setting, 0 or 1."""
+    return whole_number(value, "tighten", 0, 1)
 
 
 def phase_trial_trtol() -> int:
     """The phase trials' truncation-error factor: TRTOL, or 1 to 7 from --at phase_trtol=N."""
-    value = os.environ.get("SIGNOFF_PHASE_TRTOL", str(TRTOL))
-    try:
-        number = float(value)
-    except ValueError:
-        number = None
-    if number is None or number != int(number) or not 1 <= number <= TRTOL:
-        raise RunError(f"phase_trtol is {value!r}, where a whole number from 1 to {TRTOL} was expected")
-    return int(number)
+    return whole_number(os.environ.get("SIGNOFF_PHASE_TRTOL", str(TRTOL)), "phase_trtol", 1, TRTOL)
 
 
 def tightened() -> int:
