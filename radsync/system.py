@@ -117,7 +117,7 @@ def whole_number(value, name: str, low: int, high: int) -> int:
         number = float(value)
     except (TypeError, ValueError):
         number = None
-    if number is None or number != int(number) or not low <= number <= high:
+    if number is None or not low <= number <= high or number != int(number):
         raise RunError(f"{name} is {value!r}, where a whole number from {low} to {high} was expected")
     return int(number)
 

@@ -11,7 +11,7 @@ def test_tighten_comes_from_the_sign_off_and_is_zero_or_one(monkeypatch):
     assert system.tightened() == 1
     monkeypatch.setenv("SIGNOFF_TIGHTEN", "0")
     assert system.tightened() == 0
-    for garbled in ("2", "0.5", "yes", ""):
+    for garbled in ("2", "0.5", "yes", "", "nan"):
         monkeypatch.setenv("SIGNOFF_TIGHTEN", garbled)
         with pytest.raises(system.RunError):
             system.tightened()
