@@ -1,6 +1,6 @@
 """Convergence of the transient figures: each bench's own solver settings against tighter ones.
 
-`make convergence` runs every bench of BENCHES at each corner of CORNERS twice
+`make convergence` runs every bench of RUNS at each corner of CORNERS twice
 with `signoff sim`: with the bench's own settings (--at tighten=0) and with
 reltol ten times tighter and the largest step halved (--at tighten=1). A figure
 that a locked row judges counts as converged where the second run moves it by
@@ -23,7 +23,8 @@ from pathlib import Path
 RUNS = (("main", "main"), ("gain", "gain"), ("quadrature", "quadrature"), ("quadrature_trtol1", "quadrature"),
         ("offset", "offset"), ("model", "model"))
 CORNERS = ("tt", "ss_hot")
-SETTINGS = {0: "own settings", 1: "reltol / 10, largest step / 2"}
+# tighten: the bench's own settings, then reltol / 10 and the largest step / 2
+SETTINGS = (0, 1)
 
 # Figures shown beside the judged ones, with no limit of their own
 SHOWN = {
@@ -211,7 +212,7 @@ def table(lines, cpu, run: str) -> str:
     ]
     for line in lines:
         where = place(line.run)
-        allowed = "" if line.bound is None else f"{number(line.bound.allowed)} ({line.bound.row})"
+        allowed = "" if line.bound is None else f"{number(line.bound.allowed)} ({line.bound.row}, {line.bound.text})"
         verdict = "shown" if line.converged is None else ("yes" if line.converged else "NO")
         out += [f"   * - {line.bench}", f"     - {where}", f"     - {line.figure}", f"     - {number(line.own)}",
                 f"     - {number(line.tight)}", f"     - {number(line.move)}", f"     - {allowed}",
