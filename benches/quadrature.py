@@ -14,6 +14,12 @@ The phase is searched at the gain code that the trim procedure picks first from 
 1 MHz reading of the reference resistor at the middle code, as benches/main.py
 does.
 
+A system finds both codes once, at test (1.8 V, 27 C), and holds them. A run at
+those conditions therefore also reads the held codes at the ends of the supply
+and temperature ranges (--at held=N picks some of them, system.CROSSINGS), and
+prints each as quad_held_pct. The slow and fast silicon are trimmed at the test
+conditions by --at vdd=1.8 --at temp=27 on their corners.
+
 The phase trials run at ngspice's truncation-error factor (trtol) of 7, as every
 other run does. At 7 the commutation edges come out about 2 ns early, most of
 it in the fast edges after the delay line's third stage (doc/failures.rst):
@@ -23,6 +29,7 @@ half the step reads 0.25% at code 7. With --at phase_trtol=1 the trials run at
 run with that setting took 43.3 minutes, over its 40-minute ceiling.
 """
 
+import os
 import sys
 from pathlib import Path
 
@@ -39,13 +46,17 @@ PERIODS = 16
 PHASES = (90.0, 270.0, 0.0)
 
 
-def trial(code, gain_code, trtol):
-    """One phase trial at this phase code and gain code: (G_I, G_Q, offset)."""
+def trial(code, gain_code, trtol, conditions=None):
+    """One phase trial at this phase code and gain code: (G_I, G_Q, offset).
+
+    With conditions, the run is at that supply and temperature instead of the run's own.
+    """
     excitations = [system.excitation_for(FC, PERIODS, index, index, AMPLITUDE, phase)
                    for index, phase in enumerate(PHASES)]
-    setup = Setup(name=f"quadrature_code{code}", fc=FC, phase_code=code, gain_code=gain_code,
+    name = f"quadrature_code{code}" + (f"_{conditions.label}" if conditions else "")
+    setup = Setup(name=name, fc=FC, phase_code=code, gain_code=gain_code,
                   stop=system.dump_start(FC, PERIODS, len(PHASES)) + 0.1 / FC,
-                  excitations=excitations, trtol=trtol)
+                  excitations=excitations, trtol=trtol, conditions=conditions)
     result = system.run(setup)
     expected = len(PHASES)
     if len(result.windows) < expected:
@@ -77,6 +88,11 @@ def search(run_trial):
 
 
 def main():
+    held = []
+    if system.at_test(system.run_conditions()):
+        held = system.held_crossings()
+    elif "SIGNOFF_HELD" in os.environ:
+        raise system.RunError("held codes are read only after a trim at the test conditions (1.8 V, 27 C)")
     _, gain_code = gain.trimmed_code("quadrature_gain_mid")
     trtol = system.phase_trial_trtol()
     best, gains = search(lambda code: trial(code, gain_code, trtol))
@@ -89,6 +105,12 @@ def main():
     print(f"phase_trial_trtol = {trtol}")
     print(f"phase_code = {best}")
     print(f"quad_ratio_pct = {100 * abs(gain_q / gain_i):.4g}")
+
+    # the codes held at the ends of the ranges
+    for conditions in held:
+        gain_i, gain_q, _ = trial(best, gain_code, trtol, conditions)
+        print(f"quad_held_signed_pct_{conditions.label} = {100 * gain_q / gain_i:.4g}")
+        print(f"quad_held_pct = {100 * abs(gain_q / gain_i):.4g}")
     return 0
 
 

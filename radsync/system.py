@@ -41,6 +41,27 @@ LARGEST_STEP = 50e-9
 TRTOL = 7
 
 
+# The trim procedure finds the gain and phase codes once, at test, at this supply
+# and temperature, and the system holds them over the specification's ranges.
+TEST_VDD = 1.8
+TEST_TEMP = 27.0
+
+
+@dataclass(frozen=True)
+class Conditions:
+    vdd: float        # V
+    temp: float       # C
+
+    @property
+    def label(self) -> str:
+        """1v7_70c for 1.7 V and 70 C."""
+        return f"{self.vdd:g}".replace(".", "v") + f"_{self.temp:g}c".replace("-", "m")
+
+
+# the ends of the supply and temperature ranges, in the order of the held bits
+CROSSINGS = (Conditions(1.7, 0.0), Conditions(1.7, 70.0), Conditions(1.9, 0.0), Conditions(1.9, 70.0))
+
+
 # Reset falls at 100 ns, so the co-simulated logic sees an edge on rst_n (a reset
 # low from time zero never triggers it), and is released at 2.25 us. The logic
 # starts its first window on the first falling clock edge after the release.
@@ -109,6 +130,7 @@ class Setup:
     excitations: list = field(default_factory=list)
     lead: float = LEAD
     trtol: int = TRTOL
+    conditions: Conditions | None = None     # None: the run's own supply and temperature
 
 
 def whole_number(value, name: str, low: int, high: int) -> int:
@@ -132,6 +154,12 @@ def phase_trial_trtol() -> int:
     return whole_number(os.environ.get("SIGNOFF_PHASE_TRTOL", str(TRTOL)), "phase_trtol", 1, TRTOL)
 
 
+def held_crossings() -> list[Conditions]:
+    """The crossings named by --at held=N, a mask over CROSSINGS (bit 0 is the first); all four unless set."""
+    mask = whole_number(os.environ.get("SIGNOFF_HELD", "15"), "held", 1, 2 ** len(CROSSINGS) - 1)
+    return [conditions for index, conditions in enumerate(CROSSINGS) if mask >> index & 1]
+
+
 def tightened() -> int:
     """1 where the sign-off runs the convergence check (--at tighten=1), else 0."""
     return checked_tighten(os.environ.get("SIGNOFF_TIGHTEN", "0"))
@@ -144,6 +172,38 @@ def with_tightening(text: str, tighten: int) -> str:
     if not lines or lines[-1].strip().lower() != ".end":
         raise RunError("the deck does not end with a .end line")
     return "\n".join(lines[:-1] + [f".param tighten={tighten}", lines[-1]]) + "\n"
+
+
+def run_conditions() -> Conditions:
+    told = environment()
+    try:
+        return Conditions(float(told["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except (KeyError, ValueError):
+        raise RunError("SIGNOFF_VDD and SIGNOFF_TEMP must be set to numbers: run this bench through signoff") from None
+
+
+def at_test(conditions: Conditions) -> bool:
+    return abs(conditions.vdd - TEST_VDD) < 1e-9 and abs(conditions.temp - TEST_TEMP) < 1e-9
+
+
+def retargeted(header: str, conditions: Conditions) -> str:
+    """The sign-off header with its temperature and supply set to these conditions.
+
+    The header names each once, as '.temp T' and '.param vdd=V'.
+    """
+    lines = header.splitlines()
+    found = {"temp": 0, "vdd": 0}
+    for index, line in enumerate(lines):
+        if re.match(r"^\.temp\s+\S+\s*$", line, re.I):
+            lines[index] = f".temp {conditions.temp:g}"
+            found["temp"] += 1
+        elif re.match(r"^\.param\s+vdd\s*=\s*\S+\s*$", line, re.I):
+            lines[index] = f".param vdd={conditions.vdd:g}"
+            found["vdd"] += 1
+    if found != {"temp": 1, "vdd": 1}:
+        raise RunError(f"the header sets the temperature {found['temp']} and the supply {found['vdd']} times, "
+                       "where once each was expected")
+    return "\n".join(lines) + "\n"
 
 
 def environment():
@@ -248,7 +308,12 @@ def run(setup: Setup) -> readout.Trace:
     told = environment()
     folder = Path(told["SIGNOFF_DIR"])
     vdd = float(told["SIGNOFF_VDD"])
-    ngspice(folder, setup.name, deck(setup, vdd, told["SIGNOFF_HEADER"], told["SIGNOFF_NETLIST"], tightened()))
+    header = told["SIGNOFF_HEADER"]
+    if setup.conditions is not None:
+        vdd = setup.conditions.vdd
+        header = str(folder / f"header_{setup.conditions.label}.spice")
+        Path(header).write_text(retargeted(Path(told["SIGNOFF_HEADER"]).read_text(), setup.conditions))
+    ngspice(folder, setup.name, deck(setup, vdd, header, told["SIGNOFF_NETLIST"], tightened()))
     periods = 4 if setup.lf else 16
     segments = [readout.Segment(RESET_RELEASE, setup.stop, setup.fc, periods)]
     return readout.trace(readout.read_table(folder / f"{setup.name}.txt"), vdd, segments)

@@ -57,3 +57,51 @@ def test_the_phase_trials_truncation_factor_is_seven_unless_set(monkeypatch):
         monkeypatch.setenv("SIGNOFF_PHASE_TRTOL", garbled)
         with pytest.raises(system.RunError):
             system.phase_trial_trtol()
+
+
+HEADER = "* tt\n.include models.spice\n.option seed=1\n.temp 27.0\n.param vdd=1.8\n.param code=9.0\n"
+
+
+def test_a_header_is_retargeted_to_other_conditions():
+    lines = system.retargeted(HEADER, system.Conditions(1.7, 70.0)).splitlines()
+    assert ".temp 70" in lines and ".param vdd=1.7" in lines
+    assert ".temp 27.0" not in lines and ".param vdd=1.8" not in lines
+    assert ".param code=9.0" in lines and lines[1] == ".include models.spice"
+
+
+@pytest.mark.parametrize("header", [HEADER.replace(".temp 27.0\n", ""), HEADER.replace(".param vdd=1.8\n", ""),
+                                    HEADER + ".temp 0\n", ""])
+def test_a_header_without_exactly_one_temperature_and_supply_fails(header):
+    with pytest.raises(system.RunError):
+        system.retargeted(header, system.Conditions(1.9, 0.0))
+
+
+def test_held_crossings_are_a_mask_over_the_ends_of_the_ranges(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HELD", raising=False)
+    assert [c.label for c in system.held_crossings()] == ["1v7_0c", "1v7_70c", "1v9_0c", "1v9_70c"]
+    monkeypatch.setenv("SIGNOFF_HELD", "2.0")
+    assert system.held_crossings() == [system.Conditions(1.7, 70.0)]
+    monkeypatch.setenv("SIGNOFF_HELD", "12")
+    assert system.held_crossings() == [system.Conditions(1.9, 0.0), system.Conditions(1.9, 70.0)]
+    for garbled in ("0", "16", "2.5", "all"):
+        monkeypatch.setenv("SIGNOFF_HELD", garbled)
+        with pytest.raises(system.RunError):
+            system.held_crossings()
+
+
+def test_the_test_conditions_are_1v8_and_27c(monkeypatch):
+    assert system.at_test(system.Conditions(1.8, 27.0))
+    assert not system.at_test(system.Conditions(1.7, 27.0))
+    assert not system.at_test(system.Conditions(1.8, 70.0))
+    for key, value in {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": ".", "SIGNOFF_VDD": "1.9"}.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.setenv("SIGNOFF_TEMP", "0.0")
+    assert system.run_conditions() == system.Conditions(1.9, 0.0)
+    monkeypatch.setenv("SIGNOFF_TEMP", "cold")
+    with pytest.raises(system.RunError):
+        system.run_conditions()
+
+
+def test_a_setup_at_other_conditions_names_its_supply_in_the_deck():
+    lines = system.deck(Setup(name="x", conditions=system.Conditions(1.7, 70.0)), 1.7, "/h.spice", "/n.spice").splitlines()
+    assert ".param vdd=1.7" in lines
