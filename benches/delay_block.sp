@@ -9,8 +9,8 @@ delay line insertion delay, steps and duty cycle
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* bias current with its mirror's output resistance
-ibias vdd ibdly 2u
+* the bias's quarter unit with its mirror's output resistance
+ibias vdd ibdly 0.44u
 rbias vdd ibdly 100meg
 
 * carrier clock and trim code through kit buffers

@@ -24,8 +24,7 @@ XMSI nb st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 
 * sourced outputs
 XMOD ibdac nb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMOY1 ibdly nb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMOY2 ibdly nb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOY ibdly nb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.44 uA, a long copy of the unit, the delay line's PTAT share
 
 * vbn, plain NMOS sinks (unit 1 uA in w=4 l=2)
 XMOB vbn nb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -46,6 +46,12 @@ xcapb capb vss sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 *.PININFO vdd:B vss:B clk:I ph3:I ph2:I ph1:I ph0:I ibdly:I clkd:O
 
 * starving bias
+* About four fifths of the starving current come from vdd through xrref, (vdd - Vgs)/R,
+* and the rest from the constant-gm bias (ibdly, 0.44 uA). A current copied from the bias
+* alone rises 11% from 27 to 70 C, and a held phase code then lost 2 to 2.4 ns hot. With
+* this mix the delay falls with the supply and holds over temperature, as the signal
+* path's lag does.
+xrref vdd ibdly vss sky130_fd_pr__res_high_po_0p35 l=729 $ about 700 kOhm, 1.6 uA at tt
 mbias ibdly ibdly vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA per unit
 mbnp vbp ibdly vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA into the PMOS diode
 * One PMOS unit carries 1 uA, the stages use four.
