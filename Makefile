@@ -9,7 +9,7 @@ JOBS ?= $(shell $(PYTHON) -m radsync.jobs)
 
 RTL := rtl/radsync_logic.sv
 
-.PHONY: all rtl layout extract picture deps test main signoff clean jobs flow sweeps logic-parameters convergence
+.PHONY: all rtl layout extract picture deps test main signoff clean jobs flow sweeps logic-parameters convergence held-quadrature
 
 all: rtl layout extract
 
@@ -107,6 +107,25 @@ $(CONVERGENCE)/%/figures.txt: | deps extract
 	  signoff sim $(CONFIG) $$bench --corner $$corner $$extra --at tighten=$$tighten --out $(@D)/sim \
 	  > $(@D)/sim.txt
 	mv $(@D)/sim.txt $@
+
+# The gain and phase codes found at test and held: the quadrature_held bench trims
+# each silicon at 1.8 V and 27 C and reads the held codes at 1.7 and 1.9 V, 0 and 70 C.
+# CI reads six of these twelve crossings at the trials' own trtol of 7; this target
+# reads all twelve, by default at trtol 1, where the figure converges, and records
+# them in doc/records/held_quadrature.csv, readings over the limit too (make -j3
+# held-quadrature runs the three silicon side by side).
+HELD := $(BUILD)/held
+HELD_TRTOL ?= 1
+HELD_CORNERS := tt ss_hot ff_cold
+held-quadrature: $(HELD_CORNERS:%=$(HELD)/%/command.log)
+	$(PYTHON) -m radsync.held $(HELD) doc/records/held_quadrature.csv \
+	  --run "make held-quadrature at $$(git describe --always --dirty), trials and readings at trtol $(HELD_TRTOL)"
+
+$(HELD)/%/command.log: | deps extract
+	mkdir -p $(@D)
+	signoff sim $(CONFIG) quadrature_held --corner $* --at held=15 --at phase_trtol=$(HELD_TRTOL) \
+	  --out $(@D)/sim > $(@D)/sim.txt
+	cp $(@D)/sim/spec/quadrature_held/*/command.log $@
 
 signoff: deps all
 	signoff run -j $(JOBS) $(CONFIG)

@@ -16,14 +16,14 @@ AMPLITUDE = 60e-6   # A peak through 250 ohm: 15 mV at the pins
 MIDDLE_CODE = 4
 
 
-def polarity_setup(name, fc, lf, gain_code, periods):
+def polarity_setup(name, fc, lf, gain_code, periods, conditions=None):
     """Window 0 in one polarity, window 1 in the other.
 
     Neither the reference resistor nor the read-out needs a window to settle
     from the operating point: at tt the first two windows read within 0.03% of
     the second and third.
     """
-    return Setup(name=name, fc=fc, lf=lf, gain_code=gain_code,
+    return Setup(name=name, fc=fc, lf=lf, gain_code=gain_code, conditions=conditions,
                  stop=system.dump_start(fc, periods, 2) + 0.1 / fc,
                  excitations=[system.excitation_for(fc, periods, 0, 0, AMPLITUDE, 0.0),
                               system.excitation_for(fc, periods, 1, 1, AMPLITUDE, 180.0)])
@@ -36,14 +36,14 @@ def polarity_gain(result, fc, periods):
     return readout.polarity_gain(result, result.windows[0], result.windows[1], fc, periods, system.LEAD)[0]
 
 
-def polarity_reading(name, fc, lf, gain_code, periods):
+def polarity_reading(name, fc, lf, gain_code, periods, conditions=None):
     """One run of polarity_setup, read as polarity_gain."""
-    return polarity_gain(system.run(polarity_setup(name, fc, lf, gain_code, periods)), fc, periods)
+    return polarity_gain(system.run(polarity_setup(name, fc, lf, gain_code, periods, conditions)), fc, periods)
 
 
-def trimmed_code(name):
+def trimmed_code(name, conditions=None):
     """One 1 MHz reading at the middle gain code, and the code that the trim picks from it."""
-    untrimmed = polarity_reading(name, 1e6, 0, MIDDLE_CODE, 16)
+    untrimmed = polarity_reading(name, 1e6, 0, MIDDLE_CODE, 16, conditions)
     return untrimmed, pick_gain_code(untrimmed, MIDDLE_CODE)
 
 

@@ -16,9 +16,12 @@ does.
 
 A system finds both codes once, at test (1.8 V, 27 C), and holds them. A run at
 those conditions therefore also reads the held codes at the ends of the supply
-and temperature ranges (--at held=N picks some of them, system.CROSSINGS), and
-prints each as quad_held_pct. The slow and fast silicon are trimmed at the test
-conditions by --at vdd=1.8 --at temp=27 on their corners.
+and temperature ranges (--at held=N picks some of them, system.CROSSINGS; all
+four unless set), and prints each as quad_held_pct_<crossing>,
+quad_held_pct_1v7_70c for example. Run as the bench quadrature_held (--held) at
+another corner, the bench trims that corner's silicon at the test conditions,
+whatever the corner's own supply and temperature, and reads its held codes the
+same way.
 
 The phase trials run at ngspice's truncation-error factor (trtol) of 7, as every
 other run does. At 7 the commutation edges come out about 2 ns early, most of
@@ -29,7 +32,6 @@ half the step reads 0.25% at code 7. With --at phase_trtol=1 the trials run at
 run with that setting took 43.3 minutes, over its 40-minute ceiling.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -87,15 +89,13 @@ def search(run_trial):
     return best, gains
 
 
-def main():
-    held = []
-    if system.at_test(system.run_conditions()):
-        held = system.held_crossings()
-    elif "SIGNOFF_HELD" in os.environ:
-        raise system.RunError("held codes are read only after a trim at the test conditions (1.8 V, 27 C)")
-    _, gain_code = gain.trimmed_code("quadrature_gain_mid")
+def main(argv=None):
+    at_test = system.at_test(system.run_conditions())
+    held = at_test or "--held" in (sys.argv[1:] if argv is None else argv)
+    trim_at = None if at_test else system.Conditions(system.TEST_VDD, system.TEST_TEMP)
+    _, gain_code = gain.trimmed_code("quadrature_gain_mid", trim_at)
     trtol = system.phase_trial_trtol()
-    best, gains = search(lambda code: trial(code, gain_code, trtol))
+    best, gains = search(lambda code: trial(code, gain_code, trtol, trim_at))
     for code in sorted(gains):
         gain_i, gain_q, _ = gains[code]
         print(f"gain_q_code{code} = {gain_q:.4g}")
@@ -105,12 +105,14 @@ def main():
     print(f"phase_trial_trtol = {trtol}")
     print(f"phase_code = {best}")
     print(f"quad_ratio_pct = {100 * abs(gain_q / gain_i):.4g}")
+    if not held:
+        return 0
 
     # the codes held at the ends of the ranges
-    for conditions in held:
+    for conditions in system.held_crossings():
         gain_i, gain_q, _ = trial(best, gain_code, trtol, conditions)
         print(f"quad_held_signed_pct_{conditions.label} = {100 * gain_q / gain_i:.4g}")
-        print(f"quad_held_pct = {100 * abs(gain_q / gain_i):.4g}")
+        print(f"quad_held_pct_{conditions.label} = {100 * abs(gain_q / gain_i):.4g}")
     return 0
 
 
