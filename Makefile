@@ -123,8 +123,10 @@ held-quadrature: $(HELD_CORNERS:%=$(HELD)/%/command.log)
 
 $(HELD)/%/command.log: | deps extract
 	mkdir -p $(@D)
+	# A reading over a row's limit makes signoff sim exit 1; the table records it, and a
+	# run that printed nothing fails when radsync.held reads it.
 	signoff sim $(CONFIG) quadrature_held --corner $* --at held=15 --at phase_trtol=$(HELD_TRTOL) \
-	  --out $(@D)/sim > $(@D)/sim.txt
+	  --out $(@D)/sim > $(@D)/sim.txt || echo "signoff sim exited with $$?" >> $(@D)/sim.txt
 	cp $(@D)/sim/spec/quadrature_held/*/command.log $@
 
 signoff: deps all

@@ -14,7 +14,9 @@ the drawn core: gm, commutator and intcap from their extraction (gm_block and he
 which read device operating points, on the schematics, whose DC is the same). Rows marked
 [3] were run on 2026-12-25 on commit 7dddca2 with the changes that followed: the
 transconductor's CMFB holding its outputs above vxref, the start-up bench's Gear
-integration and settling measure, and the comparator bench's current per window.
+integration and settling measure, and the comparator bench's current per window. The row
+marked [4] was run on 2026-12-26 on commit 8772d37, whose delay line takes about four
+fifths of its starving current from vdd through a resistor.
 
 .. list-table::
    :header-rows: 1
@@ -51,11 +53,11 @@ integration and settling measure, and the comparator bench's current per window.
      - 2.15 to 2.32 ns
      - 2.70 to 2.83 ns
    * - delay
-     - delay_block (code 15 delay; step, least to most)
-     - 36.4 ns; 0.99 to 2.84 ns
-     - 32.3 ns; 1.41 to 2.15 ns
-     - 30.5 ns; 0.94 to 2.16 ns
-     - 39.9 ns; 1.54 to 3.15 ns
+     - delay_block (code 15 delay; step, least to most) [4]
+     - 38.6 ns; 1.19 to 3.03 ns
+     - 35.0 ns; 1.67 to 2.61 ns
+     - 27.1 ns; 1.19 to 1.71 ns
+     - 44.3 ns; 1.72 to 3.66 ns
    * - ota, intcap
      - ota_block (DC gain, C_int) [2]
      - 61.1 dB, 16.23 pF

@@ -650,3 +650,24 @@ set, which is what the main bench runs (``doc/trim.md``).
        ``range_ratio``, ``range_ratio_typical``, ``offset_trimmed``,
        ``model_agreement``; the clock path deck of c5095aa at tt rerun at reltol 1e-4
        and half its step, every code within 0.01 ns (outside CI, 2026-12-26)
+
+Seventh round
+-------------
+
+A run that held the codes found at test, outside the locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV31
+     - Codes trimmed at 1.8 V, 27 C and held read +2.37% quadrature at 1.7 V, 70 C; the
+       starving current rose 11% hot.
+     - serious
+     - Four fifths of it from vdd through res_high_po.
+     - rows ``quadrature_held_*``; ``make held-quadrature``

@@ -424,3 +424,21 @@ Each failure met while designing, with its cause and its fix. The newest is last
      - The operating point failed (gmin and source stepping both failed), so the
        transient started from a state that was not the circuit's.
      - The convergence check tightens reltol to 1e-4 only, from the benches' 1e-3.
+   * - With the gain and phase codes found at 1.8 V and 27 C and held, the quadrature
+       response at 1.7 V and 70 C read +2.37% on typical and +2.25% on fast silicon, over
+       the 2% row (quadrature bench at the sign-off's settings, commit cf43811). At trtol 1
+       one held code on fast silicon read +1.05% at 1.8 V, 27 C and +2.87% at 1.7 V, 70 C.
+       The quadrature bench had not shown it, since it trims at each corner's own supply
+       and temperature, which a chip in use cannot do.
+     - The delay line's starving current was two units copied from the constant-gm bias,
+       which rise 11% from 27 to 70 C (2.00 to 2.22 uA at tt). A held code's clock path
+       lost 2.1 to 2.3 ns at 1.7 V and 70 C and gained 1.4 to 2.7 ns at 0 C. The signal
+       path's lag at 1 MHz (the trials' skew less the clock path's delay) moved by -1.9 to
+       +1.4 ns, most of it with the supply when hot, so the commutation drifted against
+       the carrier by up to 2.9 ns.
+     - About four fifths of the starving current now come from vdd through a 700 kOhm
+       res_high_po, (vdd - Vgs)/R, and 0.44 uA from the bias. The delay falls with the
+       supply and holds over temperature. A clock path deck against that lag put the
+       drift left within 0.8 ns at the ten crossings where the lag was known. Rows
+       ``quadrature_held_*`` hold the codes found at test, and ``make held-quadrature``
+       reads all twelve crossings.

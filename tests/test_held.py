@@ -23,7 +23,8 @@ def test_every_silicon_and_crossing_is_a_row_with_its_limit(tmp_path):
     three_runs(tmp_path)
     table = held.rows(tmp_path)
     assert len(table) == 12
-    fast = [row for row in table if row["silicon"].startswith("ff")]
+    fast = [row for row in table if row["process"] == "ff"]
+    assert fast[0]["passives"] == "low"
     assert [(row["vdd"], row["temp"]) for row in fast] == [(1.7, 0.0), (1.7, 70.0), (1.9, 0.0), (1.9, 70.0)]
     assert [row["held_quad_pct"] for row in fast] == [-0.42, 1.31, -2.11, 0.19]
     assert [row["meets"] for row in fast] == [True, True, False, True]
@@ -44,7 +45,9 @@ def test_the_table_records_failures_too(tmp_path):
     assert held.main([str(tmp_path), str(out), "--run", "make held-quadrature at abc"]) == 0
     lines = out.read_text().splitlines()
     assert lines[0].startswith("# make held-quadrature at abc")
-    assert "ff, low passives,7,9,0.3,1.9,0,-2.11,no" in lines
+    assert lines[1] == "process,passives,gain_code,phase_code,trim_quad_pct,vdd,temp,held_quad_pct,meets_2pct"
+    assert "ff,low,7,9,0.3,1.9,0,-2.11,no" in lines
+    assert all(len(line.split(",")) == 9 for line in lines[1:])
     assert len(lines) == 14
 
 

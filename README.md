@@ -74,7 +74,7 @@ Two commands set up and run everything on a fresh machine of this project's kind
     make main     # reads the tissue models at the typical corner and plots the integrator outputs (build/main_tt.png)
     make test     # the project's own tests (pytest)
 
-`make signoff` runs the whole sign-off, which CI also runs through `.ci/run`. `make sweeps` runs the model bench at every corner and the noise bench at tt, and writes the model's full linearity and phase sweeps to `doc/records/` and the datasheet's plots to `doc/plots/`. `make flow` hardens the logic alone.
+`make signoff` runs the whole sign-off, which CI also runs through `.ci/run`. `make sweeps` runs the model bench at every corner and the noise bench at tt, and writes the model's full linearity and phase sweeps to `doc/records/` and the datasheet's plots to `doc/plots/`. `make held-quadrature` trims each silicon at 1.8 V and 27 C and reads the held codes at all twelve crossings of the supply and temperature ranges (`doc/records/held_quadrature.csv`). `make flow` hardens the logic alone.
 
 The datasheet is `doc/datasheet.md` and the trim procedure of both ranges `doc/trim.md`.
 
@@ -100,7 +100,7 @@ A reading is n + 1 carrier periods: half a period of dump, n periods of integrat
 
 ## How the benches run
 
-The benches are plain ngspice decks, except the gain and phase trims, which need one transient per step and so run as Python command benches (`benches/gain.py`, `benches/quadrature.py`, `benches/main.py`) that start ngspice once per run. The stability bench (`benches/stability.py`) breaks each CM loop across a small kit resistor in the cell and reads that resistor's value from the netlist that runs, schematic or extracted. The two benches that read DC operating points by device name (`gm_block`, `headroom`) run on the schematics in `signoff/operating_point.toml`, since an extraction renumbers devices and a capacitance-only extraction leaves the DC as it is. The logic runs inside ngspice through d_cosim and Icarus, with kit buffers between every bridge and the analog.
+The benches are plain ngspice decks, except the gain and phase trims, which need one transient per step and so run as Python command benches (`benches/gain.py`, `benches/quadrature.py`, `benches/main.py`) that start ngspice once per run. The quadrature bench at tt, which is the test conditions, also reads its codes held at the four ends of the supply and temperature ranges, and the `quadrature_held` bench (the same script with `--held`) does so for the slow and fast silicon, which it trims at 1.8 V and 27 C by retargeting the corner's model header. The stability bench (`benches/stability.py`) breaks each CM loop across a small kit resistor in the cell and reads that resistor's value from the netlist that runs, schematic or extracted. The two benches that read DC operating points by device name (`gm_block`, `headroom`) run on the schematics in `signoff/operating_point.toml`, since an extraction renumbers devices and a capacitance-only extraction leaves the DC as it is. The logic runs inside ngspice through d_cosim and Icarus, with kit buffers between every bridge and the analog.
 
 The behavioural model (`radsync/model.py`) takes its parameters from block decks that the `model` bench runs at each corner (`benches/model.py`): the transconductor's DC transfer, C_int of each gain code, the commutator's charge per edge, the DAC step, the comparator's offset and the clock delay of each phase code. The same bench reads the 1 MHz gain once on transistors, with the window timing from bench sources through kit buffers, and prints the model's error against it. The logic bench (`benches/logic/`) runs the RTL in Icarus through cocotb, with the model answering each strobe, and counts the search cases that fail and the outputs left unknown after reset. The `flow` bench runs the stock OpenROAD flow for sky130hd on the logic (`flow/run.sh`, slow and fast corners, 5% derate, a 20 ns clock against the 1 MHz carrier) and prints its slack and routing violations. The flow's `make lvs` fails as installed, so the flow stops at its finish step. These settings in the transient benches are there for the simulator, not the circuit:
 

@@ -186,7 +186,7 @@ Each drawn cell also has a configuration of its own with rows on that cell alone
 
 ### Noise contributions
 
-ngspice has no periodic noise analysis, so the noise row is an estimate from two .noise runs, one with the commutator held in phase 1 and one in the dump state (`radsync/noise.py`). The noise bench at tt in `make sweeps` at commit c5095aa (`doc/records/noise_tt.csv`) printed these contributions. They add in power to the total.
+ngspice has no periodic noise analysis, so the noise row is an estimate from two .noise runs, one with the commutator held in phase 1 and one in the dump state (`radsync/noise.py`). The noise bench at tt in `make sweeps` at commit 171c02a (`doc/records/noise_tt.csv`) printed these contributions. They add in power to the total.
 
 | Contribution | Blocks | Input-referred |
 |---|---|---|
@@ -213,7 +213,7 @@ The bias feeds both the transconductor's tails, where its noise is chopped, and 
 
 Note that the nonlinearity comes from the transconductor's DC transfer alone. The OTA's swing at full scale is not in the model, so the nonlinearity row does not cover it.
 
-The model bench compares the model with one transistor reading of the 1 MHz gain at gain code 4 and 10 mV: two windows, excited in phase and then reversed, with the window timing from bench sources through kit buffers. These are its figures at each corner (`make sweeps` at c5095aa, `doc/records/terms.csv`).
+The model bench compares the model with one transistor reading of the 1 MHz gain at gain code 4 and 10 mV: two windows, excited in phase and then reversed, with the window timing from bench sources through kit buffers. These are its figures at each corner (`make sweeps` at 171c02a, `doc/records/terms.csv`).
 
 | Corner | Gm (uS) | C_int, code 4 (pF) | Model (V/V) | Transistors (V/V) | Error | DAC step (uV) | Residual bound (uV) | Switch charge (uV) | kT/C (uV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -228,15 +228,15 @@ The model reads within 0.4% of the transistors at every corner. It leaves out th
 
 ![Conversion gain at 1 MHz against gain code, from the model at each corner](plots/gain_codes.png)
 
-Conversion gain at 1 MHz against the gain code, from the model with each corner's block parameters (`make sweeps` at c5095aa). The band is the gain row's 32 to 48 V/V. The trim picks the code whose gain lies nearest 40 V/V, so every corner has a code inside the band.
+Conversion gain at 1 MHz against the gain code, from the model with each corner's block parameters (`make sweeps` at 171c02a). The band is the gain row's 32 to 48 V/V. The trim picks the code whose gain lies nearest 40 V/V, so every corner has a code inside the band.
 
 ![Quadrature response against phase code, from the model at each corner](plots/phase_codes.png)
 
-Quadrature response at 1 MHz against the phase code, sin(2 pi fc delta) with the delay of each code from the model bench (`make sweeps` at c5095aa). The band is the 2% row. The null moves from code 3 (ss_cold) to code 7 (ff_cold), with code 5 at tt and 4 at ss_hot. The clock path deck behind these delays runs at trtol 1 with a 0.1 fC charge floor. At ngspice's own tolerances it read every code 0.8 to 1.8 ns short, and the nulls sat one code higher (`doc/failures.rst`). The signed bisection finds the null from the transistors' own readings, and the quadrature bench's trials put it at code 7 at tt and 6 at ss_hot (`doc/convergence.rst`), two codes above the model. That difference of about 4 ns in the model's skew has not been traced.
+Quadrature response at 1 MHz against the phase code, sin(2 pi fc delta) with the delay of each code from the model bench (`make sweeps` at 171c02a). The band is the 2% row. The null moves from code 3 (ss_hot and ss_cold) to code 8 (ff_cold), with code 5 at tt. The clock path deck behind these delays runs at trtol 1 with a 0.1 fC charge floor. At ngspice's own tolerances it read every code 0.8 to 1.8 ns short, and the nulls sat one code higher (`doc/failures.rst`). The signed bisection finds the null from the transistors' own readings, and with its trials at trtol 1 it picks code 7 at tt (`make held-quadrature` at 171c02a), two codes above the model. That difference of about 4 ns in the model's skew has not been traced.
 
 ![Deviation of the reading from its best straight line, 1 to 20 mV, from the model at each corner](plots/linearity.png)
 
-Linearity from 1 to 20 mV, from the model's reading of a sine through the transconductor's DC transfer at each corner (`make sweeps` at c5095aa, `doc/records/linearity.csv`). The deviation from the best straight line stays within 0.004% of full scale.
+Linearity from 1 to 20 mV, from the model's reading of a sine through the transconductor's DC transfer at each corner (`make sweeps` at 171c02a, `doc/records/linearity.csv`). The deviation from the best straight line stays within 0.004% of full scale.
 
 ![Input-referred noise contributions at tt](plots/noise.png)
 
