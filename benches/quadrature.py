@@ -18,10 +18,10 @@ A system finds both codes once, at test (1.8 V, 27 C), and holds them. A run at
 those conditions therefore also reads the held codes at the ends of the supply
 and temperature ranges (--at held=N picks some of them, system.CROSSINGS; all
 four unless set), and prints each as quad_held_pct_<crossing>,
-quad_held_pct_1v7_70c for example. Run as the bench quadrature_held (--held) at
-another corner, the bench trims that corner's silicon at the test conditions,
-whatever the corner's own supply and temperature, and reads its held codes the
-same way.
+quad_held_pct_1v7_70c for example. At the corners that --held-at names, the
+bench also trims the corner's silicon at the test conditions and reads the held
+crossings given there. The quadrature_held bench (--held) trims at the test
+conditions alone, for make held-quadrature.
 
 The phase trials run at ngspice's truncation-error factor (trtol) of 7, as every
 other run does. At 7 the commutation edges come out about 2 ns early, most of
@@ -32,6 +32,8 @@ half the step reads 0.25% at code 7. With --at phase_trtol=1 the trials run at
 run with that setting took 43.3 minutes, over its 40-minute ceiling.
 """
 
+import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -89,27 +91,62 @@ def search(run_trial):
     return best, gains
 
 
-def main(argv=None):
-    at_test = system.at_test(system.run_conditions())
-    held = at_test or "--held" in (sys.argv[1:] if argv is None else argv)
-    trim_at = None if at_test else system.Conditions(system.TEST_VDD, system.TEST_TEMP)
-    _, gain_code = gain.trimmed_code("quadrature_gain_mid", trim_at)
-    trtol = system.phase_trial_trtol()
-    best, gains = search(lambda code: trial(code, gain_code, trtol, trim_at))
+def plan(argv, corner, run):
+    """What a run trims and reads: (own trim, trim at the test conditions, held crossings).
+
+    At the test conditions the run's own trim is the test trim. --held (the
+    quadrature_held bench) trims at the test conditions alone; --held-at
+    CORNER=MASK adds a test trim to that corner's own and reads the crossings
+    of MASK (system.CROSSINGS) after it.
+    """
+    parser = argparse.ArgumentParser(prog="quadrature.py")
+    parser.add_argument("--held", action="store_true")
+    parser.add_argument("--held-at", action="append", default=[], metavar="CORNER=MASK")
+    arguments = parser.parse_args(argv)
+    held_at = {}
+    for entry in arguments.held_at:
+        name, _, mask = entry.partition("=")
+        held_at[name] = system.held_crossings(mask)
+    if system.at_test(run):
+        return True, False, system.held_crossings()
+    if arguments.held:
+        return False, True, system.held_crossings()
+    return True, corner in held_at, held_at.get(corner, [])
+
+
+def trim(trtol, conditions=None):
+    """The gain code, then the phase bisection at it: (gain code, phase code, trials)."""
+    suffix = f"_{conditions.label}" if conditions else ""
+    _, gain_code = gain.trimmed_code(f"quadrature_gain_mid{suffix}", conditions)
+    best, gains = search(lambda code: trial(code, gain_code, trtol, conditions))
+    return gain_code, best, gains
+
+
+def report(gain_code, best, gains, prefix=""):
     for code in sorted(gains):
         gain_i, gain_q, _ = gains[code]
-        print(f"gain_q_code{code} = {gain_q:.4g}")
-        print(f"gain_i_code{code} = {gain_i:.4g}")
+        print(f"{prefix}gain_q_code{code} = {gain_q:.4g}")
+        print(f"{prefix}gain_i_code{code} = {gain_i:.4g}")
     gain_i, gain_q, _ = gains[best]
-    print(f"gain_code = {gain_code}")
-    print(f"phase_trial_trtol = {trtol}")
-    print(f"phase_code = {best}")
-    print(f"quad_ratio_pct = {100 * abs(gain_q / gain_i):.4g}")
-    if not held:
-        return 0
+    print(f"{prefix}gain_code = {gain_code}")
+    print(f"{prefix}phase_code = {best}")
+    print(f"{prefix}quad_ratio_pct = {100 * abs(gain_q / gain_i):.4g}")
 
-    # the codes held at the ends of the ranges
-    for conditions in system.held_crossings():
+
+def main(argv=None):
+    own, test_trim, held = plan(sys.argv[1:] if argv is None else argv, os.environ.get("SIGNOFF_CORNER", ""),
+                              system.run_conditions())
+    trtol = system.phase_trial_trtol()
+    print(f"phase_trial_trtol = {trtol}")
+    if own:
+        gain_code, best, gains = trim(trtol)
+        report(gain_code, best, gains)
+    if test_trim:
+        gain_code, best, gains = trim(trtol, system.Conditions(system.TEST_VDD, system.TEST_TEMP))
+        report(gain_code, best, gains, "" if not own else "held_")
+
+    # the codes found at test, held at the ends of the ranges
+    for conditions in held:
         gain_i, gain_q, _ = trial(best, gain_code, trtol, conditions)
         print(f"quad_held_signed_pct_{conditions.label} = {100 * gain_q / gain_i:.4g}")
         print(f"quad_held_pct_{conditions.label} = {100 * abs(gain_q / gain_i):.4g}")

@@ -154,9 +154,11 @@ def phase_trial_trtol() -> int:
     return whole_number(os.environ.get("SIGNOFF_PHASE_TRTOL", str(TRTOL)), "phase_trtol", 1, TRTOL)
 
 
-def held_crossings() -> list[Conditions]:
-    """The crossings named by --at held=N, a mask over CROSSINGS (bit 0 is the first); all four unless set."""
-    mask = whole_number(os.environ.get("SIGNOFF_HELD", "15"), "held", 1, 2 ** len(CROSSINGS) - 1)
+def held_crossings(mask=None) -> list[Conditions]:
+    """The crossings of a mask over CROSSINGS (bit 0 is the first): by default --at held=N, all four unless set."""
+    if mask is None:
+        mask = os.environ.get("SIGNOFF_HELD", "15")
+    mask = whole_number(mask, "held", 1, 2 ** len(CROSSINGS) - 1)
     return [conditions for index, conditions in enumerate(CROSSINGS) if mask >> index & 1]
 
 

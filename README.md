@@ -85,7 +85,7 @@ The project needs `signoff`, the sign-off tool of this workplace, which judges t
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
-| inp, inn | input | electrode voltage, common mode 1.25 to 1.35 V, full scale ±20 mV in-phase |
+| inp, inn | input | electrode voltage, common mode 1.30 V (the same during the phase trim and in use), full scale ±20 mV in-phase |
 | clk | input | carrier clock; its rising edges lead the carrier's rising zero crossings at the pins by 18 ns |
 | lf | input | range: 0 for 1 MHz (16 periods), 1 for 50 kHz (4 periods) |
 | ph3..ph0 | input | phase trim, about 2 ns a step |
@@ -96,11 +96,11 @@ The project needs `signoff`, the sign-off tool of this workplace, which judges t
 
 C_int is 16.1 pF per side at the middle gain code, where the specification says about 14 pF. The conversion gain of about 40 V/V is (4/pi) Gm n / (fc C_int), so 14 pF would need Gm of 27.5 uS instead of 31.8 uS. The tail, load and DAC noise reach the input through 1/Gm, which would grow by 15%, and the noise row (at most 15 uV), at 13.96 uV at ss_hot in the CI of 100bb25, would come near 16 uV. The integrator therefore keeps 16.1 pF.
 
-A reading is n + 1 carrier periods: half a period of dump, n periods of integration starting on a commutation edge, and half a period of hold, during which the comparator strobes and an outside converter samples the output. The gain and phase codes are found once, at test, and stored by the system: one gain code from a 1 MHz reading of a reference resistor for both ranges, then the phase code by signed bisection on a quadrature input at 1 MHz. Both trials are differences of windows, so they are read with the DAC at midscale and need no offset search. The logic then searches the offset at every reset with those codes set. The main bench runs this order at each corner before it reads two tissue models (`benches/main.py`): the gain code from one reading at the middle code, the phase bisection at that gain code, then the whole circuit from reset with both codes set, where the logic searches before any reading. A reading is the difference between an excited window and an unexcited one, so the offset left after the search drops out whatever the input's amplitude (`doc/trim.md`).
+A reading is the output held at the end of one window of n + 1 carrier periods: half a period of dump, n periods of integration starting on a commutation edge, and half a period of hold, during which the comparator strobes and an outside converter samples the output. The gain and phase codes are found once, at test, at 1.8 V and 27 C, and held over 1.7 to 1.9 V and 0 to 70 C: one gain code from a 1 MHz reading of a reference resistor for both ranges, then the phase code by signed bisection on a quadrature input at 1 MHz. Both trials are differences of windows, so they are read with the DAC at midscale and need no offset search. The logic then searches the offset at every reset with those codes set. The main bench runs this order at each corner before it reads two tissue models (`benches/main.py`): the gain code from one reading at the middle code, the phase bisection at that gain code, then the whole circuit from reset with both codes set, where the logic searches before any reading. The main bench takes the difference of two readings, an excited window less an unexcited one, so the offset left after the search drops out whatever the input's amplitude (`doc/trim.md`). Such a difference carries about 1.4 times the noise of one reading, which the noise row gives.
 
 ## How the benches run
 
-The benches are plain ngspice decks, except the gain and phase trims, which need one transient per step and so run as Python command benches (`benches/gain.py`, `benches/quadrature.py`, `benches/main.py`) that start ngspice once per run. The quadrature bench at tt, which is the test conditions, also reads its codes held at the four ends of the supply and temperature ranges, and the `quadrature_held` bench (the same script with `--held`) does so for the slow and fast silicon, which it trims at 1.8 V and 27 C by retargeting the corner's model header. The stability bench (`benches/stability.py`) breaks each CM loop across a small kit resistor in the cell and reads that resistor's value from the netlist that runs, schematic or extracted. The two benches that read DC operating points by device name (`gm_block`, `headroom`) run on the schematics in `signoff/operating_point.toml`, since an extraction renumbers devices and a capacitance-only extraction leaves the DC as it is. The logic runs inside ngspice through d_cosim and Icarus, with kit buffers between every bridge and the analog.
+The benches are plain ngspice decks, except the gain and phase trims, which need one transient per step and so run as Python command benches (`benches/gain.py`, `benches/quadrature.py`, `benches/main.py`) that start ngspice once per run. The quadrature bench at tt, which is the test conditions, also reads its codes held at the four ends of the supply and temperature ranges. At ss_hot and ff_cold it also trims that silicon at 1.8 V and 27 C, by retargeting the corner's model header, and reads its held codes at one crossing each. The `quadrature_held` bench (the same script with `--held`) trims at 1.8 V and 27 C alone, for `make held-quadrature`. The stability bench (`benches/stability.py`) breaks each CM loop across a small kit resistor in the cell and reads that resistor's value from the netlist that runs, schematic or extracted. The two benches that read DC operating points by device name (`gm_block`, `headroom`) run on the schematics in `signoff/operating_point.toml`, since an extraction renumbers devices and a capacitance-only extraction leaves the DC as it is. The logic runs inside ngspice through d_cosim and Icarus, with kit buffers between every bridge and the analog.
 
 The behavioural model (`radsync/model.py`) takes its parameters from block decks that the `model` bench runs at each corner (`benches/model.py`): the transconductor's DC transfer, C_int of each gain code, the commutator's charge per edge, the DAC step, the comparator's offset and the clock delay of each phase code. The same bench reads the 1 MHz gain once on transistors, with the window timing from bench sources through kit buffers, and prints the model's error against it. The logic bench (`benches/logic/`) runs the RTL in Icarus through cocotb, with the model answering each strobe, and counts the search cases that fail and the outputs left unknown after reset. The `flow` bench runs the stock OpenROAD flow for sky130hd on the logic (`flow/run.sh`, slow and fast corners, 5% derate, a 20 ns clock against the 1 MHz carrier) and prints its slack and routing violations. The flow's `make lvs` fails as installed, so the flow stops at its finish step. These settings in the transient benches are there for the simulator, not the circuit:
 

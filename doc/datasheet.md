@@ -19,7 +19,7 @@ The trim procedure of both ranges is in `doc/trim.md`.
 | Pin | Direction | Function | Timing |
 |---|---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V | |
-| inp, inn | input | electrode voltage, full scale ±20 mV in-phase amplitude (peak) | common mode 1.25 to 1.35 V, set outside the IP |
+| inp, inn | input | electrode voltage, full scale ±20 mV in-phase amplitude (peak) | common mode 1.30 V, set outside the IP, the same during the phase trim and in use |
 | clk | input | carrier clock, 1 MHz with lf low and 50 kHz with lf high | rising edges lead the carrier's rising zero crossings at the pins by 18 ns |
 | lf | input | range select | sampled on falling edges of clkd (below) |
 | cal | input | starts the offset search of the present range | sampled on falling edges of clkd |
@@ -86,7 +86,7 @@ A rise of cal is seen when cal is low at one falling edge of clkd and high at th
 |---|---|
 | Supply | 1.7 to 1.9 V, 1.8 V typical |
 | Temperature | 0 to 70 C |
-| Input common mode | 1.30 V typical, 1.25 to 1.35 V, set outside the IP |
+| Input common mode | 1.30 V, set outside the IP, the same during the phase trim and in use. The headroom holds from 1.25 to 1.35 V, but at those ends the quadrature row fails at the slow corners. |
 | Input full scale | ±20 mV in-phase amplitude (peak) at the pins |
 | Carrier | 1 MHz (16 periods a window) or 50 kHz (4 periods a window) |
 | Output common mode | vxref, which the bias sets to 0.52 vdd |
@@ -117,7 +117,17 @@ The blocks' shortest benches were also run once outside CI, on the design of com
 | Phase trim | 16 codes on ph3..ph0, trimmed at 1 MHz, one code for both ranges |
 | Offset trim | 6-bit DAC, one code register per range, both at 100000 after reset |
 
-The gain and phase codes are found once, at test, and the system holds them on the pins. Both trials are differences of windows, so they need no offset search and are read with the DAC at midscale. The logic then searches the offset at every reset with those codes set, and an offset code found at other gain or phase codes is not reused. The main bench runs this order at every corner (`doc/trim.md`).
+The gain and phase codes are found once, at test, at 1.8 V and 27 C, and held over 1.7 to 1.9 V and 0 to 70 C. Both trials are differences of windows, so they need no offset search and are read with the DAC at midscale. The logic then searches the offset at every reset with those codes set, and an offset code found at other gain or phase codes is not reused. The main bench runs this order at every corner (`doc/trim.md`).
+
+The delay line's starving current comes about four fifths from vdd through a resistor and the rest from the constant-gm bias, so that the delay of a held phase code falls with the supply and holds over temperature, as the signal path's lag does. The table gives the quadrature response with the codes found at 1.8 V and 27 C and held, from `make held-quadrature` at commit 171c02a with its trials and readings at trtol 1 (`doc/records/held_quadrature.csv`).
+
+| Silicon (passives) | Codes found (gain, phase) | At 1.8 V, 27 C | 1.7 V, 0 C | 1.7 V, 70 C | 1.9 V, 0 C | 1.9 V, 70 C |
+|---|---|---|---|---|---|---|
+| tt (typical) | 4, 7 | 0.22% | -0.87% | +0.04% | +0.01% | -0.65% |
+| ss (high) | 2, 5 | 0.34% | -1.04% | -0.39% | -0.04% | -0.82% |
+| ff (low) | 6, 10 | 0.02% | -0.51% | +0.63% | +0.38% | -0.40% |
+
+The first column of figures is the trim's own residual, in magnitude. At the sign-off's trtol of 7 the same runs read differently, because the commutation edges come out about 2 ns early (`signoff/pending`).
 
 The specification asks for about 14 pF of C_int. At 40 V/V that would need Gm of 27.5 uS, and the larger 1/Gm would raise the input-referred noise of the tails, loads and DAC by about 15%, so C_int stays at 16.1 pF.
 

@@ -2,7 +2,7 @@
 
 radsyncdemod has three trims. The offset is set by a 6-bit current DAC that feeds the integrator's virtual grounds, with a code of its own for each range, and the on-chip logic finds both codes by successive approximation on the comparator's decisions. The gain is set by the 3-bit trim of C_int on pins g2..g0, and the phase by the 4-bit delay line on pins ph3..ph0. The system picks these two codes from readings of a reference resistor and holds them on the pins. One gain code and one phase code serve both ranges.
 
-The gain and phase codes are found once, at test, and the system stores them. Every gain and phase trial is a difference of windows (an excited window against a reversed one, or three input phases solved for the offset), so neither depends on the offset code, and both are read with the DAC at midscale as it is after a reset with cal low. The gain is picked before the phase because the phase search runs at the gain code that the system will use. The offset is then searched at every reset, with the stored codes already on the pins. An offset code found at other gain or phase codes is never reused, because the gain code changes C_int and the phase code moves the commutation edges, and both change the offset that the DAC must cancel. The rules that pick the gain and phase codes are in `radsync/trim.py`, and the benches (`benches/gain.py`, `benches/quadrature.py`, `benches/main.py`) use the same rules.
+The gain and phase codes are found once, at test, at 1.8 V and 27 C, and held over 1.7 to 1.9 V and 0 to 70 C. Every gain and phase trial is a difference of windows (an excited window against a reversed one, or three input phases solved for the offset), so neither depends on the offset code, and both are read with the DAC at midscale as it is after a reset with cal low. The gain is picked before the phase because the phase search runs at the gain code that the system will use. The offset is then searched at every reset, with the stored codes already on the pins. An offset code found at other gain or phase codes is never reused, because the gain code changes C_int and the phase code moves the commutation edges, and both change the offset that the DAC must cancel. The rules that pick the gain and phase codes are in `radsync/trim.py`, and the benches (`benches/gain.py`, `benches/quadrature.py`, `benches/main.py`) use the same rules.
 
 | Step | When | Range | The system supplies | Windows | Time |
 |---|---|---|---|---|---|
@@ -19,7 +19,7 @@ A window lasts n + 1 periods of the carrier clock. It starts with half a period 
 
 The carrier clock sets the in-phase axis. Its rising edges must lead the carrier's rising zero crossings at the pins by 18 ns, and the read-out measures the part of the input that is in phase with that carrier. Note that the lead is defined at the pins, not at the source. In the benches the source's phase turns by a few degrees through the electrodes, so every bench measures the in-phase and quadrature amplitudes of its input at the pins over the window's own periods (`radsync/readout.py`). The 18 ns lead puts the phase trim's null near the middle of its 16 codes at tt.
 
-A reading is the difference between the held outputs of two windows, one excited and one not. The system either turns its excitation off for one window or reverses it, and in the second case the difference is twice the response. The offset left after trim (within 0.5 mV at the input, so within 20 mV at the output at 40 V/V) is the same in both windows and drops out of the difference. The gain bench takes each reading in both polarities of the excitation. The phase trial uses three windows and solves for the offset along with the two gains.
+A reading is the output held at the end of one window. The system takes the difference between two readings, one excited and one not. Such a difference carries about 1.4 times the noise of one window, which the noise row gives. The system either turns its excitation off for one window or reverses it, and in the second case the difference is twice the response. The offset left after trim (within 0.5 mV at the input, so within 20 mV at the output at 40 V/V) is the same in both windows and drops out of the difference. The gain bench takes each reading in both polarities of the excitation. The phase trial uses three windows and solves for the offset along with the two gains.
 
 The difference matters whenever the input's amplitude differs from the calibration's. A reading taken against zero keeps the offset, and the calibration on the reference takes it in as part of the gain. With 0.22 mV left after trim, a calibration at 15 mV and a tissue at 7.5 mV, the tissue would read about 1.5% off, and a 2 mV input about 10% off.
 
@@ -109,7 +109,7 @@ The phase code is picked at 1 MHz only, by a signed bisection over its 16 codes 
 
 Each trial sets one phase code and takes three windows, with the reference resistor excited 90, 270 and 0 degrees from the carrier. For each window the system knows the in-phase and quadrature amplitudes at the pins (I and Q) and holds the output. Three windows solve out = G_I I + G_Q Q + offset for the in-phase gain G_I, the quadrature gain G_Q and the offset. A commutation that lags the carrier answers an input that leads it (a positive Q) with a negative output. The trial's signed reading is therefore -G_Q / G_I, which is the lag of the commutation in radians and rises with the code.
 
-1. Keep lf low and the 1 MHz clock, and set the gain code just picked.
+1. Keep lf low and the 1 MHz clock, set the gain code just picked, and hold the pins at the input common mode of use.
 2. Start from code 0. For each bit 8, 4, 2 and 1, run a trial at the code with that bit added, and keep the bit if the reading is negative.
 3. After the four trials, compare the final code with its upper neighbour where that one was read, and keep whichever reading lies nearer zero. The final code has already been read unless every trial was positive, and then code 0 takes a fifth trial.
 4. Set the code on ph3..ph0.
@@ -118,8 +118,10 @@ For example, suppose that trial 8 reads +0.010, trial 4 reads -0.012 (kept), tri
 
 The figure of merit is the quadrature response |G_Q / G_I| at the chosen code, which must stay within 2% at every corner. One step of about 2 ns is 1.3% at 1 MHz, so the check against the upper neighbour matters. In the clean-clone CI of commit 100bb25 the quadrature bench, searching at the gain code that it had just picked, found 0.30% (ss_cold) to 0.80% (tt). Those trials run at the sign-off's solver settings, at which the commutation edges come out about 2 ns early, and with tighter settings the null at tt sits one code lower and reads 0.25% (`doc/convergence.rst`). On silicon the bisection runs on the chip's own edges, so it finds the null wherever the delay puts it.
 
+The code found at test is then held over the supply and temperature ranges, so the clock path must drift with the signal path's lag. The delay line takes about four fifths of its starving current from vdd through a resistor and the rest from the constant-gm bias. Its delay then falls with the supply and holds over temperature, as the signal path's lag does, where a current copied from the bias alone let the delay fall by about 2 ns from 27 to 70 C. With the codes found at 1.8 V and 27 C on typical, slow and fast silicon and held, `make held-quadrature` at commit 171c02a read the quadrature response at 1.7 and 1.9 V, 0 and 70 C within 2% at all twelve crossings, -1.04% at worst (slow silicon, 1.7 V, 0 C), with its trials and readings at trtol 1 (`doc/records/held_quadrature.csv`).
+
 ## What the benches cover
 
-The benches run the procedure in the order above. The gain and phase trials are runs of their own, each from the operating point with the DAC at midscale and no search, as at test. The main bench takes the codes that those trials pick at its corner and then runs the whole circuit from a reset with both codes on the pins, so the logic searches the 1 MHz offset at the final codes before any reading. The offset bench searches both ranges at the middle gain and phase codes, and its figure is the search's accuracy there. The search runs the same way at any codes, since it nulls whatever offset the output shows, and the gain code scales that offset and the DAC's step at the output alike.
+The benches run the procedure in the order above. The gain and phase trials are runs of their own, each from the operating point with the DAC at midscale and no search, as at test. The gain and quadrature benches trim at each corner's own supply and temperature, which a chip in use cannot do. The quadrature bench at tt, whose conditions are those of the test, and its runs at ss_hot and ff_cold, which trim their silicon again at 1.8 V and 27 C, read the codes found there held at the ends of the ranges, as a chip is used. The main bench takes the codes that those trials pick at its corner and then runs the whole circuit from a reset with both codes on the pins, so the logic searches the 1 MHz offset at the final codes before any reading. The offset bench searches both ranges at the middle gain and phase codes, and its figure is the search's accuracy there. The search runs the same way at any codes, since it nulls whatever offset the output shows, and the gain code scales that offset and the DAC's step at the output alike.
 
 The benches set g2..g0 and ph3..ph0 before a run and keep them through it, so a change while windows run has not been simulated either. A phase code change moves the clock edges that the logic runs on. A system should change either code after a hold has been sampled and discard the window that follows.
