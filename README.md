@@ -14,22 +14,23 @@ radsyncdemod is a synchronous-detection bioimpedance read-out IP in SKY130 (sky1
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 100bb25 (2026-12-26) with the kit's corners and, where a row has samples, its fixed-seed mismatch at tt. In every row the core (gm, commutator, intcap) is simulated from its capacitance-only extraction and the other blocks from their schematics with estimated wire loads. `signoff/pending` lists everything not yet met or built, with its reason.
+Every figure below comes from the clean-clone `.ci/run` of commit eb18bb2 (2026-12-26) with the kit's corners and, where a row has samples, its fixed-seed mismatch at tt. In every row the core (gm, commutator, intcap) is simulated from its capacitance-only extraction and the other blocks from their schematics with estimated wire loads. `signoff/pending` lists everything not yet met or built, with its reason.
 
 | Row | Limit | Measured (worst corner or sample) | Status |
 |---|---|---|---|
-| Conversion gain, 1 MHz, gain code trimmed | 32 to 48 V/V | 39.53 to 41.89 (ff_cold) | met |
-| Conversion gain, 50 kHz, same code | 32 to 48 V/V | 39.46 to 41.83 (ff_cold) | met |
-| Range ratio, every corner | 0.985 to 1.0149 | 0.9984 to 1.0048 (ss_hot) | met |
-| Range ratio, tt | 0.995 to 1.005 | 0.9984 | met |
-| Quadrature response at 1 MHz after phase trim | at most 2% | 0.30 to 0.80% (tt) | met, not converged at tt (`signoff/pending`) |
-| Offset after the start-up search, 20 samples, both ranges | at most 0.5 mV | 0.005 to 0.153 mV; untrimmed mean -0.094 mV, sigma 0.171 mV | met (stretch 0.2 mV met) |
-| Input-referred noise | at most 15 uV | 10.75 to 13.96 uV (ss_hot) | met |
+| Conversion gain, 1 MHz, gain code trimmed | 32 to 48 V/V | 39.51 to 41.85 (ff_cold) | met |
+| Conversion gain, 50 kHz, same code | 32 to 48 V/V | 39.44 to 41.81 (ff_cold) | met |
+| Range ratio, every corner | 0.985 to 1.0149 | 0.9982 to 1.0046 (ss_hot) | met |
+| Range ratio, tt | 0.995 to 1.005 | 0.9982 | met |
+| Quadrature response at 1 MHz after phase trim, input common mode 1.30 V | at most 2% | 0.19 to 0.97% (tt) | met, not converged (`signoff/pending`) |
+| Project rows: quadrature with the codes found at 1.8 V and 27 C, held at 1.7 and 1.9 V, 0 and 70 C (tt at all four, ss at 1.9 V and 0 C, ff at 1.7 V and 70 C) | at most 2% | 0.077 to 1.905% (tt, 1.7 V, 70 C); all twelve crossings 0.01 to 1.04% at trtol 1 (`make held-quadrature`) | met, not converged at the sign-off's trtol (`signoff/pending`) |
+| Offset after the start-up search, 20 samples, both ranges | at most 0.5 mV | 0.008 to 0.113 mV; untrimmed mean 0.037 mV, sigma 0.138 mV | met (stretch 0.2 mV met) |
+| Input-referred noise of one window's held output (16 periods at 1 MHz), estimated from .noise | at most 15 uV | 10.75 to 13.96 uV (ss_hot) | met |
 | Supply current, tt | at most 170 uA | 94.0 uA | met |
 | Comparator offset sigma, 20 samples | at most 3 mV | 1.11 mV | met |
 | Offset-trim DAC span, input-referred | at least 5 mV | 5.54 (ff_cold) to 7.00 mV | met |
-| Reading error of two tissue models (15.0 and 7.2 mV in phase), tt | at most 3% | 0.083% | met |
-| Reading error of two tissue models, every corner | at most 10% | 0.083 to 0.437% (ss_cold) | met |
+| Reading error of two tissue models (15.0 and 7.2 mV in phase), tt | at most 3% | 0.247% | met |
+| Reading error of two tissue models, every corner | at most 10% | 0.247 to 0.546% (ss_hot) | met |
 | OTA differential phase margin | at least 60 deg | 85.3 deg (ss_cold) | met |
 | OTA CMFB phase margin | at least 45 deg | 88.6 deg (ff_cold) | met |
 | gm CMFB phase margin | at least 45 deg | 86.0 deg (ff_cold) | met |
@@ -37,7 +38,7 @@ Every figure below comes from the clean-clone `.ci/run` of commit 100bb25 (2026-
 | Headroom of the transconductor and OTA, input common mode 1.25, 1.30 and 1.35 V | at least 0 mV | 62.8 mV (ss_hot) | met |
 | Logic bench around the model: failed search cases, unknowns after reset | 0, 0 | 0 of 43, 0 | met |
 | Range switch to a settled output (stretch) | at most 2 windows | 1 | met |
-| Project row: offset after a search from a dead supply, 3 samples | at most 0.5 mV | 0.020 to 0.044 mV | met |
+| Project row: offset after a search from a dead supply, 3 samples | at most 0.5 mV | 0.034 to 0.110 mV | met |
 | Project row: comparator current at one strobe a window | at most 1 uA | 0.048 to 0.114 uA (ff_cold) | met |
 | Drawn cells, own rows: gm's DC range ratio of Gm; commutator's window charge difference; intcap's C_int mismatch and step of each gain code | 4.95 to 5.10; ±2 fC; ±0.5%; ±5% | 5.008 to 5.067; 0.08 to 0.09 fC; -0.0008%; -1.81 to -2.21% | met, on Magic's extraction |
 | Model against transistors, 1 MHz gain | at most 2% | 0.02 (tt) to 0.36% (ss_cold) | met (model and extracted core) |
@@ -45,9 +46,11 @@ Every figure below comes from the clean-clone `.ci/run` of commit 100bb25 (2026-
 | Published skew errors at 4 MHz, n = 8 | 0.035 and 0.14, within 15%; lower at 3 MHz | 0.0353 and 0.139; 3 MHz over 4 MHz 0.57 | met (model) |
 | Routed logic: setup slack (slow), hold slack (fast), routing violations | at least 0, at least 0, 0 | 1.17 ns, 0.081 ns, 0 | met |
 
-That run ended SIGNOFF PASS for every configuration: all 28 rows of `signoff/radsyncdemod.toml` and its three faults, and the three drawn cells and the operating-point configuration with the two faults of intcap. It took 35.8 minutes on 8 cores with 12 runs at a time, under the 40-minute ceiling but over the 30-minute aim (`signoff/pending`, `cpu_budget`): 239.2 CPU-minutes, and 316.3 minutes of run time summed over the benches' runs (offset 175.3, main 54.8, quadrature 35.0, search_powerup 12.9, gain 12.9, model 10.9, comparator 3.9, flow 3.7). Against the CI of 0278701 only the main and quadrature benches' figures moved, because the main deck and the phase trials now bound their steps at 12.5 ns; every other figure is the same to the last digit printed. CI prints each bench's run time after each run, and the offset bench's mean and sigma before and after trim. The routed logic has 555 cells on 10888 um2 of core and draws 27.1 uW at the 1 MHz carrier by the flow's power report.
+That run ended SIGNOFF PASS for every configuration: all 34 rows of `signoff/radsyncdemod.toml` and its three faults, and the three drawn cells and the operating-point configuration with the two faults of intcap. It took 64.1 minutes on 8 cores with 12 runs at a time (its first 11 minutes beside the end of another CI run), over the 40-minute ceiling and the 30-minute aim (`signoff/pending`, `cpu_budget`): 420.7 CPU-minutes, and 613.4 minutes of run time summed over the benches' runs (offset 312.9, main 91.8, quadrature 120.9). The same benches ran slower on this session's machine than in earlier sessions: one offset sample alone, four runs side by side, took 5.9 CPU-minutes on this design and 6.0 on the design before the delay line's change, where an earlier session's CI averaged 8.8 run-minutes a sample with twelve runs side by side and this one 15.6. Against the CI of 100bb25 the figures that moved are those that the clock path reaches (gain, range ratio, quadrature, main bench) and the offset samples, whose mismatch draws changed with the bias's device list. The routed logic has 555 cells on 10888 um2 of core and draws 27.1 uW at the 1 MHz carrier by the flow's power report.
 
-`make convergence` reran the main, gain, quadrature, offset and model benches at tt and ss_hot with reltol ten times tighter and half the largest step (`doc/convergence.rst`). Every figure that a row judges moved by less than a tenth of its limit but two, which stay on the pending list. The quadrature figure at tt moved from 0.80% at phase code 8 to 0.25% at code 7, because at ngspice's truncation-error factor of 7 the commutation edges come out about 2 ns early. With the phase trials at 1 it converges (0.31% at tt, 0.72% at ss_hot), but the clean-clone CI of 82d641f with that setting took 43.3 minutes, over the ceiling. The offset of mismatch sample 1 at ss_hot moved from 156 to 103 uV, because the search's check window chose the other of two codes in both ranges while the untrimmed offset moved by 2.4 uV.
+The held-code rows judge the quadrature response with the gain and phase codes found at 1.8 V and 27 C and held at the ends of the supply and temperature ranges: at tt at all four crossings, on slow silicon at 1.9 V and 0 C and on fast silicon at 1.7 V and 70 C. `make held-quadrature` at 171c02a reads all twelve crossings with the trials and readings at trtol 1, where the figure converges, and every one lies within 2%, -1.04% at worst (`doc/records/held_quadrature.csv`). Before the delay line's starving current was changed, the same rows read +2.37% at tt and +2.25% at ff, both at 1.7 V and 70 C (`doc/failures.rst`).
+
+`make convergence` reran the main, gain, quadrature, offset and model benches at tt and ss_hot with reltol ten times tighter and half the largest step (`doc/convergence.rst`), on the design before the delay line's change. Every figure that a row judges moved by less than a tenth of its limit but two, which stay on the pending list. The quadrature figure at tt moved from 0.80% at phase code 8 to 0.25% at code 7, because at ngspice's truncation-error factor of 7 the commutation edges come out about 2 ns early. With the phase trials at 1 it converges, but the clean-clone CI of 82d641f with that setting took 43.3 minutes. The offset of mismatch sample 1 at ss_hot moved from 156 to 103 uV, because the search's check window chose the other of two codes in both ranges. After the change, the main bench at tt was rerun tightened on 171c02a (0.247% in the CI against 0.195% tightened), and each silicon's held reading at its worst crossing, at trtol 1, moved by 0.15 to 0.19 points. The whole convergence table has not been run again.
 
 ![Integrator outputs, pins and timing of three windows of the main bench at tt](doc/main_tt.png)
 
@@ -94,7 +97,7 @@ The project needs `signoff`, the sign-off tool of this workplace, which judges t
 | vop, von | output | integrator outputs; sample vop - von during the hold |
 | eoc, done | output | end of each window; end of the offset search |
 
-C_int is 16.1 pF per side at the middle gain code, where the specification says about 14 pF. The conversion gain of about 40 V/V is (4/pi) Gm n / (fc C_int), so 14 pF would need Gm of 27.5 uS instead of 31.8 uS. The tail, load and DAC noise reach the input through 1/Gm, which would grow by 15%, and the noise row (at most 15 uV), at 13.96 uV at ss_hot in the CI of 100bb25, would come near 16 uV. The integrator therefore keeps 16.1 pF.
+C_int is 16.1 pF per side at the middle gain code, where the specification says about 14 pF. The conversion gain of about 40 V/V is (4/pi) Gm n / (fc C_int), so 14 pF would need Gm of 27.5 uS instead of 31.8 uS. The tail, load and DAC noise reach the input through 1/Gm, which would grow by 15%, and the noise row (at most 15 uV), at 13.96 uV at ss_hot in the CI of eb18bb2, would come near 16 uV. The integrator therefore keeps 16.1 pF.
 
 A reading is the output held at the end of one window of n + 1 carrier periods: half a period of dump, n periods of integration starting on a commutation edge, and half a period of hold, during which the comparator strobes and an outside converter samples the output. The gain and phase codes are found once, at test, at 1.8 V and 27 C, and held over 1.7 to 1.9 V and 0 to 70 C: one gain code from a 1 MHz reading of a reference resistor for both ranges, then the phase code by signed bisection on a quadrature input at 1 MHz. Both trials are differences of windows, so they are read with the DAC at midscale and need no offset search. The logic then searches the offset at every reset with those codes set. The main bench runs this order at each corner before it reads two tissue models (`benches/main.py`): the gain code from one reading at the middle code, the phase bisection at that gain code, then the whole circuit from reset with both codes set, where the logic searches before any reading. The main bench takes the difference of two readings, an excited window less an unexcited one, so the offset left after the search drops out whatever the input's amplitude (`doc/trim.md`). Such a difference carries about 1.4 times the noise of one reading, which the noise row gives.
 
@@ -117,7 +120,7 @@ Every ngspice run is one thread and solves its matrix with KLU (set for all runs
 
 Every whole-circuit bench checks its run against the sequencer's schedule before it reads anything: each window must last n periods and hold n edges of each phase in turn, windows must follow each other every n + 1 periods, and no phase may switch outside a window. A run that fails this check gives no figure.
 
-The sign-off also plants each `[[fault]]` of the configuration in a copy of the project and reruns the row that must catch it. There are five, and the figures are those of the CI of 100bb25. `tests/faults/ota_cascode_length.patch` types the OTA's output cascodes with L = 5 um for 0.5 um, and the differential phase margin falls to 54.3 deg at ff_cold against its 60 deg limit (54.3 to 61.8 deg over the four corners, two below). `tests/faults/intcap_trim_track.patch` puts trim bit 0's top-plate stub on the main array's bus track in `layout/core.py`, which joins the bit's trim node to the virtual ground; the intcap configuration's LVS must fail. `tests/faults/intcap_trim_bits_exchanged.patch` exchanges gain-trim bits 1 and 0 in the schematic and the layout alike, which LVS passes, and the intcap row on each code's C_int step fails at -202%. `tests/faults/ota_load_return.patch` returns one OTA load capacitor to the virtual ground instead of vss, which the model does not carry, so the model bench's transistor reading falls below the model by 5.9 to 6.4% at the four corners. `tests/faults/logic_cmp_rising_edge.patch` retimes cmp on the rising clock edge, before the comparator has decided, and 34 of the logic bench's 43 cases fail.
+The sign-off also plants each `[[fault]]` of the configuration in a copy of the project and reruns the row that must catch it. There are five, and the figures are those of the CI of eb18bb2. `tests/faults/ota_cascode_length.patch` types the OTA's output cascodes with L = 5 um for 0.5 um, and the differential phase margin falls to 54.3 deg at ff_cold against its 60 deg limit (54.3 to 61.8 deg over the four corners, two below). `tests/faults/intcap_trim_track.patch` puts trim bit 0's top-plate stub on the main array's bus track in `layout/core.py`, which joins the bit's trim node to the virtual ground; the intcap configuration's LVS must fail. `tests/faults/intcap_trim_bits_exchanged.patch` exchanges gain-trim bits 1 and 0 in the schematic and the layout alike, which LVS passes, and the intcap row on each code's C_int step fails at -202%. `tests/faults/ota_load_return.patch` returns one OTA load capacitor to the virtual ground instead of vss, which the model does not carry, so the model bench's transistor reading falls below the model by 5.9 to 6.4% at the four corners. `tests/faults/logic_cmp_rising_edge.patch` retimes cmp on the rising clock edge, before the comparator has decided, and 34 of the logic bench's 43 cases fail.
 
 Transients start from the operating point. Noise comes from two `.noise` runs (commutator held in phase 1, and the dump state) and is an estimate, since ngspice has no periodic noise analysis; `radsync/noise.py` gives the method.
 

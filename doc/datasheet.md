@@ -74,7 +74,7 @@ The rising edges of clk must lead the carrier's rising zero crossings at the pin
 
 ### lf and cal
 
-The logic samples lf and cal on the falling edges of clkd, which follow those of clk by the delay of the phase-trim line. The system should change them away from these edges. Shortly after a rising edge of clk is a good place, about half a period from the next sampling edge. The logic bench changes them 1 ns after a rising edge of its (already delayed) clock, and the offset bench changes lf while the clock is low. The flow's constraints take them as changing within 4 ns after a rising edge, and the routed logic meets those with 1.17 ns of setup slack at the slow corner and 0.081 ns of hold slack at the fast one (CI of 100bb25), so any time in the first 4 ns after a rising edge of clkd is safe.
+The logic samples lf and cal on the falling edges of clkd, which follow those of clk by the delay of the phase-trim line. The system should change them away from these edges. Shortly after a rising edge of clk is a good place, about half a period from the next sampling edge. The logic bench changes them 1 ns after a rising edge of its (already delayed) clock, and the offset bench changes lf while the clock is low. The flow's constraints take them as changing within 4 ns after a rising edge, and the routed logic meets those with 1.17 ns of setup slack at the slow corner and 0.081 ns of hold slack at the fast one (CI of eb18bb2), so any time in the first 4 ns after a rising edge of clkd is safe.
 
 lf acts on the analog at once. It switches R2 into the transconductor's degeneration, scales the DAC's full scale by a fifth and selects the other code register. The logic sees the change at the next falling edge of clkd. If that edge falls inside a window, the window is cut short and the first window of the new range starts one clock period later. The system must change the carrier clock's frequency together with lf.
 
@@ -133,59 +133,62 @@ The specification asks for about 14 pF of C_int. At 40 V/V that would need Gm of
 
 ## Results
 
-Every figure in this table comes from the clean-clone CI run of commit 100bb25 (2026-12-26), which ended SIGNOFF PASS. Against the CI of 0278701 only the main and quadrature benches' figures moved, because the main deck and the phase trials now bound their steps at 12.5 ns. In that run the core (gm, commutator and intcap) was simulated from its capacitance-only extraction, with parallel fingers merged, and the other blocks from their schematics with estimated wire loads. That is "extracted core" in the Source column. The comparator's bench holds the comparator alone, which is a schematic. Where a row holds at every corner, the Measured column gives the range over the four corners, and the Corner column names the worst corner. The model's tables and plots below come from `make sweeps` at commit c5095aa, which runs the same model bench on the same design and gives the same figures. Every transient figure of the gain, quadrature, main, offset and model benches was rerun at tt and ss_hot with reltol ten times tighter and half the largest step (`doc/convergence.rst`). All moved by less than a tenth of their limits but the quadrature figure at tt (0.80% to 0.25%, one phase code lower) and the offset of one mismatch sample at ss_hot (156 to 103 uV, one search code higher), which stay on the pending list (`signoff/pending`).
+Every figure in this table comes from the clean-clone CI run of commit eb18bb2 (2026-12-26), which ended SIGNOFF PASS. Against the CI of 100bb25 the figures that moved are those that the clock path reaches (gain, range ratio, quadrature, main bench) and the offset samples, whose mismatch draws changed with the bias's device list. In that run the core (gm, commutator and intcap) was simulated from its capacitance-only extraction, with parallel fingers merged, and the other blocks from their schematics with estimated wire loads. That is "extracted core" in the Source column. The comparator's bench holds the comparator alone, which is a schematic. Where a row holds at every corner, the Measured column gives the range over the four corners, and the Corner column names the worst corner. The model's tables and plots below come from `make sweeps` at commit 171c02a, which runs the same model bench on the same design and gives the same figures. The convergence table (`doc/convergence.rst`) was made on the design before the delay line's change. There, every transient figure of the gain, quadrature, main, offset and model benches moved by less than a tenth of its limit with reltol ten times tighter and half the largest step, but the quadrature figure at tt (0.80% to 0.25%, one phase code lower) and the offset of one mismatch sample at ss_hot (156 to 103 uV, one search code higher), which stay on the pending list (`signoff/pending`). After the change, the main bench at tt read 0.195% tightened against 0.247% here, and the held-code figures converge at trtol 1 but not at the sign-off's trtol of 7 (pending).
 
 | Row | Limit | Measured | Corner | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain, 1 MHz, after trim (`gain_1mhz`) | 32 to 48 V/V | 39.53 to 41.89 V/V | ff_cold worst, every corner | extracted core | CI of 100bb25 | met |
-| Conversion gain, 1 MHz, at gain code 4 before trim (`gain.gain_untrimmed_1mhz`) | printed, no limit | 30.13 (ss_hot) to 51.82 V/V (ff_cold), 39.53 at tt; codes picked 2 to 6 | every corner | extracted core | CI of 100bb25 | printed |
-| Conversion gain, 50 kHz, same code (`gain_50khz`) | 32 to 48 V/V | 39.46 to 41.83 V/V | ff_cold worst, every corner | extracted core | CI of 100bb25 | met |
-| Range ratio (`range_ratio`) | 0.985 to 1.0149 | 0.9984 to 1.0048 | ss_hot worst, every corner | extracted core | CI of 100bb25 | met |
-| Range ratio, typical (`range_ratio_typical`) | 0.995 to 1.005 | 0.9984 | tt | extracted core | CI of 100bb25 | met |
-| Quadrature response at 1 MHz after phase trim (`quadrature`) | at most 2% | 0.30 to 0.80% | tt worst, every corner | extracted core | CI of 100bb25 | met, not converged at tt (pending) |
-| Offset after the search, worse range (`offset_trimmed`) | at most 500 uV | 4.9 to 153 uV | tt, 20 samples | extracted core | CI of 100bb25 | met |
-| Input-referred noise of one 1 MHz reading, estimated from .noise (`noise`) | at most 15 uV | 10.75 to 13.96 uV | ss_hot worst, every corner | extracted core | CI of 100bb25 | met |
-| Supply current, 1 MHz (`supply_current`) | at most 170 uA | 94.0 uA | tt | extracted core | CI of 100bb25 | met |
-| Comparator offset sigma (`comparator_offset_sigma`) | at most 3 mV | 1.11 mV | tt, 20 samples | schematic | CI of 100bb25 | met |
-| Offset DAC span, input-referred (`dac_span`) | at least 5 mV | 5.54 to 7.00 mV | ff_cold worst, every corner | extracted core | CI of 100bb25 | met |
-| Reading error of two tissue models, typical (`main_function_typical`) | at most 3% | 0.083% | tt | extracted core | CI of 100bb25 | met |
-| Reading error of two tissue models (`main_function`) | at most 10% | 0.083 to 0.437% | ss_cold worst, every corner | extracted core | CI of 100bb25 | met |
-| OTA differential phase margin (`ota_phase_margin`) | at least 60 deg | 85.3 deg | ss_cold worst, every corner | extracted core | CI of 100bb25 | met |
-| OTA CMFB phase margin (`ota_cmfb_phase_margin`) | at least 45 deg | 88.6 deg | ff_cold worst, every corner | extracted core | CI of 100bb25 | met |
-| gm CMFB phase margin, worse state (`gm_cmfb_phase_margin`) | at least 45 deg | 86.0 deg | ff_cold worst, every corner | extracted core | CI of 100bb25 | met |
-| Bias start-up from a dead supply (`bias_startup`) | at most 20 us | 4.23 us | ff_cold worst, every corner | extracted core | CI of 100bb25 | met |
-| Nonlinearity from 1 to 20 mV (`nonlinearity`) | at most 0.5% of full scale | 0.0008 to 0.0034% | ss_hot worst, every corner | model | CI of 100bb25 | met |
-| Model against transistors, 1 MHz gain (`model_agreement`) | at most 2% | 0.02 to 0.36% | ss_cold worst, every corner | model and extracted core | CI of 100bb25 | met |
-| Published error at 4 MHz, 10 ns, n = 8 (`model_error_4mhz_10ns`) | 0.02975 to 0.04025 | 0.03534 | no corner | model | CI of 100bb25 | met |
-| Published error at 4 MHz, 20 ns, n = 8 (`model_error_4mhz_20ns`) | 0.119 to 0.161 | 0.1392 | no corner | model | CI of 100bb25 | met |
-| Error at 3 MHz over error at 4 MHz (`model_lower_at_3mhz`) | at most 0.99 | 0.568 | no corner | model | CI of 100bb25 | met |
-| Offset search, failed cases of either sign (`logic_bench`) | 0 | 0 of 43 | no corner | RTL in Icarus through cocotb, with the model of tt | CI of 100bb25 | met |
-| Unknown outputs after reset (`logic_reset`) | 0 | 0 | no corner | RTL in Icarus through cocotb | CI of 100bb25 | met |
-| Setup slack of the routed logic (`logic_setup_slack`) | at least 0 ns | 1.17 ns at a 20 ns clock | the flow's slow corner, 5% derate | routed logic | CI of 100bb25 | met |
-| Hold slack of the routed logic (`logic_hold_slack`) | at least 0 ns | 0.081 ns | the flow's fast corner, 5% derate | routed logic | CI of 100bb25 | met |
-| Routing violations (`logic_route`) | 0 | 0 | no corner | routed logic | CI of 100bb25 | met |
-| Windows to a settled output after a range switch, stretch (`range_switch`) | at most 2 | 1 | tt | extracted core | CI of 100bb25 | met |
-| Offset after the search, stretch (`offset_trimmed_stretch`) | at most 200 uV | 4.9 to 153 uV | tt, 20 samples | extracted core | CI of 100bb25 | met |
-| Offset before trim, mean and sigma (`offset_untrimmed_sigma`) | printed, no limit | mean -0.094 mV, sigma 0.171 mV | tt, 20 samples | extracted core | CI of 100bb25 | printed |
-| Offset after a search from a dead supply, project row (`search_from_discharged_cmfb`) | at most 500 uV | 20 to 44 uV | tt, 3 samples | extracted core | CI of 100bb25 | met |
-| Comparator current at one strobe a window, project row (`comparator_current`) | at most 1 uA | 0.048 to 0.114 uA | ff_cold worst, every corner | schematic | CI of 100bb25 | met |
-| Headroom over input common modes of 1.25, 1.30 and 1.35 V (`headroom`, operating-point configuration) | at least 0 mV | 62.8 to 149.7 mV | ss_hot worst, every corner | schematic | CI of 100bb25 | met |
-| C_int step of each gain code against the design step, intcap configuration (`cint_code_steps`) | -5 to 5% | -1.81 to -2.21% | ff_cold worst, tt, ss_cold, ff_cold | extraction of intcap | CI of 100bb25 | met |
+| Conversion gain, 1 MHz, after trim (`gain_1mhz`) | 32 to 48 V/V | 39.51 to 41.85 V/V | ff_cold worst, every corner | extracted core | CI of eb18bb2 | met |
+| Conversion gain, 1 MHz, at gain code 4 before trim (`gain.gain_untrimmed_1mhz`) | printed, no limit | 30.14 (ss_hot) to 51.80 V/V (ff_cold), 39.51 at tt; codes picked 2 to 6 | every corner | extracted core | CI of eb18bb2 | printed |
+| Conversion gain, 50 kHz, same code (`gain_50khz`) | 32 to 48 V/V | 39.44 to 41.81 V/V | ff_cold worst, every corner | extracted core | CI of eb18bb2 | met |
+| Range ratio (`range_ratio`) | 0.985 to 1.0149 | 0.9982 to 1.0046 | ss_hot worst, every corner | extracted core | CI of eb18bb2 | met |
+| Range ratio, typical (`range_ratio_typical`) | 0.995 to 1.005 | 0.9982 | tt | extracted core | CI of eb18bb2 | met |
+| Quadrature response at 1 MHz after phase trim, input common mode 1.30 V (`quadrature`) | at most 2% | 0.19 to 0.97% | tt worst, every corner | extracted core | CI of eb18bb2 | met, not converged (pending) |
+| Offset after the search, worse range (`offset_trimmed`) | at most 500 uV | 8.1 to 113 uV | tt, 20 samples | extracted core | CI of eb18bb2 | met |
+| Input-referred noise of one window's held output (16 periods at 1 MHz), estimated from .noise (`noise`) | at most 15 uV | 10.75 to 13.96 uV | ss_hot worst, every corner | extracted core | CI of eb18bb2 | met |
+| Supply current, 1 MHz (`supply_current`) | at most 170 uA | 94.0 uA | tt | extracted core | CI of eb18bb2 | met |
+| Comparator offset sigma (`comparator_offset_sigma`) | at most 3 mV | 1.11 mV | tt, 20 samples | schematic | CI of eb18bb2 | met |
+| Offset DAC span, input-referred (`dac_span`) | at least 5 mV | 5.54 to 7.00 mV | ff_cold worst, every corner | extracted core | CI of eb18bb2 | met |
+| Reading error of two tissue models, typical (`main_function_typical`) | at most 3% | 0.247% | tt | extracted core | CI of eb18bb2 | met |
+| Reading error of two tissue models (`main_function`) | at most 10% | 0.247 to 0.546% | ss_hot worst, every corner | extracted core | CI of eb18bb2 | met |
+| OTA differential phase margin (`ota_phase_margin`) | at least 60 deg | 85.3 deg | ss_cold worst, every corner | extracted core | CI of eb18bb2 | met |
+| OTA CMFB phase margin (`ota_cmfb_phase_margin`) | at least 45 deg | 88.6 deg | ff_cold worst, every corner | extracted core | CI of eb18bb2 | met |
+| gm CMFB phase margin, worse state (`gm_cmfb_phase_margin`) | at least 45 deg | 86.0 deg | ff_cold worst, every corner | extracted core | CI of eb18bb2 | met |
+| Bias start-up from a dead supply (`bias_startup`) | at most 20 us | 4.23 us | ff_cold worst, every corner | extracted core | CI of eb18bb2 | met |
+| Nonlinearity from 1 to 20 mV (`nonlinearity`) | at most 0.5% of full scale | 0.0008 to 0.0034% | ss_hot worst, every corner | model | CI of eb18bb2 | met |
+| Model against transistors, 1 MHz gain (`model_agreement`) | at most 2% | 0.02 to 0.36% | ss_cold worst, every corner | model and extracted core | CI of eb18bb2 | met |
+| Published error at 4 MHz, 10 ns, n = 8 (`model_error_4mhz_10ns`) | 0.02975 to 0.04025 | 0.03534 | no corner | model | CI of eb18bb2 | met |
+| Published error at 4 MHz, 20 ns, n = 8 (`model_error_4mhz_20ns`) | 0.119 to 0.161 | 0.1392 | no corner | model | CI of eb18bb2 | met |
+| Error at 3 MHz over error at 4 MHz (`model_lower_at_3mhz`) | at most 0.99 | 0.568 | no corner | model | CI of eb18bb2 | met |
+| Offset search, failed cases of either sign (`logic_bench`) | 0 | 0 of 43 | no corner | RTL in Icarus through cocotb, with the model of tt | CI of eb18bb2 | met |
+| Unknown outputs after reset (`logic_reset`) | 0 | 0 | no corner | RTL in Icarus through cocotb | CI of eb18bb2 | met |
+| Setup slack of the routed logic (`logic_setup_slack`) | at least 0 ns | 1.17 ns at a 20 ns clock | the flow's slow corner, 5% derate | routed logic | CI of eb18bb2 | met |
+| Hold slack of the routed logic (`logic_hold_slack`) | at least 0 ns | 0.081 ns | the flow's fast corner, 5% derate | routed logic | CI of eb18bb2 | met |
+| Routing violations (`logic_route`) | 0 | 0 | no corner | routed logic | CI of eb18bb2 | met |
+| Windows to a settled output after a range switch, stretch (`range_switch`) | at most 2 | 1 | tt | extracted core | CI of eb18bb2 | met |
+| Offset after the search, stretch (`offset_trimmed_stretch`) | at most 200 uV | 8.1 to 113 uV | tt, 20 samples | extracted core | CI of eb18bb2 | met |
+| Offset before trim, mean and sigma (`offset_untrimmed_sigma`) | printed, no limit | mean 0.037 mV, sigma 0.138 mV | tt, 20 samples | extracted core | CI of eb18bb2 | printed |
+| Offset after a search from a dead supply, project row (`search_from_discharged_cmfb`) | at most 500 uV | 34 to 110 uV | tt, 3 samples | extracted core | CI of eb18bb2 | met |
+| Comparator current at one strobe a window, project row (`comparator_current`) | at most 1 uA | 0.048 to 0.114 uA | ff_cold worst, every corner | schematic | CI of eb18bb2 | met |
+| Quadrature with the codes found at 1.8 V and 27 C and held, typical silicon at 1.7 and 1.9 V, 0 and 70 C, project rows (`quadrature_held_tt_*`) | at most 2% | 0.077 to 1.905% | tt, 1.7 V, 70 C worst | extracted core | CI of eb18bb2 | met, not converged (pending) |
+| The same, slow silicon held at 1.9 V and 0 C, project row (`quadrature_held_ss_1v9_0c`) | at most 2% | 0.589% | ss with high passives | extracted core | CI of eb18bb2 | met, not converged (pending) |
+| The same, fast silicon held at 1.7 V and 70 C, project row (`quadrature_held_ff_1v7_70c`) | at most 2% | 0.476% | ff with low passives | extracted core | CI of eb18bb2 | met, not converged (pending) |
+| Headroom over input common modes of 1.25, 1.30 and 1.35 V (`headroom`, operating-point configuration) | at least 0 mV | 62.8 to 149.7 mV | ss_hot worst, every corner | schematic | CI of eb18bb2 | met |
+| C_int step of each gain code against the design step, intcap configuration (`cint_code_steps`) | -5 to 5% | -1.81 to -2.21% | ff_cold worst, tt, ss_cold, ff_cold | extraction of intcap | CI of eb18bb2 | met |
 
-The stretch rows gate nothing. The gain bench also prints the trimmed 1 MHz gain's distance from 40 V/V (gain_trim_error_pct, -1.18% at tt to 4.72% at ff_cold). The gain and quadrature benches also print the codes that they pick at each corner (gain_code, phase_code).
+The stretch rows gate nothing. The gain bench also prints the trimmed 1 MHz gain's distance from 40 V/V (gain_trim_error_pct, -1.23% at tt to 4.61% at ff_cold). The gain and quadrature benches also print the codes that they pick at each corner (gain_code, phase_code), and the quadrature bench at ss_hot and ff_cold those that it finds at 1.8 V and 27 C (held_gain_code, held_phase_code).
 
 The flow also reports the routed sequencer's size and power, which carry no limit. The flow times the logic at a 20 ns clock, fifty times the 1 MHz carrier, so its own power report is repeated with the clock at the carrier's period. Both use the flow's default switching activity.
 
 | Figure | Measured | Source |
 |---|---|---|
-| Standard cells | 555, of which 140 are tap cells, and 52 flip-flops after synthesis (fillers not counted) | routed logic, CI of 100bb25 |
-| Core area | 10888 um2 | routed logic, CI of 100bb25 |
-| Power at the 1 MHz carrier | 27.1 uW, higher of the slow and fast corners (about 15 uA at 1.8 V) | routed logic, CI of 100bb25 |
-| Power at the 20 ns constraint clock | 588 uW (fast corner) | routed logic, CI of 100bb25 |
+| Standard cells | 555, of which 140 are tap cells, and 52 flip-flops after synthesis (fillers not counted) | routed logic, CI of eb18bb2 |
+| Core area | 10888 um2 | routed logic, CI of eb18bb2 |
+| Power at the 1 MHz carrier | 27.1 uW, higher of the slow and fast corners (about 15 uA at 1.8 V) | routed logic, CI of eb18bb2 |
+| Power at the 20 ns constraint clock | 588 uW (fast corner) | routed logic, CI of eb18bb2 |
 
 The flow's Liberty corners are the kit's nearest views outside the IP's ranges: ss at 1.60 V and 100 C, ff at 1.95 V and -40 C. Its constraints take rst_n, lf, cal and cmp as changing within 4 ns after a rising edge of the clock. The flow stops at its finish step, because its `make lvs` fails as installed.
 
-Each drawn cell also has a configuration of its own with rows on that cell alone, simulated on Magic's extraction as it is. These figures come from the same CI run of 100bb25.
+Each drawn cell also has a configuration of its own with rows on that cell alone, simulated on Magic's extraction as it is. These figures come from the same CI run of eb18bb2.
 
 | Cell | Row | Limit | Measured |
 |---|---|---|---|

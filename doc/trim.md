@@ -67,7 +67,7 @@ The system runs both searches like this:
 
 done says that the last search has ended and that its range's code is in place, but not which range it was. eoc marks the end of every whole window, the search windows included. Those windows read the shorted input at a trial code, so the system ignores every reading while done is low.
 
-A successive approximation on signs alone leaves the offset within one DAC step (about 0.2 mV at the input) on one side of zero, and more where the DAC's mismatch widens the step at a carry. The check window's choice between the two nearest codes leaves at most half of the actual step on either side, plus the comparator's offset over the integrator's gain. In the clean-clone CI of commit 87ba69e, before the check window chose, the offset bench found 0.035 to 0.266 mV after trim, in the worse of the two ranges, over 20 mismatch samples at tt, over the 0.2 mV stretch bound in five samples. In the clean-clone CI of commit 221b6c2 it found 0.005 to 0.153 mV (mean 0.070 mV), with an untrimmed mean of -0.094 mV and sigma of 0.171 mV.
+A successive approximation on signs alone leaves the offset within one DAC step (about 0.2 mV at the input) on one side of zero, and more where the DAC's mismatch widens the step at a carry. The check window's choice between the two nearest codes leaves at most half of the actual step on either side, plus the comparator's offset over the integrator's gain. In the clean-clone CI of commit 87ba69e, before the check window chose, the offset bench found 0.035 to 0.266 mV after trim, in the worse of the two ranges, over 20 mismatch samples at tt, over the 0.2 mV stretch bound in five samples. In the clean-clone CI of commit eb18bb2 it found 0.008 to 0.113 mV (mean 0.070 mV), with an untrimmed mean of 0.037 mV and sigma of 0.138 mV.
 
 The logic handles the special cases as follows. The logic bench (`benches/logic/`) has cases for the first two and the fourth, and for a range switch during a search, in which it checks the new range's code and then the code of the range left. The rest is read from the RTL.
 
@@ -116,7 +116,7 @@ Each trial sets one phase code and takes three windows, with the reference resis
 
 For example, suppose that trial 8 reads +0.010, trial 4 reads -0.012 (kept), trial 6 reads +0.003 and trial 5 reads -0.004 (kept). The final code is 5. Its upper neighbour, 6, was read at +0.003, which is nearer zero, so the system sets code 6.
 
-The figure of merit is the quadrature response |G_Q / G_I| at the chosen code, which must stay within 2% at every corner. One step of about 2 ns is 1.3% at 1 MHz, so the check against the upper neighbour matters. In the clean-clone CI of commit 100bb25 the quadrature bench, searching at the gain code that it had just picked, found 0.30% (ss_cold) to 0.80% (tt). Those trials run at the sign-off's solver settings, at which the commutation edges come out about 2 ns early, and with tighter settings the null at tt sits one code lower and reads 0.25% (`doc/convergence.rst`). On silicon the bisection runs on the chip's own edges, so it finds the null wherever the delay puts it.
+The figure of merit is the quadrature response |G_Q / G_I| at the chosen code, which must stay within 2% at every corner. One step of about 2 ns is 1.3% at 1 MHz, so the check against the upper neighbour matters. In the clean-clone CI of commit eb18bb2 the quadrature bench, searching at the gain code that it had just picked at each corner's own supply and temperature, found 0.19% (ss_cold) to 0.97% (tt). Those trials run at the sign-off's solver settings, at which the commutation edges come out about 2 ns early. With the trials at trtol 1 the bench picks the same code 7 at tt and reads 0.22% (`make held-quadrature` at 171c02a). On silicon the bisection runs on the chip's own edges, so it finds the null wherever the delay puts it.
 
 The code found at test is then held over the supply and temperature ranges, so the clock path must drift with the signal path's lag. The delay line takes about four fifths of its starving current from vdd through a resistor and the rest from the constant-gm bias. Its delay then falls with the supply and holds over temperature, as the signal path's lag does, where a current copied from the bias alone let the delay fall by about 2 ns from 27 to 70 C. With the codes found at 1.8 V and 27 C on typical, slow and fast silicon and held, `make held-quadrature` at commit 171c02a read the quadrature response at 1.7 and 1.9 V, 0 and 70 C within 2% at all twelve crossings, -1.04% at worst (slow silicon, 1.7 V, 0 C), with its trials and readings at trtol 1 (`doc/records/held_quadrature.csv`).
 
