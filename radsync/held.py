@@ -11,16 +11,14 @@ as such and does not stop the table.
 from __future__ import annotations
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
-from radsync.system import CROSSINGS
+from radsync.system import CROSSINGS, FIGURE
 
 # each corner whose silicon is trimmed: process and passives
 SILICON = {"tt": ("tt", "typical"), "ss_hot": ("ss", "high"), "ff_cold": ("ff", "low")}
 LIMIT_PCT = 2.0
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 class HeldError(ValueError):
